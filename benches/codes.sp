@@ -1,0 +1,12 @@
+HEMQAD codes: whole chain from a supply ramp, codes 0, 511, 512 and 1023 for 50 words each
+
+.include $ROOT/benches/chain.inc
+.include $ROOT/benches/codes_data.inc
+
+.tran 2n 215u
+
+.control
+run
+wrdata codes.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.vgp) v(xdut.xfilter.vgn)
+.endc
+.end

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault below was
+shown on a concrete case by reading and hand arithmetic. The table keeps the failing case, how bad it
+was, what changed, and the run that now covers it. A case marked "not covered yet" has no run behind
+it today and stands in ``signoff/pending`` until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The charge-sharing input dumped charge with a 0.9 V common mode into a virtual ground with no DC
+       path, so at ss_cold the first integrator's inputs drifted to about 0.75 V and its PMOS tail
+       went into triode.
+     - fatal
+     - Every switched capacitor into a virtual ground keeps its far plate at vcmi except while it
+       dumps, and its near plate goes to vcm for the dump, so only differential charge moves.
+     - The codes bench prints ``vg1_cm_v``, the first integrator's input common mode. Run at tt;
+       ss_cold is not covered yet.
+   * - R2
+     - At 1.62 V, ss and -20 C an lvt transmission gate passing 0.9 V is at threshold in both halves.
+     - serious
+     - A mid-rail switch class with a boosted thick-oxide NMOS half.
+     - Not covered yet. The mid-rail switches are plain lvt transmission gates in this cut, so the
+       boosters, the switch on-resistance bench and codes at ss_cold stand in ``signoff/pending``.
+   * - R3
+     - A 20 kOhm switch in series with the hold capacitor left about 20 degrees of phase margin, and
+       the first integrator's dump took 73 ns to 0.1 % on its own.
+     - serious
+     - On-resistance budgets of 5 kOhm in the filter and 2 kOhm inside an OTA loop, and the loop
+       benches built with the real switches.
+     - ``ota_ac`` (every feedback configuration with its real switches) and ``ota_settle``.
+   * - R4
+     - With fa and fb alone, the biquad could not share in q1, dump in one quarter and return to vcm.
+     - fatal
+     - The biquad and the hold buffer take the whole phase bus.
+     - ``codes`` at tt.
+   * - R5
+     - One input sample in two made the held output alternate by 0.67 % every 500 ns.
+     - minor
+     - The input capacitor is split into halves that share together in q1 and dump in q2 and q0.
+     - ``codes`` prints ``ripple_lsb``, the difference between the two holds of a period.
+   * - R6
+     - A model with only capacitor values, gain and settling cannot agree with the transistors
+       within 0.5 LSB at the corners.
+     - serious
+     - The model takes node totals and the output share's charge from a short core run at the same
+       corner.
+     - Not covered yet: the model and the agree bench are not built.
+   * - R7
+     - Drawn node totals that differ by one array pitch of wire break the typical row.
+     - serious
+     - A 0.98 pF unit, wiring drawn alike on every node, and node-total limits from the extraction.
+     - Not covered yet: the core is not drawn.
+   * - R8
+     - The planned chain runs did not fit CI's time.
+     - serious
+     - 31 flip-flops, a timed slice first, 32 us staircase holds, three mismatch samples.
+     - The timed 20 us slice and the chain benches' run times in the README.
+   * - R9
+     - kT/C noise at a 0.49 pF unit came near the quantisation noise.
+     - minor
+     - The 0.98 pF unit.
+     - Not covered yet: the noise estimate is not run.
+   * - R10
+     - The hold buffer had no filter phases for its OTA's common-mode feedback.
+     - minor
+     - The hold buffer takes the whole phase bus.
+     - ``ota_ac``, common-mode loop in the hold configuration.
+   * - H1
+     - The output was read once per microsecond, which always sees the same one of the two
+       ping-pong hold pairs. A pair with its P and N swapped, or a hold switch that never closes,
+       passed every bench.
+     - serious
+     - ``codes`` and ``stair`` read the output in both 500 ns holds of each period and judge both
+       series against one endpoint line through their mean end codes. A swapped pair leaves that
+       line flat, which fails the run, and a dead pair shows at the end codes.
+     - ``codes`` and ``stair``, and the tests of the measurement on a swapped and a dead hold.

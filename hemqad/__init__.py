@@ -1,0 +1,1 @@
+"""Measurements and bench post-processing for the HEMQAD converter."""

@@ -1,0 +1,65 @@
+"""Figures of the whole-chain benches, from the data that their decks write."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import schedule
+from .linearity import MeasurementError, endpoint_line, errors_lsb
+from .waveform import mean_power, read_wrdata, sample
+
+SIGNALS = ("outp", "outn", "vdd", "ivdd", "refp", "irefp", "refn", "irefn", "vg1p", "vg1n")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def held_means(data, codes, samples):
+    """Mean of the last reads of each code, one row per hold: shape (2, codes)."""
+    output = data["outp"] - data["outn"]
+    means = np.empty((2, len(codes)))
+    for hold in range(2):
+        for index, (_, first) in enumerate(schedule.blocks(codes, samples)):
+            instants = schedule.read_instants(first, samples, hold)
+            means[hold, index] = sample(data["time"], output, instants).mean()
+    return means
+
+
+def worst_error(codes, means):
+    """Largest error of either hold from one endpoint line through both holds' mean end codes.
+
+    With equal holds the end codes have no error; a hold that differs shows there too.
+    """
+    codes = np.asarray(codes, dtype=float)
+    line = endpoint_line(codes, means.mean(axis=0))
+    errors = np.array([errors_lsb(codes, row, line) for row in means])
+    return float(np.max(np.abs(errors))), line
+
+
+def ripple_lsb(means, line):
+    """Largest difference between the two holds of a period at a steady code."""
+    return float(np.max(np.abs(means[0] - means[1])) / abs(line[0]))
+
+
+def power_mw(data, codes, samples):
+    start = schedule.START
+    stop = schedule.START + len(codes) * samples * schedule.PERIOD
+    pairs = [(data["vdd"], data["ivdd"]), (data["refp"], data["irefp"]), (data["refn"], data["irefn"])]
+    return 1e3 * mean_power(data["time"], pairs, start, stop)
+
+
+def virtual_ground_cm(data, codes, samples):
+    """Mean common mode of the first integrator's inputs while converting."""
+    start = schedule.START
+    stop = schedule.START + len(codes) * samples * schedule.PERIOD
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    return float(np.mean((data["vg1p"][window] + data["vg1n"][window]) / 2))
+
+
+def load(name):
+    return read_wrdata(run_folder() / f"{name}.dat", SIGNALS)

@@ -1,0 +1,20 @@
+"""Post-script of the codes bench: err_lsb, power_mw, vg1_cm_v, ripple_lsb."""
+
+from . import chain, schedule
+
+
+def main():
+    codes, samples = schedule.CODES, schedule.CODES_SAMPLES
+    data = chain.load("codes")
+    means = chain.held_means(data, codes, samples)
+    error, line = chain.worst_error(codes, means)
+    print(f"err_lsb = {error:.4f}")
+    print(f"ripple_lsb = {chain.ripple_lsb(means, line):.4f}")
+    print(f"power_mw = {chain.power_mw(data, codes, samples):.4f}")
+    print(f"vg1_cm_v = {chain.virtual_ground_cm(data, codes, samples):.4f}")
+    for hold in range(2):
+        print("* hold %d means (mV): %s" % (hold, " ".join(f"{1e3 * value:.3f}" for value in means[hold])))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,58 @@
+"""Timing of the chain benches: which word is applied when, and when the output is read."""
+
+import numpy as np
+
+PERIOD = 1e-6
+START = 10e-6          # first word after the supply ramp and reset
+LATENCY = 4            # periods from a word's load to its held output
+READS = (0.45e-6, 0.95e-6)   # read instants in the two holds, from the period's clk1 rising edge
+AVERAGED = 10          # last samples of each code that are averaged
+
+CODES = (0, 511, 512, 1023)
+CODES_SAMPLES = 50
+STAIR = tuple(int(round(code)) for code in np.linspace(0, 1023, 16))
+STAIR_SAMPLES = 32
+
+
+def blocks(codes, samples):
+    """(code, first period) for each block of a bench."""
+    return [(code, index * samples) for index, code in enumerate(codes)]
+
+
+def stop_time(codes, samples):
+    """End of the transient: the last block's last read, plus a margin."""
+    return START + (len(codes) * samples + LATENCY + 1) * PERIOD
+
+
+def read_instants(first, samples, hold):
+    """Instants of the last AVERAGED reads of a block in one of the two holds."""
+    periods = first + np.arange(samples - AVERAGED, samples) + LATENCY
+    return START + periods * PERIOD + READS[hold]
+
+
+def data_pwl(codes, samples, bit, vhigh="{vdd}", edge=1e-9):
+    """PWL points of data bit `bit`: each word is set half a period before the clk1 edge that loads it."""
+    points = []
+    level = None
+    for code, first in blocks(codes, samples):
+        new = (code >> bit) & 1
+        if new == level:
+            continue
+        change = START + first * PERIOD - PERIOD / 2
+        text = vhigh if new else "0"
+        if level is None:
+            points.append(f"0 {text}")
+        else:
+            old = vhigh if level else "0"
+            points.append(f"{change:.9g} {old} {change + edge:.9g} {text}")
+        level = new
+    return " ".join(points)
+
+
+def stimulus(codes, samples):
+    """SPICE lines that drive d0 to d9 through 50 Ohm."""
+    lines = []
+    for bit in range(10):
+        lines.append(f"vd{bit} dsrc{bit} 0 pwl({data_pwl(codes, samples, bit)})")
+        lines.append(f"rd{bit} dsrc{bit} d{bit} 50")
+    return lines
