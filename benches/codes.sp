@@ -7,6 +7,6 @@ HEMQAD codes: whole chain from a supply ramp, codes 0, 511, 512 and 1023 for 50 
 
 .control
 run
-wrdata codes.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.vgp) v(xdut.xfilter.vgn)
+wrdata codes.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.sum1p) v(xdut.xfilter.sum1n)
 .endc
 .end

@@ -7,6 +7,6 @@ HEMQAD stair: whole chain, 16 evenly spaced codes from 0 to 1023, 32 words each
 
 .control
 run
-wrdata stair.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.vgp) v(xdut.xfilter.vgn)
+wrdata stair.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.sum1p) v(xdut.xfilter.sum1n)
 .endc
 .end

@@ -5,7 +5,9 @@ import numpy as np
 PERIOD = 1e-6
 START = 10e-6          # first word after the supply ramp and reset
 LATENCY = 4            # periods from a word's load to its held output
-READS = (0.45e-6, 0.95e-6)   # read instants in the two holds, from the period's clk1 rising edge
+# The hold buffer's two pairs drive the output from the start of q1 and of q3 of each period.
+HOLDS = ((0.25e-6, 0.75e-6), (0.75e-6, 1.25e-6))
+READS = tuple(end - 50e-9 for _, end in HOLDS)   # late in each hold, from the period's clk1 edge
 AVERAGED = 10          # last samples of each code that are averaged
 
 CODES = (0, 511, 512, 1023)

@@ -14,11 +14,12 @@ def synthetic(hold_gain=(1.0, 1.0), error_511=0.0):
     time = np.arange(0, schedule.stop_time(codes, samples), 5e-9)
     word = np.zeros_like(time)
     for code, first in schedule.blocks(codes, samples):
-        begin = schedule.START + (first + schedule.LATENCY) * schedule.PERIOD
+        begin = schedule.START + (first + schedule.LATENCY) * schedule.PERIOD + schedule.HOLDS[0][0]
         word[time >= begin] = code
     ideal = LSB * (2 * word - 1023) / 2 + np.where(word == 511, error_511 * LSB, 0)
     phase = (time - schedule.START) % schedule.PERIOD
-    gain = np.where(phase < schedule.PERIOD / 2, hold_gain[0], hold_gain[1])
+    first_hold = (phase >= schedule.HOLDS[0][0]) & (phase < schedule.HOLDS[0][1])
+    gain = np.where(first_hold, hold_gain[0], hold_gain[1])
     differential = ideal * gain
     data = {name: np.zeros_like(time) for name in chain.SIGNALS}
     data.update(time=time, outp=0.9 + differential / 2, outn=0.9 - differential / 2)
@@ -58,10 +59,13 @@ def test_ripple_is_the_hold_difference_in_lsb_in_both_orders():
         assert chain.ripple_lsb(means, line) == pytest.approx(expected, rel=1e-3)
 
 
-def test_reads_fall_in_both_holds():
-    instants = schedule.read_instants(0, schedule.CODES_SAMPLES, 0), schedule.read_instants(0, schedule.CODES_SAMPLES, 1)
-    phases = [((times - schedule.START) % schedule.PERIOD) for times in instants]
-    assert np.all(phases[0] < schedule.PERIOD / 2) and np.all(phases[1] > schedule.PERIOD / 2)
+def test_each_read_falls_in_its_own_hold():
+    for hold, (begin, end) in enumerate(schedule.HOLDS):
+        times = schedule.read_instants(0, schedule.CODES_SAMPLES, hold) - schedule.START
+        offsets = times - np.floor(times / schedule.PERIOD) * schedule.PERIOD
+        offsets = np.where(offsets < begin, offsets + schedule.PERIOD, offsets)
+        assert np.all((offsets > begin) & (offsets < end))
+    assert schedule.HOLDS[0] != schedule.HOLDS[1]
 
 
 def test_data_pwl_follows_the_codes():
