@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and fix.
+
+OTA gain short of target
+   The PMOS current-source loads sat at 0.12 to 0.17 V and left triode only partly, so the gain was
+   55 to 61 dB. The cascode bias diode was made weaker and the loads and cascodes longer, which gave
+   66 to 68 dB.
+
+OTA gain at ff_hot and 85 C
+   Still open against the 66 dB target (63.9 dB, the limit is 60 dB). The constant-gm current rises to
+   14.8 uA there and the output resistance falls. A longer input pair or a bias with less drift would
+   mend it, at the cost of input and fold-node capacitance.
+
+Bias core stuck at ss_cold
+   The core stayed at 0.26 uA because a standard pfet_01v8 needs more than 1.07 V of gate drive at
+   1.62 V and -20 C, and the start-up device clamped the PMOS gate line to the NMOS one. The core and
+   outputs now use lvt PMOS, and the start-up pulls the PMOS gate line to vss.
+
+Margin with a light load
+   The first integrator in fb loads the OTA lightly, which left 57 degrees differential and 46 degrees
+   common-mode margin. A 0.5 pF MIM capacitor on each output gave 69.5 and 64.8 degrees at tt.
+
+Transmission-gate pin order
+   The first biquad netlist gave its transmission gates in the order drain, source, gate. All 40 lvt
+   devices were rewritten as drain, gate, source, body.
+
+No model for a short lvt PMOS
+   pfet_01v8_lvt at L = 0.15 um has no model ("could not find a valid modelname"). The PMOS halves
+   of the transmission gates use L = 0.35 um.
+
+Settling bench started too early
+   The first step of ota_settle at 4.5 us met the summing nodes still at 0.57 V from start-up. They
+   reach vcmi about 10 us after power-up, so the steps were moved to periods 12 and 14.
+
+Filter DC gain of 0.993
+   The parasitic capacitance of the share node lowers the share ratio with c9. The loop capacitor
+   was trimmed from 10.86 to 10.81 um.
+
+Hold buffer across q1 and q2
+   No phase line covers q1 and q2 together, and the complement lines risked overlapping the sample
+   and hold switches. Each hold uses two parallel switches, one for each quarter. The 2 ns gap in the
+   middle of a hold gives a glitch of about 3 mV that recovers within 25 ns.
+
+Start-up excursion of the filter
+   At power-up the operating point puts the summing nodes near 0 V (-0.07 V at ss_cold) and the
+   outputs up to 1.77 V at ff_hot. It recovers within about 16 us, before the first averaged reads of
+   the chain benches. Not mended.
+
+Chain too slow for its budget
+   The whole chain runs at 29.5 s per simulated microsecond on one thread, about nine times slower
+   than the 3.5 s per microsecond that the run-time budget assumed. Not mended yet, so the chain rows
+   stand in signoff/pending.
