@@ -1,6 +1,14 @@
 * Whole-chain testbench: supply ramp, references and clocks through 50 Ohm, reset, 2 pF loads
 
-.include $ROOT/build/qdac_seq.spice
+* sequencer RTL in Icarus through d_cosim, compiled by make
+.model qdac_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/qdac_seq.vvp"]
+
+* One threshold for both levels. A clock edge that takes longer than the bridge delay (1 ns)
+* to cross a band between in_low and in_high reaches Icarus as two edges (0 to x, x to 1),
+* and the period stages then load twice.
+.model qdac_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model qdac_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
 .include $ROOT/blocks/biquad.spice
 .include $ROOT/blocks/shbuf.spice
 .include $ROOT/blocks/hemqad.spice
@@ -19,7 +27,7 @@ vclk2 clk2_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclk2 clk2_src clk2 50
 
 * reset held through the ramp
-vrst rst_src 0 pwl(0 0 8u 0 8.001u {vdd})
+vrst rst_src 0 pwl(0 0 8.125u 0 8.126u {vdd})
 rrst rst_src rst_n 50
 
 xdut vdd 0 refp refn clk1 clk2 rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 outp outn hemqad

@@ -3,7 +3,13 @@
 .subckt hemqad vdd vss refp refn clk1 clk2 rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 outp outn
 
 * bit skew into the pipeline quarters
-xseq vdd vss clk1 clk2 rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 qdac_seq
+* d_cosim takes the ports in declaration order, vectors most significant bit first
+aseqin [clk1 clk2 rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [seq_clk1 seq_clk2 seq_rst_n seq_d9 seq_d8 seq_d7 seq_d6 seq_d5 seq_d4 seq_d3 seq_d2 seq_d1 seq_d0] qdac_seq_in
+aseq [seq_clk1 seq_clk2 seq_rst_n seq_d9 seq_d8 seq_d7 seq_d6 seq_d5 seq_d4 seq_d3 seq_d2 seq_d1 seq_d0]
++ [seq_s9 seq_s8 seq_s7 seq_s6 seq_s5 seq_s4 seq_s3 seq_s2 seq_s1 seq_s0] qdac_seq
+aseqout [seq_s9 seq_s8 seq_s7 seq_s6 seq_s5 seq_s4 seq_s3 seq_s2 seq_s1 seq_s0]
++ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0] qdac_seq_out
 
 * phase bus
 xclk vdd vss clk1 clk2 q0 q1 q2 q3 q0b q1b q2b q3b fa fb fab fbb q0h q1h q2h q3h fah fbh clkgen

@@ -11,6 +11,10 @@ module qdac_seq (
   output logic [9:0] s
 );
 
+  // Without a unit Icarus ticks in seconds, and d_cosim then never lets it run.
+  timeunit 1ns;
+  timeprecision 1ps;
+
   for (genvar k = 0; k < 10; k++) begin : lane
     localparam int Periods = k / 4;
     localparam int Quarters = k % 4;

@@ -1,6 +1,5 @@
-# Sequencer gate netlist for the transistor-level chain
+# Sequencer RTL compiled for Icarus, which the chain runs through d_cosim
 
-build/qdac_seq.spice: rtl/qdac_seq.sv rtl/synth.tcl rtl/netlist.py
+build/qdac_seq.vvp: rtl/qdac_seq.sv
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -l build/qdac_seq.yosys.log -c rtl/synth.tcl
-	python3 rtl/netlist.py build/qdac_seq.json $@
+	iverilog -g2012 -Wall -o $@ rtl/qdac_seq.sv
