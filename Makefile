@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test pytest signoff stimulus clean
 
-all: build/qdac_seq.spice
+all: build/qdac_seq.vvp
 
 include rtl/rtl.mk
 
@@ -30,3 +30,38 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# codes under the chain's transient options and under the reference options, at three corners;
+# a reference run takes an hour or more, so this is run by hand and recorded, never in CI
+OPTIONS_DIR ?= build/options
+OPTIONS_CORNERS ?= tt ss_cold ff_hot
+OPTIONS_JOBS ?= 6
+OPTIONS_DECK.chosen := benches/codes.sp
+OPTIONS_DECK.reference := benches/codes_reference.sp
+OPTIONS_RUNS := $(foreach corner,$(OPTIONS_CORNERS),$(OPTIONS_DIR)/chosen.$(corner) $(OPTIONS_DIR)/reference.$(corner))
+
+.PHONY: options-check options-runs stair-plot rate $(OPTIONS_RUNS)
+
+options-check: all
+	$(MAKE) --no-print-directory -j $(OPTIONS_JOBS) options-runs
+	$(PYTHON) -m hemqad.options $(OPTIONS_DIR) $(OPTIONS_CORNERS)
+
+options-runs: $(OPTIONS_RUNS)
+
+# a failed run leaves no figure, which the comparison reports
+$(OPTIONS_RUNS):
+	@mkdir -p $(OPTIONS_DIR)
+	-signoff sim benches/recorded.toml codes -D codes_deck=$(OPTIONS_DECK.$(basename $(notdir $@))) \
+		--corner $(patsubst .%,%,$(suffix $@)) --samples 0 --out $@ > $@.log 2>&1
+
+# staircase plot from the records of a stair run
+STAIR_RUN ?= build/signoff/hemqad/spec/stair/tt
+
+stair-plot:
+	$(PYTHON) -m hemqad.stair_plot $(STAIR_RUN) doc/stair.png
+
+# the chain's rate: code 512 from power-up for 20 us at ss_cold, on one thread
+rate: all
+	signoff sim benches/recorded.toml rate --corner ss_cold --samples 0 --out build/rate
+	@awk '/Total analysis time/ {printf "rate: %.1f s per simulated microsecond\n", $$NF / 20}' \
+		build/rate/spec/rate/ss_cold/run.log

@@ -1,9 +1,10 @@
 HEMQAD codes: whole chain from a supply ramp, codes 0, 511, 512 and 1023 for 50 words each
 
 .include $ROOT/benches/chain.inc
+.include $ROOT/benches/chain_options.inc
 .include $ROOT/benches/codes_data.inc
 
-.tran 2n 215u
+.tran 2n 215u 0 {tran_step}
 
 .control
 run

@@ -1,9 +1,10 @@
-HEMQAD stair: whole chain, 16 evenly spaced codes from 0 to 1023, 32 words each
+HEMQAD stair: one run of four codes from power-up, its data subcircuit added by hemqad.stair_bench
 
 .include $ROOT/benches/chain.inc
+.include $ROOT/benches/chain_options.inc
 .include $ROOT/benches/stair_data.inc
 
-.tran 2n 527u
+.tran 2n 151u 0 {tran_step}
 
 .control
 run

@@ -20,14 +20,34 @@ def run_folder():
 
 
 def held_means(data, codes, samples):
-    """Mean of the last reads of each code, one row per hold: shape (2, codes)."""
+    """Mean of the last reads of each code, one row per hold: shape (2, codes).
+
+    samples is the words of every block, or a sequence with the words of each.
+    """
     output = data["outp"] - data["outn"]
     means = np.empty((2, len(codes)))
     for hold in range(2):
-        for index, (_, first) in enumerate(schedule.blocks(codes, samples)):
-            instants = schedule.read_instants(first, samples, hold)
+        for index, (_, first, words) in enumerate(schedule.blocks(codes, samples)):
+            instants = schedule.read_instants(first, words, hold)
             means[hold, index] = sample(data["time"], output, instants).mean()
     return means
+
+
+def joined(records):
+    """Codes and held means of several records, side by side, so that one endpoint line spans them all.
+
+    records holds (codes, means) pairs, means as held_means gives them.
+    """
+    if not records:
+        raise MeasurementError("no records to join")
+    for codes, means in records:
+        if np.shape(means) != (2, len(codes)):
+            raise MeasurementError(f"{len(codes)} codes but held means of shape {np.shape(means)}")
+    codes = np.concatenate([np.asarray(codes, dtype=float) for codes, _ in records])
+    means = np.hstack([np.asarray(means, dtype=float) for _, means in records])
+    if np.unique(codes).size != codes.size:
+        raise MeasurementError("a code is read in more than one record")
+    return codes, means
 
 
 def worst_error(codes, means):
@@ -48,7 +68,7 @@ def ripple_lsb(means, line):
 
 def power_mw(data, codes, samples):
     start = schedule.START
-    stop = schedule.START + len(codes) * samples * schedule.PERIOD
+    stop = schedule.START + schedule.words(codes, samples) * schedule.PERIOD
     pairs = [(data["vdd"], data["ivdd"]), (data["refp"], data["irefp"]), (data["refn"], data["irefn"])]
     return 1e3 * mean_power(data["time"], pairs, start, stop)
 
@@ -56,7 +76,7 @@ def power_mw(data, codes, samples):
 def virtual_ground_cm(data, codes, samples):
     """Mean common mode of the first integrator's inputs while converting."""
     start = schedule.START
-    stop = schedule.START + len(codes) * samples * schedule.PERIOD
+    stop = schedule.START + schedule.words(codes, samples) * schedule.PERIOD
     window = (data["time"] >= start) & (data["time"] <= stop)
     return float(np.mean((data["vg1p"][window] + data["vg1n"][window]) / 2))
 

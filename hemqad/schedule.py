@@ -12,18 +12,43 @@ AVERAGED = 10          # last samples of each code that are averaged
 
 CODES = (0, 511, 512, 1023)
 CODES_SAMPLES = 50
+
+# The stair is four runs of four codes, each from power-up. The first code of a run steps from
+# code 0 by up to 818 codes, and the filter's overshoot decays with a 3.5 us time constant,
+# so that code is held eight words longer.
 STAIR = tuple(int(round(code)) for code in np.linspace(0, 1023, 16))
+STAIR_RUNS = tuple(STAIR[index:index + 4] for index in range(0, len(STAIR), 4))
 STAIR_SAMPLES = 32
+STAIR_FIRST_SAMPLES = 40
+
+
+def stair_samples(codes):
+    return (STAIR_FIRST_SAMPLES,) + (STAIR_SAMPLES,) * (len(codes) - 1)
+
+
+def lengths(codes, samples):
+    """Words of each block: one count for every code, or a count for each."""
+    if np.ndim(samples) == 0:
+        return (int(samples),) * len(codes)
+    if len(samples) != len(codes):
+        raise ValueError(f"{len(codes)} codes but {len(samples)} block lengths")
+    return tuple(int(count) for count in samples)
 
 
 def blocks(codes, samples):
-    """(code, first period) for each block of a bench."""
-    return [(code, index * samples) for index, code in enumerate(codes)]
+    """(code, first period, words) for each block of a bench."""
+    counts = lengths(codes, samples)
+    firsts = np.concatenate(([0], np.cumsum(counts)[:-1]))
+    return [(code, int(first), count) for code, first, count in zip(codes, firsts, counts)]
+
+
+def words(codes, samples):
+    return sum(lengths(codes, samples))
 
 
 def stop_time(codes, samples):
     """End of the transient: the last block's last read, plus a margin."""
-    return START + (len(codes) * samples + LATENCY + 1) * PERIOD
+    return START + (words(codes, samples) + LATENCY + 1) * PERIOD
 
 
 def read_instants(first, samples, hold):
@@ -36,7 +61,7 @@ def data_pwl(codes, samples, bit, vhigh="{vdd}", edge=1e-9):
     """PWL points of data bit `bit`: each word is set half a period before the clk1 edge that loads it."""
     points = []
     level = None
-    for code, first in blocks(codes, samples):
+    for code, first, _ in blocks(codes, samples):
         new = (code >> bit) & 1
         if new == level:
             continue

@@ -1,0 +1,12 @@
+* Transient options of every chain deck, chosen against the reference options on err_lsb
+
+* KLU breaks .noise, so it stays out of the configuration's [spice] options. The trapezoidal
+* rule at reltol 1e-3 rings on the switched-capacitor steps, so we integrate with gear.
+.option klu method=gear reltol=1e-3
+.param tran_step=20n
+
+* Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which doubles the
+* timepoints of the chain. The sequencer's bridges are such devices, so we set it back to 7.
+.control
+set xtrtol=7
+.endc
