@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, and each fault below was
 shown on a concrete case by reading and hand arithmetic. The table keeps the failing case, how bad it
 was, what changed, and the run that now covers it. A case marked "not covered yet" has no run behind
-it today and stands in ``signoff/pending`` until its part is built.
+it today and stands in ``signoff/pending`` until its part is built. R11 to R14 come from a second
+reading, of the change that moved the sequencer into d_cosim and set the chain's run-time budget,
+against the specification and the landed netlists. C1 was met on the first clock generator.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +24,8 @@ it today and stands in ``signoff/pending`` until its part is built.
      - fatal
      - Every switched capacitor into a virtual ground keeps its far plate at vcmi except while it
        dumps, and its near plate goes to vcm for the dump, so only differential charge moves.
-     - The codes bench prints ``vg1_cm_v``, the first integrator's input common mode. Run at tt;
-       ss_cold is not covered yet.
+     - The codes bench prints ``vg1_cm_v``, the first integrator's input common mode, at tt, ss_cold
+       and ff_hot.
    * - R2
      - At 1.62 V, ss and -20 C an lvt transmission gate passing 0.9 V is at threshold in both halves.
      - serious
@@ -63,7 +65,7 @@ it today and stands in ``signoff/pending`` until its part is built.
      - The planned chain runs did not fit CI's time.
      - serious
      - 31 flip-flops, a timed slice first, 32 us staircase holds, three mismatch samples.
-     - The timed 20 us slice and the chain benches' run times in the README.
+     - The timed 20 us slice and the chain benches' run times in the README (see R13).
    * - R9
      - kT/C noise at a 0.49 pF unit came near the quantisation noise.
      - minor
@@ -83,3 +85,41 @@ it today and stands in ``signoff/pending`` until its part is built.
        series against one endpoint line through their mean end codes. A swapped pair leaves that
        line flat, which fails the run, and a dead pair shows at the end codes.
      - ``codes`` and ``stair``, and the tests of the measurement on a swapped and a dead hold.
+   * - R11
+     - The sequencer's RTL had no time unit, so under d_cosim Icarus ticked in seconds and no
+       flip-flop ever acted. Every run converted code 0, and a code-0 run looked right.
+     - fatal
+     - ``timeunit 1ns; timeprecision 1ps;`` in the module.
+     - ``seq_walk`` (row ``sequencer_walk``) sees each s[k] move in its own quarter, and ``codes``
+       converts all four codes at tt, ss_cold and ff_hot.
+   * - R12
+     - Each run of the split staircase starts its first code up to 818 codes away from code 0, and
+       the filter's overshoot decays with a 3.5 us time constant. Reset was also released on a clk1
+       edge, so the bridged RTL saw both in the same instant.
+     - serious
+     - rst_n is released at 8.125 us, in the middle of q0, and the first code of each stair run is
+       held 40 words against 32.
+     - ``stair`` at tt, with each run's first code read like the others.
+   * - R13
+     - A run-time budget timed on code 0 at tt left codes 0.5 minutes under its limit, and the four
+       parallel stair runs slowed every other run.
+     - serious
+     - The rate is timed on code 512 at ss_cold, every ``minutes`` is the measured time plus 25 %,
+       and the stair bench counts as four cores. Where CI passes 30 minutes the rate target gives,
+       never a row.
+     - The timed slice (``benches/recorded.toml``, bench ``rate``), each chain bench's time and CI's
+       wall time in the README.
+   * - R14
+     - One held code cannot bound the simulator's error on err_lsb, which is a difference between
+       four codes and their endpoint line.
+     - serious
+     - ``make options-check`` runs codes with the chain's options and with reltol 1e-4 and a 1 ns
+       step at tt, ss_cold and ff_hot, and fails where err_lsb differs by more than 0.05 LSB.
+     - ``make options-check``, recorded in the README.
+   * - C1
+     - The first kit-cell clock generator skipped quarters at ff_hot under reltol 1e-3 with the
+       trapezoidal rule, and the chain stopped converting.
+     - serious
+     - A hand-written clock generator, and the chain's options chosen by measurement.
+     - ``clkgen_gap`` at tt, ss_cold and ff_hot (rows ``clkgen_gap_min``, ``clkgen_drv_gap`` and
+       ``clkgen_phase_faults``).

@@ -49,6 +49,33 @@ Start-up excursion of the filter
    the chain benches. Not mended.
 
 Chain too slow for its budget
-   The whole chain runs at 29.5 s per simulated microsecond on one thread, about nine times slower
-   than the 3.5 s per microsecond that the run-time budget assumed. Not mended yet, so the chain rows
-   stand in signoff/pending.
+   The first chain ran at 29.5 s per simulated microsecond on one thread, about nine times slower
+   than the run-time budget of 3.5 s. Its 31-flip-flop sequencer was 868 kit-cell MOSFET instances
+   and its clock generator 778, because a kit cell is one instance per finger. The sequencer now
+   runs as its RTL in Icarus through d_cosim, the clock generator is hand-written with one device
+   per side in each driver (136 instances), and the chain decks use KLU with gear at reltol 1e-3
+   and a 20 ns largest step. The chain is 661 instances. The rate still misses its budget, and the
+   README gives the measured figures.
+
+Sequencer frozen under d_cosim
+   Without a time unit in the module, Icarus ticked in seconds and ngspice's shim never let it
+   advance within a run, so every output stayed at its reset value and every run converted code 0.
+   The module now declares ``timeunit 1ns; timeprecision 1ps;``.
+
+Sequencer stages loading twice
+   With separate low and high thresholds on the input bridges, a clock edge slower than the bridge
+   delay reached Icarus as two edges (0 to x, then x to 1), and the period stages loaded twice, so
+   bits 4 to 9 came out four quarters early. The input bridges use one threshold at vdd/2.
+
+XSPICE devices halve the chain's speed
+   Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, which doubled the
+   timepoints once the sequencer's bridges were in. The chain decks set ``xtrtol`` back to 7, and
+   the options check judges that setting on err_lsb.
+
+Clock generator flip-flop flipped by its own load
+   In the first hand-written clock generator, flip-flop B never changed state under the chain's
+   options at tt, so q2 and q3 never came (gap_ns -250, phase_faults 480). When its slave pass gate
+   opened, the storage node, loaded by the decode gates, pushed charge back and flipped the master.
+   The decode now takes the state bits from inverter outputs, and the master's forward inverter is
+   twice as wide. The same netlist had passed at reltol 1e-4, so the clkgen_gap rows run at every
+   corner under the chain's options.
