@@ -1,7 +1,8 @@
 * Transient options of every chain deck, chosen against the reference options on err_lsb
 
 * KLU breaks .noise, so it stays out of the configuration's [spice] options. The trapezoidal
-* rule at reltol 1e-3 rings on the switched-capacitor steps, so we integrate with gear.
+* rule at reltol 1e-3 put err_lsb 0.7 LSB off on an earlier cut of the chain, so we integrate
+* with gear.
 .option klu method=gear reltol=1e-3
 .param tran_step=20n
 

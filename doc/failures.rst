@@ -69,8 +69,9 @@ Sequencer stages loading twice
 
 XSPICE devices halve the chain's speed
    Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, which doubled the
-   timepoints once the sequencer's bridges were in. The chain decks set ``xtrtol`` back to 7, and
-   the options check judges that setting on err_lsb.
+   timepoints once the sequencer's bridges were in. The chain decks set ``xtrtol`` back to 7. The
+   stair bench under xtrtol 7 moved single codes by up to 1.27 mV against trtol 1, so the setting
+   waits on the reference runs of the options check.
 
 Clock generator flip-flop flipped by its own load
    In the first hand-written clock generator, flip-flop B never changed state under the chain's
@@ -79,3 +80,12 @@ Clock generator flip-flop flipped by its own load
    The decode now takes the state bits from inverter outputs, and the master's forward inverter is
    twice as wide. The same netlist had passed at reltol 1e-4, so the clkgen_gap rows run at every
    corner under the chain's options.
+
+Staircase off the endpoint line
+   Still open. The staircase at tt lands on a smooth odd bow about the endpoint line, 1.9 LSB near
+   codes 273 and 750 in a stair run with trtol held at 1 (2.28 LSB in CI under xtrtol 7), while
+   codes 511 and 512 are within 0.02 LSB of the line.
+   A bow that crosses zero at mid-scale points at a signal-dependent charge in the differential path,
+   and the plain lvt transmission gates are the first suspects: their channel charge has a knee
+   near each end of the 0.6 to 1.2 V range, and the hold buffer's and the filter input's bottom-plate
+   switches open on the same phase as their top-plate switches. Not mended yet.

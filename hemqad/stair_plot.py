@@ -31,17 +31,18 @@ def plot(folder, output, source):
     upper.legend(loc="upper left", fontsize=8, frameon=False)
     upper.grid(color="0.9")
 
-    for hold, marker in enumerate(("o", "s")):
-        lower.plot(codes, errors[hold], marker, markersize=4, color=f"C{hold + 1}", label=f"hold {hold}")
+    # open squares for the second hold, so that equal holds still show both
+    lower.plot(codes, errors[0], "o", markersize=3.5, color="C1", label="hold 0")
+    lower.plot(codes, errors[1], "s", markersize=6, markerfacecolor="none", color="C2", label="hold 1")
     for level in (-LIMIT, LIMIT):
-        lower.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+        lower.axhline(level, color="0.5", linestyle="--", linewidth=0.8, label="limit" if level > 0 else None)
     lower.axhline(0, color="0.8", linewidth=0.8)
     reach = max(1.5 * LIMIT, 1.1 * np.max(np.abs(errors)))
     lower.set_ylim(-reach, reach)
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("code")
     lower.set_xlim(-30, 1053)
-    lower.legend(loc="upper left", fontsize=8, ncol=2, frameon=False)
+    lower.legend(loc="best", fontsize=8, ncol=3, framealpha=0.9)
     lower.grid(color="0.9")
 
     figure.suptitle(f"HEMQAD staircase, {source}: err_lsb {error:.3f}", fontsize=10)

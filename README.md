@@ -8,49 +8,89 @@ HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from
  refp, refn -> qdac_core, bias -- vcm, vcmi, ib1..ib3 --> OTAs and switched capacitors
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| hemqad | blocks/hemqad.spice | top level |
-| qdac_seq | rtl/qdac_seq.sv | 31 flip-flops, synthesised into sky130_fd_sc_hd cells (build/qdac_seq.spice) |
-| clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap phases and drivers, kit cells |
-| qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells |
-| qdac_core | blocks/qdac_core.spice | 22 unit MIM capacitors and their switches |
-| biquad | blocks/biquad.spice | two integrators, split charge-sharing input |
-| shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold |
-| ota | blocks/ota.spice | PMOS-input folded cascode with switched-capacitor CMFB |
-| bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers |
+| Block | File | Contents | MOSFET instances |
+|---|---|---|---|
+| hemqad | blocks/hemqad.spice | top level | |
+| qdac_seq | rtl/qdac_seq.sv | 31 flip-flops, run in the chain as RTL in Icarus through ngspice's d_cosim | 0 |
+| clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap and line drivers, hand-written transistors | 136 |
+| qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 172 |
+| qdac_core | blocks/qdac_core.spice | 22 unit MIM capacitors and their switches | 136 |
+| biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input | 134 |
+| shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold (one OTA) | 73 |
+| ota | blocks/ota.spice | PMOS-input folded cascode with switched-capacitor CMFB | 37 |
+| bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers | 10 |
 
-In this first cut the mid-rail switches are plain lvt transmission gates, and the clock boosters are not built. The array is not drawn yet.
+The chain has 661 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. In this cut the mid-rail switches are plain lvt transmission gates and the clock boosters are not built, so each h line carries the plain phase of its q line. The array is not drawn yet.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), run with `signoff sim signoff/hemqad.toml BENCH --corner CORNER`, and where a temperature is given with `--at temp=T`.
+Every figure below is from the schematic (no layout exists yet) and was printed by the CI run of `.ci/run` on a fresh clone of this revision (`signoff run signoff/hemqad.toml`, called by `make test`). One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| OTA DC gain, -20 / 27 / 85 C (dB) | ota_ac | 68.0 / 67.8 / 66.2 | 67.5 / 67.6 / 66.7 | 68.2 / 67.3 / 63.9 | 60 min |
-| Differential loop phase margin, worst over temperature (deg) | ota_ac | 69.2 | 71.7 | 67.4 | 50 min |
-| Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 64.5 | 63.7 | 65.2 | 50 min |
-| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns) | ota_settle | 37.9 | 62.9 | 28.2 | 100 max |
-| Bias start-up after a 10 us ramp (us) | bias_start | 8.27 to 8.70 at every corner and temperature | | | 20 max |
+| Settled-code error, codes 0, 511, 512, 1023 (LSB) | codes | 0.0140 | 0.0057 | 0.0543 | 1 at tt, 1.5 at every corner |
+| Settled-code error, three fixed-seed mismatch samples at tt (LSB) | codes | 0.268 / 0.156 / 0.115 | | | 1 max |
+| Difference between the two holds at a steady code (LSB) | codes | 0.028 | 0.007 | 0.001 | |
+| First integrator's input common mode while converting (V) | codes | 0.452 | 0.455 | 0.451 | |
+| Power from the supply and both references (mW) | codes | 1.331 | 0.842 | 2.166 | 3.5 max at tt |
+| Staircase, 16 codes, largest error from the endpoint line (LSB) | stair | 2.279 (missed) | | | 1 max |
+| OTA DC gain, worst over -20 / 27 / 85 C (dB) | ota_ac | 66.2 | 66.7 | 63.9 | 60 min |
+| Differential loop phase margin, worst over temperature (deg) | ota_ac | 69.1 | 71.6 | 67.3 | 50 min |
+| Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 64.4 | 63.6 | 65.1 | 50 min |
+| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns) | ota_settle | 46.2 | 72.7 | 34.4 | 100 max |
+| Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66 | 8.70 | 8.63 | 20 max |
+| Smallest gap between phases (ns) | clkgen_gap | 4.41 | 6.37 | 3.73 | 2 min |
+| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 4.63 | 6.46 | 4.05 | 2 min |
+| Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
+| s[k] changes outside quarter 4n + k | seq_walk | 0 | | | 0 max |
 
-The settled-code error, staircase and power are not measured yet, because the chain benches do not finish within their time budgets (below). A plain ngspice run of the first 20 us of the codes bench at tt converted code 0 to -0.606 V differential at 19.7 us against -0.599 V ideal, with the output still settling and the first integrator's input common mode at 0.455 V.
+The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner. The ripple row is the check of R5 in the design review. The staircase plot (doc/stair.png, `make stair-plot` on that run) shows the held output against code with the endpoint line and the error of each hold.
+
+![Staircase at tt, schematic](doc/stair.png)
+
+The staircase misses its row. The four stair runs land on a smooth odd bow about the endpoint line, largest near a quarter and three quarters of full scale, so the codes bench (0, 511, 512, 1023) cannot see it. Its cause is not found yet, and the row stands in signoff/pending with its figure.
+
+## Simulator options
+
+Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs codes under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step) at tt, ss_cold and ff_hot, and fails where err_lsb differs by more than 0.05 LSB.
+
+| Corner | err_lsb, chain options | err_lsb, reference | Run time, chain options |
+|---|---|---|---|
+| tt | 0.0140 | not finished | 29.4 min |
+| ss_cold | 0.0057 | not finished | 27.3 min |
+| ff_hot | 0.0543 | not finished | 30.7 min |
+
+These come from `make options-check`, with nine runs sharing the machine's 8 cores. The reference runs had not finished after 108 minutes and were stopped, so the 0.05 LSB agreement is not shown yet and stands in signoff/pending. The same stair bench run once with trtol held at 1 (its four runs took 35 to 36 minutes, two at a time) gave 1.909 LSB against 2.279 LSB under `xtrtol` 7, and single codes moved by up to 1.27 mV (code 409), so `xtrtol` 7 is suspect until the reference runs decide.
 
 ## Run time
 
-A 20 us slice of the codes bench at tt on one thread took 9 min 50 s (29.5 s per simulated microsecond, plain ngspice 45, the chain with its 31-flip-flop sequencer as kit cells). At that rate the codes bench (215 us) needs about 106 minutes against its budget of 12, and the stair bench (527 us) about 260 minutes against 28. The benches keep the specification's lengths and their budgets (`minutes` in signoff/hemqad.toml), so both time out in CI and their rows stand in signoff/pending.
+The chain holds 661 MOSFET instances against a budget of 700. Its rate misses the budget of 3.5 s per simulated microsecond. `make rate` (a 20 us slice at code 512, ss_cold, one thread, nine runs sharing 8 cores) took 172 s, 8.6 s per simulated microsecond, with 33,314 Newton iterations over 5,115 accepted timepoints. Matrix load, the MOSFET model evaluations, took 80 % of the analysis time and factoring 10 %, so only fewer instances or fewer timepoints would close the gap. The same slice took 13.6 s per microsecond before `xtrtol` was set.
+
+| Bench | Runs in CI | Measured in the last CI run | `minutes` |
+|---|---|---|---|
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 37.5 to 38.9 min | 49 |
+| stair | four runs of 150 us at once, at tt | 30.0 to 31.2 min | 39 |
+| clkgen_gap | tt, ss_cold, ff_hot | 2 to 4 min | 6 |
+| seq_walk | tt | under 10 s | 1 |
+
+The last CI run of `.ci/run` on a fresh clone took 40 minutes on 8 cores, against the aim of 30. The chain runs set it, and the rows are kept over the run time.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer netlist and runs the codes bench at tt, printing its figures |
+| `make` | compiles the sequencer RTL for Icarus (build/qdac_seq.vvp) |
 | `make test` | builds, runs pytest, runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make sim` | runs the codes bench at tt and its mismatch samples, printing its figures |
+| `make options-check` | the options check above, about two hours on six cores; recorded here, never run in CI |
+| `make rate` | the timed 20 us slice at code 512, ss_cold, one thread |
+| `make stair-plot STAIR_RUN=FOLDER` | doc/stair.png from the records of a stair run |
+| `make stimulus` | regenerates the data-bit sources of the codes and stair benches |
 
-Both work on a fresh clone. `.ci/run` installs the Python packages (requirements.txt) and make, checks that ngspice, Yosys, signoff and the sky130A kit are on the machine, and calls `make test`.
+All of these work on a fresh clone. `.ci/run` installs make and the Python packages (requirements.txt), checks that ngspice, Icarus, signoff and the sky130A kit are on the machine, and calls `make test`.
 
 The project needs `signoff`, its sign-off tool, on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of figures not yet met and parts not yet built.
 
 ## Layout of the repository
 
-blocks/ holds the subcircuits, rtl/ the sequencer and its synthesis, benches/ the ngspice decks (the data files `*_data.inc` are generated by `make stimulus`), hemqad/ the Python measurements and bench post-scripts, tests/ the pytest tests and tests/faults/ the planted faults, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review table and the failure notes.
+blocks/ holds the subcircuits, rtl/ the sequencer, benches/ the ngspice decks and the configuration of the recorded runs (benches/recorded.toml, never run in CI), hemqad/ the Python measurements, bench post-scripts and the stair bench's command, tests/ the pytest tests and tests/faults/ the planted faults, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review table, the failure notes and the staircase plot.
