@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the chain, with its cause and fix.
 
 OTA gain short of target
    The PMOS current-source loads sat at 0.12 to 0.17 V and left triode only partly, so the gain was

@@ -68,12 +68,12 @@ The chain holds 661 MOSFET instances against a budget of 700. Its rate misses th
 
 | Bench | Runs in CI | Measured in the last CI run | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 37.5 to 38.9 min | 49 |
-| stair | four runs of 150 us at once, at tt | 30.0 to 31.2 min | 39 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 35.1 to 37.5 min | 49 |
+| stair | four runs of 150 us at once, at tt | 26.4 to 27.6 min | 39 |
 | clkgen_gap | tt, ss_cold, ff_hot | 2 to 4 min | 6 |
 | seq_walk | tt | under 10 s | 1 |
 
-The last CI run of `.ci/run` on a fresh clone took 40 minutes on 8 cores, against the aim of 30. The chain runs set it, and the rows are kept over the run time.
+The last CI run of `.ci/run` on a fresh clone took 39 minutes on 8 cores, against the aim of 30. The chain runs set it, and the rows are kept over the run time. Each `minutes` is the longest time of the CI run before it (38.9 and 31.2 minutes, beside five other runs at low priority) plus 25 %.
 
 ## Use
 
