@@ -20,13 +20,21 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# each configuration whole; signoff's last line is the verdict
+# each configuration whole; signoff's last line is the verdict, and its output is kept beside
+# the report so that the failures can be printed again after the pending list
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config > $$log 2>&1 || status=1; cat $$log; done; exit $$status
 
-test: all pytest signoff
-	@echo "== signoff/pending: figures and parts not yet met"
-	@cat signoff/pending
+# the pending list is printed whatever the verdict; a failure that is not on it is printed last
+test: all pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending: figures and parts not yet met"; cat signoff/pending; \
+	if [ $$status -ne 0 ]; then \
+		echo "== failed, and not on the pending list:"; \
+		grep -h -E '^ +fail ' build/*.signoff.log | grep -v -F '[open:' || echo "(no item line; see the logs above)"; \
+	fi; exit $$status
 
 clean:
 	rm -rf build

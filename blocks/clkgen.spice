@@ -136,6 +136,37 @@ xfb_on_b_2 fb_on_b q3_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xfb_on_b_3 fb_on_b_stack q1_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xfb_on_b_4 fb_on_b q3_on fb_on_b_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 
+* Top-plate lag
+* The h and b lines drive the transmission gates on the top plates, and the
+* plain lines the nfets on the bottom plates. Two long inverters hold the h
+* and b lines back, so that every bottom plate is open before its top-plate
+* gate lets go and the sampled charge no longer depends on that gate's channel
+* charge. done follows the b line, so the gap between quarters is kept.
+xlate_q0_b_n q0_late_b q0_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q0_b_p q0_late_b q0_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q0_n q0_late q0_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q0_p q0_late q0_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q1_b_n q1_late_b q1_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q1_b_p q1_late_b q1_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q1_n q1_late q1_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q1_p q1_late q1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q2_b_n q2_late_b q2_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q2_b_p q2_late_b q2_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q2_n q2_late q2_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q2_p q2_late q2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q3_b_n q3_late_b q3_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q3_b_p q3_late_b q3_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q3_n q3_late q3_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_q3_p q3_late q3_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fa_b_n fa_late_b fa_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fa_b_p fa_late_b fa_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fa_n fa_late fa_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fa_p fa_late fa_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fb_b_n fb_late_b fb_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fb_b_p fb_late_b fb_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fb_n fb_late fb_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+xlate_fb_p fb_late fb_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the top-plate lag
+
 * Line drivers
 * One device per side, with 1 um of nfet for each 200 fF of load, for edges near
 * 1 ns at tt and 1.5 ns at ss_cold. Gate loads are the switch charge of the
@@ -144,50 +175,50 @@ xfb_on_b_4 fb_on_b q3_on fb_on_b_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * q0
 xdrive_q0_n q0 q0_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 134 fF: 6 switches, 3 kit gates (14 fF), 120 fF wire
 xdrive_q0_p q0 q0_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2.5 times the nfet for hole mobility
-xdrive_q0h_n q0h q0_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 169 fF: 12 switches (49 fF), 120 fF wire
-xdrive_q0h_p q0h q0_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 2.5 times the nfet for hole mobility
-xdrive_q0b_n q0b q0_on vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 $ 157 fF: 12 switches (37 fF), 120 fF wire
-xdrive_q0b_p q0b q0_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 $ 2.5 times the nfet for hole mobility
+xdrive_q0h_n q0h q0_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 169 fF: 12 switches (49 fF), 120 fF wire
+xdrive_q0h_p q0h q0_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 2.5 times the nfet for hole mobility
+xdrive_q0b_n q0b q0_late vss vss sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 $ 157 fF: 12 switches (37 fF), 120 fF wire
+xdrive_q0b_p q0b q0_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54 $ 2.5 times the nfet for hole mobility
 
 * q1
 xdrive_q1_n q1 q1_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 88 fF: 2 switches, 3 kit gates (8 fF), 80 fF wire
 xdrive_q1_p q1 q1_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2.5 times the nfet for hole mobility
-xdrive_q1h_n q1h q1_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 168 fF: 12 switches (48 fF), 120 fF wire
-xdrive_q1h_p q1h q1_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 2.5 times the nfet for hole mobility
-xdrive_q1b_n q1b q1_on vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 160 fF: 12 switches (40 fF), 120 fF wire
-xdrive_q1b_p q1b q1_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 times the nfet for hole mobility
+xdrive_q1h_n q1h q1_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 168 fF: 12 switches (48 fF), 120 fF wire
+xdrive_q1h_p q1h q1_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 2.5 times the nfet for hole mobility
+xdrive_q1b_n q1b q1_late vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 160 fF: 12 switches (40 fF), 120 fF wire
+xdrive_q1b_p q1b q1_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 times the nfet for hole mobility
 
 * q2
 xdrive_q2_n q2 q2_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 134 fF: 6 switches, 3 kit gates (14 fF), 120 fF wire
 xdrive_q2_p q2 q2_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2.5 times the nfet for hole mobility
-xdrive_q2h_n q2h q2_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ 167 fF: 10 switches (47 fF), 120 fF wire
-xdrive_q2h_p q2h q2_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.07 l=0.15 ad=0.6003 as=0.6003 pd=4.72 ps=4.72 $ 2.5 times the nfet for hole mobility
-xdrive_q2b_n q2b q2_on vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 $ 154 fF: 10 switches (34 fF), 120 fF wire
-xdrive_q2b_p q2b q2_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ 2.5 times the nfet for hole mobility
+xdrive_q2h_n q2h q2_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24 $ 167 fF: 10 switches (47 fF), 120 fF wire
+xdrive_q2h_p q2h q2_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.07 l=0.15 ad=0.6003 as=0.6003 pd=4.72 ps=4.72 $ 2.5 times the nfet for hole mobility
+xdrive_q2b_n q2b q2_late vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 $ 154 fF: 10 switches (34 fF), 120 fF wire
+xdrive_q2b_p q2b q2_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ 2.5 times the nfet for hole mobility
 
 * q3
 xdrive_q3_n q3 q3_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 85 fF: 2 switches, 2 kit gates (5 fF), 80 fF wire
 xdrive_q3_p q3 q3_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 2.5 times the nfet for hole mobility
-xdrive_q3h_n q3h q3_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ 113 fF: 8 switches (33 fF), 80 fF wire
-xdrive_q3h_p q3h q3_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2.5 times the nfet for hole mobility
-xdrive_q3b_n q3b q3_on vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 $ 105 fF: 8 switches (25 fF), 80 fF wire
-xdrive_q3b_p q3b q3_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ 2.5 times the nfet for hole mobility
+xdrive_q3h_n q3h q3_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ 113 fF: 8 switches (33 fF), 80 fF wire
+xdrive_q3h_p q3h q3_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2.5 times the nfet for hole mobility
+xdrive_q3b_n q3b q3_late vss vss sky130_fd_pr__nfet_01v8 w=0.53 l=0.15 ad=0.1537 as=0.1537 pd=1.64 ps=1.64 $ 105 fF: 8 switches (25 fF), 80 fF wire
+xdrive_q3b_p q3b q3_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ 2.5 times the nfet for hole mobility
 
 * fa
 xdrive_fa_n fa fa_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.15 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 $ 102 fF: 18 switches (22 fF), 80 fF wire
 xdrive_fa_p fa fa_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.27 l=0.15 ad=0.3683 as=0.3683 pd=3.12 ps=3.12 $ 2.5 times the nfet for hole mobility
-xdrive_fah_n fah fa_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 66 fF: 6 switches (26 fF), 40 fF wire
-xdrive_fah_p fah fa_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 2.5 times the nfet for hole mobility
-xdrive_fab_n fab fa_on vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 109 fF: 18 switches (29 fF), 80 fF wire
-xdrive_fab_p fab fa_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 $ 2.5 times the nfet for hole mobility
+xdrive_fah_n fah fa_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 66 fF: 6 switches (26 fF), 40 fF wire
+xdrive_fah_p fah fa_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 2.5 times the nfet for hole mobility
+xdrive_fab_n fab fa_late vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 109 fF: 18 switches (29 fF), 80 fF wire
+xdrive_fab_p fab fa_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 $ 2.5 times the nfet for hole mobility
 
 * fb
 xdrive_fb_n fb fb_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ 107 fF: 22 switches (27 fF), 80 fF wire
 xdrive_fb_p fb fb_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ 2.5 times the nfet for hole mobility
-xdrive_fbh_n fbh fb_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 63 fF: 6 switches (23 fF), 40 fF wire
-xdrive_fbh_p fbh fb_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 2.5 times the nfet for hole mobility
-xdrive_fbb_n fbb fb_on vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ 111 fF: 18 switches (31 fF), 80 fF wire
-xdrive_fbb_p fbb fb_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2.5 times the nfet for hole mobility
+xdrive_fbh_n fbh fb_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 63 fF: 6 switches (23 fF), 40 fF wire
+xdrive_fbh_p fbh fb_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 2.5 times the nfet for hole mobility
+xdrive_fbb_n fbb fb_late vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ 111 fF: 18 switches (31 fF), 80 fF wire
+xdrive_fbb_p fbb fb_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2.5 times the nfet for hole mobility
 
 * estimated wire loads
 cw_q0 q0 vss 120f

@@ -6,7 +6,7 @@ shown on a concrete case by reading and hand arithmetic. The table keeps the fai
 was, what changed, and the run that now covers it. A case marked "not covered yet" has no run behind
 it today and stands in ``signoff/pending`` until its part is built. R11 to R14 come from a second
 reading, of the change that moved the sequencer into d_cosim and set the chain's run-time budget,
-against the specification and the landed netlists. C1 was met on the first clock generator.
+against the specification and the landed netlists. C1 was met on the first clock generator, and C2 on the first staircase.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,13 @@ against the specification and the landed netlists. C1 was met on the first clock
      - A hand-written clock generator, and the chain's options chosen by measurement.
      - ``clkgen_gap`` at tt, ss_cold and ff_hot (rows ``clkgen_gap_min``, ``clkgen_drv_gap`` and
        ``clkgen_phase_faults``).
+   * - C2
+     - Every bottom-plate nfet of the filter and the hold buffer opened on the same clock edge as its
+       top-plate transmission gate, so part of that gate's channel charge, which follows the sampled
+       voltage, stayed on the capacitor. The staircase bent into an odd bow of about 2 LSB near a
+       quarter and three quarters of full scale, which codes 0, 511, 512 and 1023 cannot see.
+     - serious
+     - clkgen holds the h and b lines back by two long inverters (2.0 to 2.8 ns at tt, 3.3 to 4.1 ns at
+       ss_cold, 1.5 to 2.2 ns at ff_hot), so every bottom plate opens first. done follows the b line,
+       so the gaps between quarters stay as they were.
+     - ``stair`` at tt (row ``staircase``), and ``clkgen_gap`` at every corner for the gaps.

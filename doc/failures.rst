@@ -82,10 +82,22 @@ Clock generator flip-flop flipped by its own load
    corner under the chain's options.
 
 Staircase off the endpoint line
-   Still open. The staircase at tt lands on a smooth odd bow about the endpoint line, 1.9 LSB near
-   codes 273 and 750 in a stair run with trtol held at 1 (2.28 LSB in CI under xtrtol 7), while
-   codes 511 and 512 are within 0.02 LSB of the line.
-   A bow that crosses zero at mid-scale points at a signal-dependent charge in the differential path,
-   and the plain lvt transmission gates are the first suspects: their channel charge has a knee
-   near each end of the 0.6 to 1.2 V range, and the hold buffer's and the filter input's bottom-plate
-   switches open on the same phase as their top-plate switches. Not mended yet.
+   The staircase at tt landed on a smooth odd bow about the endpoint line, 1.9 LSB near codes 273
+   and 750 in a stair run with trtol held at 1 (2.28 LSB in CI under xtrtol 7), while codes 511 and
+   512 were within 0.02 LSB of the line. Codes held from power-up with the filter's nodes written out
+   showed the array's output share on the line within 0.1 LSB and the bow already at the first
+   integrator (1.65 LSB at code 273), so it came from the filter's switched capacitors. Every
+   bottom-plate nfet there opened on the same clock edge as its top-plate transmission gate, so part
+   of that gate's channel charge, which depends on the sampled voltage, stayed on the capacitor.
+   clkgen now holds the h and b lines back by two long inverters (2.0 to 2.8 ns at tt), so every
+   bottom plate opens first. The same held codes (0, 273, 750 and 1023 from power-up, 50 us at tt)
+   then sat within 0.22 LSB of the line, and within 0.06 LSB with a trial lag of 10 ns, which cost
+   8 ns of each phase.
+
+Clock generator bench near its time-out
+   The project's CI failed once in its spec check after 42 minutes, and the part of its output on
+   record does not name the item. In the two CI runs on fresh clones, clkgen_gap took 4.9 to 6.0
+   minutes beside the chain benches against its 6 minutes, and two of its runs made here with seven
+   runs sharing the machine passed 6 minutes, so it is the likely cause. Its ``minutes`` now comes
+   from the slowest run of the last CI run plus 25 %, and ``make test`` prints every failed item
+   that is not on the pending list after the pending list, where the end of CI's output shows it.

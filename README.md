@@ -12,7 +12,7 @@ HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from
 |---|---|---|---|
 | hemqad | blocks/hemqad.spice | top level | |
 | qdac_seq | rtl/qdac_seq.sv | 31 flip-flops, run in the chain as RTL in Icarus through ngspice's d_cosim | 0 |
-| clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap and line drivers, hand-written transistors | 136 |
+| clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap, top-plate lag and line drivers, hand-written transistors | 160 |
 | qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 172 |
 | qdac_core | blocks/qdac_core.spice | 22 unit MIM capacitors and their switches | 136 |
 | biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input | 134 |
@@ -20,7 +20,7 @@ HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from
 | ota | blocks/ota.spice | PMOS-input folded cascode with switched-capacitor CMFB | 37 |
 | bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers | 10 |
 
-The chain has 661 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. In this cut the mid-rail switches are plain lvt transmission gates and the clock boosters are not built, so each h line carries the plain phase of its q line. The array is not drawn yet.
+The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. In this cut the mid-rail switches are plain lvt transmission gates and the clock boosters are not built, so each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The array is not drawn yet.
 
 ## Results
 
