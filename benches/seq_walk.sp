@@ -1,9 +1,6 @@
 HEMQAD seq_walk: a single one walked through the sequencer's word, RTL in Icarus through d_cosim
 
-* sequencer models, as in the chain
-.model qdac_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/qdac_seq.vvp"]
-.model qdac_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model qdac_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.include $ROOT/benches/sequencer.inc
 
 vsup vdd 0 {vdd}
 
