@@ -33,7 +33,7 @@ test: all pytest
 	echo "== signoff/pending: figures and parts not yet met"; cat signoff/pending; \
 	if [ $$status -ne 0 ]; then \
 		echo "== failed, and not on the pending list:"; \
-		grep -h -E '^ +fail ' build/*.signoff.log | grep -v -F '[open:' || echo "(no item line; see the logs above)"; \
+		grep -h -E '^ +(fail|error) ' build/*.signoff.log | grep -v -F '[open:' || echo "(no item line; see the logs above)"; \
 	fi; exit $$status
 
 clean:
