@@ -40,7 +40,7 @@ clean:
 	rm -rf build
 
 # codes under the chain's transient options and under the reference options, at three corners;
-# a reference run takes an hour or more, so this is run by hand and recorded, never in CI
+# a reference run takes about 4.5 hours on one core, so this is run by hand and recorded, never in CI
 OPTIONS_DIR ?= build/options
 OPTIONS_CORNERS ?= tt ss_cold ff_hot
 OPTIONS_JOBS ?= 6

@@ -105,7 +105,7 @@ against the specification and the landed netlists. C1 was met on the first clock
        parallel stair runs slowed every other run.
      - serious
      - The rate is timed on code 512 at ss_cold, every ``minutes`` is the measured time plus 25 %,
-       and the stair bench counts as four cores. Where CI passes 30 minutes the rate target gives,
+       and the plan counts the stair bench as four cores. signoff schedules it as one, so ten chain runs share eight cores in CI. Where CI passes 30 minutes the rate target gives,
        never a row.
      - The timed slice (``benches/recorded.toml``, bench ``rate``), each chain bench's time and CI's
        wall time in the README.

@@ -24,23 +24,23 @@ The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and was printed by the CI run of `.ci/run` on a fresh clone of this revision (`signoff run signoff/hemqad.toml`, called by `make test`). One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
+Every figure below is from the schematic (no layout exists yet) and was printed by the CI run of `.ci/run` on a fresh clone of commit 3e17eb1 (`signoff run signoff/hemqad.toml`, called by `make test`), which ended SIGNOFF OPEN with exit 0; the commit after it changes only the `minutes`, this README, signoff/pending and doc/. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Settled-code error, codes 0, 511, 512, 1023 (LSB) | codes | 0.0140 | 0.0057 | 0.0543 | 1 at tt, 1.5 at every corner |
-| Settled-code error, three fixed-seed mismatch samples at tt (LSB) | codes | 0.268 / 0.156 / 0.115 | | | 1 max |
-| Difference between the two holds at a steady code (LSB) | codes | 0.028 | 0.007 | 0.001 | |
-| First integrator's input common mode while converting (V) | codes | 0.452 | 0.455 | 0.451 | |
-| Power from the supply and both references (mW) | codes | 1.331 | 0.842 | 2.166 | 3.5 max at tt |
-| Staircase, 16 codes, largest error from the endpoint line (LSB) | stair | 2.279 (missed) | | | 1 max |
+| Settled-code error, codes 0, 511, 512, 1023 (LSB) | codes | 0.0289 | 0.0213 | 0.0290 | 1 at tt, 1.5 at every corner |
+| Settled-code error, three fixed-seed mismatch samples at tt (LSB) | codes | 0.061 / 0.053 / 0.159 | | | 1 max |
+| Difference between the two holds at a steady code (LSB) | codes | 0.058 | 0.043 | 0.058 | |
+| First integrator's input common mode while converting (V) | codes | 0.450 | 0.454 | 0.447 | |
+| Power from the supply and both references (mW) | codes | 1.332 | 0.843 | 2.167 | 3.5 max at tt |
+| Staircase, 16 codes, largest error from the endpoint line (LSB) | stair | 0.242 | | | 1 max |
 | OTA DC gain, worst over -20 / 27 / 85 C (dB) | ota_ac | 66.2 | 66.7 | 63.9 | 60 min |
 | Differential loop phase margin, worst over temperature (deg) | ota_ac | 69.1 | 71.6 | 67.3 | 50 min |
 | Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 64.4 | 63.6 | 65.1 | 50 min |
 | Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns) | ota_settle | 46.2 | 72.7 | 34.4 | 100 max |
 | Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66 | 8.70 | 8.63 | 20 max |
-| Smallest gap between phases (ns) | clkgen_gap | 4.41 | 6.37 | 3.73 | 2 min |
-| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 4.63 | 6.46 | 4.05 | 2 min |
+| Smallest gap between phases (ns) | clkgen_gap | 4.40 | 6.36 | 3.71 | 2 min |
+| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 4.97 | 7.07 | 4.15 | 2 min |
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 | | | 0 max |
 
@@ -48,32 +48,32 @@ The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each
 
 ![Staircase at tt, schematic](doc/stair.png)
 
-The staircase misses its row. The four stair runs land on a smooth odd bow about the endpoint line, largest near a quarter and three quarters of full scale, so the codes bench (0, 511, 512, 1023) cannot see it. Its cause is not found yet, and the row stands in signoff/pending with its figure.
+The staircase meets its row. An earlier cut missed it by a smooth odd bow of about 2 LSB near a quarter and three quarters of full scale, which the codes bench (0, 511, 512, 1023) cannot see: every bottom-plate switch of the filter and the hold buffer opened on the same clock edge as its top-plate gate. clkgen now holds the top-plate lines back by two long inverters (C2 in doc/design_review.rst, and doc/failures.rst).
 
 ## Simulator options
 
-Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs codes under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step) at tt, ss_cold and ff_hot, and fails where err_lsb differs by more than 0.05 LSB.
+Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs codes under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot, and fails where err_lsb differs by more than 0.05 LSB.
 
 | Corner | err_lsb, chain options | err_lsb, reference | Run time, chain options |
 |---|---|---|---|
-| tt | 0.0140 | not finished | 29.4 min |
-| ss_cold | 0.0057 | not finished | 27.3 min |
-| ff_hot | 0.0543 | not finished | 30.7 min |
+| tt | 0.0289 | not finished | 39.2 min |
+| ss_cold | 0.0213 | not finished | 35.7 min |
+| ff_hot | 0.0290 | not finished | 37.3 min |
 
-These come from `make options-check`, with nine runs sharing the machine's 8 cores. The reference runs had not finished after 108 minutes and were stopped, so the 0.05 LSB agreement is not shown yet and stands in signoff/pending. The same stair bench run once with trtol held at 1 (its four runs took 35 to 36 minutes, two at a time) gave 1.909 LSB against 2.279 LSB under `xtrtol` 7, and single codes moved by up to 1.27 mV (code 409), so `xtrtol` 7 is suspect until the reference runs decide.
+These come from `make options-check` on the circuit with the top-plate lag, with six to nine runs sharing the machine's 8 cores. The three reference runs had used 100 minutes of processor time each, without finishing, when they were stopped to leave the cores to CI. From the options table of an earlier cut they need about seven times the chain options' time, near 4.5 hours each, so the 0.05 LSB agreement, and with it `xtrtol` 7, is not shown yet and stands in signoff/pending. On the earlier cut with the bow, the stair bench moved single codes by up to 1.27 mV between `xtrtol` 7 and trtol 1; it has not been run with trtol 1 since.
 
 ## Run time
 
-The chain holds 661 MOSFET instances against a budget of 700. Its rate misses the budget of 3.5 s per simulated microsecond. `make rate` (a 20 us slice at code 512, ss_cold, one thread, nine runs sharing 8 cores) took 172 s, 8.6 s per simulated microsecond, with 33,314 Newton iterations over 5,115 accepted timepoints. Matrix load, the MOSFET model evaluations, took 80 % of the analysis time and factoring 10 %, so only fewer instances or fewer timepoints would close the gap. The same slice took 13.6 s per microsecond before `xtrtol` was set.
+The chain holds 685 MOSFET instances against a budget of 700. Its rate misses the budget of 3.5 s per simulated microsecond. `make rate` (a 20 us slice at code 512, ss_cold, one thread, on the machine with no other run) took 156 s, 7.8 s per simulated microsecond, with 44,574 Newton iterations over 6,877 accepted and 2,280 rejected timepoints. Matrix load, the MOSFET model evaluations, took 75 % of the analysis time and factoring 12 %. About 80 of the 96 timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns, so only fewer instances or fewer switching events would close the gap. The top-plate lag added 43 % to the timepoints; a trial lag on the falling edges alone did not bring them down. Before the lag the same slice took 4.6 s per microsecond on a near-idle machine.
 
 | Bench | Runs in CI | Measured in the last CI run | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 35.1 to 37.5 min | 49 |
-| stair | four runs of 150 us at once, at tt | 26.4 to 27.6 min | 39 |
-| clkgen_gap | tt, ss_cold, ff_hot | 2 to 4 min | 6 |
-| seq_walk | tt | under 10 s | 1 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 49.7 to 52.0 min | 65 |
+| stair | four runs of 151 us at once, at tt | 39.3 to 40.1 min | 51 |
+| clkgen_gap | tt, ss_cold, ff_hot | 7.1 to 8.0 min | 11 |
+| seq_walk | tt | 2 s | 1 |
 
-The last CI run of `.ci/run` on a fresh clone took 39 minutes on 8 cores, against the aim of 30. The chain runs set it, and the rows are kept over the run time. Each `minutes` is the longest time of the CI run before it (38.9 and 31.2 minutes, beside five other runs at low priority) plus 25 %.
+The last CI run of `.ci/run` on a fresh clone took 53 minutes on 8 cores, against the aim of 30. The chain runs set it: signoff counts the stair bench as one core while it runs four, so ten chain runs share the eight cores for 40 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that CI run plus 25 %, rounded up. An earlier CI run with the references of the options check beside it, thirteen runs on eight cores, ran past the earlier `minutes` and failed on their time-outs: a chain bench's time follows the load of the machine, not only the circuit.
 
 ## Use
 
@@ -82,7 +82,7 @@ The last CI run of `.ci/run` on a fresh clone took 39 minutes on 8 cores, agains
 | `make` | compiles the sequencer RTL for Icarus (build/qdac_seq.vvp) |
 | `make test` | builds, runs pytest, runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make sim` | runs the codes bench at tt and its mismatch samples, printing its figures |
-| `make options-check` | the options check above, about two hours on six cores; recorded here, never run in CI |
+| `make options-check` | the options check above; its reference runs take about 4.5 hours each on one core, so it is run by hand and recorded, never in CI |
 | `make rate` | the timed 20 us slice at code 512, ss_cold, one thread |
 | `make stair-plot STAIR_RUN=FOLDER` | doc/stair.png from the records of a stair run |
 | `make stimulus` | regenerates the data-bit sources of the codes and stair benches |
