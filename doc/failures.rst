@@ -92,7 +92,7 @@ Staircase off the endpoint line
    clkgen now holds the h and b lines back by two long inverters (2.0 to 2.8 ns at tt), so every
    bottom plate opens first. The same held codes (0, 273, 750 and 1023 from power-up, 50 us at tt)
    then sat within 0.22 LSB of the line, and within 0.06 LSB with a trial lag of 10 ns, which cost
-   8 ns of each phase. The stair bench in CI then gave 0.242 LSB.
+   8 ns of each phase. The stair bench in CI then gave 0.2416 LSB.
 
 Clock generator bench near its time-out
    The project's CI failed once in its spec check after 42 minutes, and the part of its output on

@@ -29,18 +29,18 @@ Every figure below is from the schematic (no layout exists yet) and was printed 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Settled-code error, codes 0, 511, 512, 1023 (LSB) | codes | 0.0289 | 0.0213 | 0.0290 | 1 at tt, 1.5 at every corner |
-| Settled-code error, three fixed-seed mismatch samples at tt (LSB) | codes | 0.061 / 0.053 / 0.159 | | | 1 max |
-| Difference between the two holds at a steady code (LSB) | codes | 0.058 | 0.043 | 0.058 | |
-| First integrator's input common mode while converting (V) | codes | 0.450 | 0.454 | 0.447 | |
-| Power from the supply and both references (mW) | codes | 1.332 | 0.843 | 2.167 | 3.5 max at tt |
-| Staircase, 16 codes, largest error from the endpoint line (LSB) | stair | 0.242 | | | 1 max |
-| OTA DC gain, worst over -20 / 27 / 85 C (dB) | ota_ac | 66.2 | 66.7 | 63.9 | 60 min |
-| Differential loop phase margin, worst over temperature (deg) | ota_ac | 69.1 | 71.6 | 67.3 | 50 min |
-| Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 64.4 | 63.6 | 65.1 | 50 min |
-| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns) | ota_settle | 46.2 | 72.7 | 34.4 | 100 max |
-| Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66 | 8.70 | 8.63 | 20 max |
-| Smallest gap between phases (ns) | clkgen_gap | 4.40 | 6.36 | 3.71 | 2 min |
-| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 4.97 | 7.07 | 4.15 | 2 min |
+| Settled-code error, three fixed-seed mismatch samples at tt (LSB) | codes | 0.0610 / 0.0531 / 0.1593 | | | 1 max |
+| Difference between the two holds at a steady code (LSB) | codes | 0.0578 | 0.0425 | 0.0580 | |
+| First integrator's input common mode while converting (V) | codes | 0.4500 | 0.4536 | 0.4468 | |
+| Power from the supply and both references (mW) | codes | 1.3315 | 0.8425 | 2.1672 | 3.5 max at tt |
+| Staircase, 16 codes, largest error from the endpoint line (LSB) | stair | 0.2416 | | | 1 max |
+| OTA DC gain, worst over -20 / 27 / 85 C (dB) | ota_ac | 66.2164 | 66.7398 | 63.8837 | 60 min |
+| Differential loop phase margin, worst over temperature (deg) | ota_ac | 69.0762 | 71.6477 | 67.2508 | 50 min |
+| Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 64.4156 | 63.6452 | 65.0804 | 50 min |
+| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns) | ota_settle | 46.16 | 72.65 | 34.42 | 100 max |
+| Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66334 | 8.70272 | 8.63391 | 20 max |
+| Smallest gap between phases (ns) | clkgen_gap | 4.402 | 6.359 | 3.712 | 2 min |
+| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 4.973 | 7.068 | 4.146 | 2 min |
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 | | | 0 max |
 
