@@ -39,13 +39,13 @@ test: all pytest
 clean:
 	rm -rf build
 
-# codes under the chain's transient options and under the reference options, at three corners;
-# a reference run takes about 4.5 hours on one core, so this is run by hand and recorded, never in CI
+# the four codes of the codes bench as four one-code runs, under the chain's transient options and
+# under the reference options, at three corners; a reference corner takes about 1.5 hours on four
+# cores, so this is run by hand and recorded, never in CI
 OPTIONS_DIR ?= build/options
 OPTIONS_CORNERS ?= tt ss_cold ff_hot
-OPTIONS_JOBS ?= 6
-OPTIONS_DECK.chosen := benches/codes.sp
-OPTIONS_DECK.reference := benches/codes_reference.sp
+OPTIONS_JOBS ?= 2
+OPTIONS_CODES := 0,511,512,1023
 OPTIONS_RUNS := $(foreach corner,$(OPTIONS_CORNERS),$(OPTIONS_DIR)/chosen.$(corner) $(OPTIONS_DIR)/reference.$(corner))
 
 .PHONY: options-check options-runs stair-plot rate $(OPTIONS_RUNS)
@@ -56,11 +56,12 @@ options-check: all
 
 options-runs: $(OPTIONS_RUNS)
 
-# a failed run leaves no figure, which the comparison reports
+# each target runs four ngspice, one thread each; a failed run leaves no figure, which the
+# comparison reports
 $(OPTIONS_RUNS):
 	@mkdir -p $(OPTIONS_DIR)
-	-signoff sim benches/recorded.toml codes -D codes_deck=$(OPTIONS_DECK.$(basename $(notdir $@))) \
-		--corner $(patsubst .%,%,$(suffix $@)) --samples 0 --out $@ > $@.log 2>&1
+	-signoff sim benches/recorded.toml code_$(basename $(notdir $@)) --corner $(patsubst .%,%,$(suffix $@)) \
+		--samples 0 --at code=$(OPTIONS_CODES) -j 4 --out $@ > $@.log 2>&1
 
 # staircase plot from the records of a stair run
 STAIR_RUN ?= build/signoff/hemqad/spec/stair/tt

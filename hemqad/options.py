@@ -1,32 +1,58 @@
-"""err_lsb of codes under the chain's transient options against the reference: python3 -m hemqad.options FOLDER [CORNER ...]"""
+"""err_lsb of codes under the chain's transient options against the reference: python3 -m hemqad.options FOLDER [CORNER ...]
 
-import csv
+Each option set runs the four codes of the codes bench as four one-code runs side by side
+(benches/code_one.sp, benches/code_one_reference.sp), so that a reference corner takes the time
+of one code. Their held means are joined into one endpoint line, as the codes bench draws it.
+"""
+
 import math
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from . import chain, schedule
 from .linearity import MeasurementError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUNS = ("chosen", "reference")
-ROW = "settled_error"       # the row of codes.err_lsb that is judged at every corner
 LIMIT = 0.05                # LSB
+FIGURE = re.compile(r"^\s*(code|hold0_v|hold1_v)\s*=\s*(\S+)\s*$")
 
 
-def err_lsb(folder, corner):
-    """The row's figure at the corner in the values that `signoff sim --out folder` left, or None."""
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
+def held(post_log):
+    """(code, [hold0, hold1]) from a one-code run's post.log, or None where a figure is missing."""
+    if not post_log.is_file():
         return None
-    with open(path, newline="") as stream:
-        for entry in csv.DictReader(stream):
-            if entry.get("row") == ROW and (entry.get("where") or "").split(" ")[0] == corner:
-                try:
-                    value = float(entry["value"])
-                except (TypeError, ValueError):
-                    return None
-                return value if math.isfinite(value) else None
-    return None
+    figures = {}
+    for line in post_log.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                return None
+    if set(figures) != {"code", "hold0_v", "hold1_v"} or not all(map(math.isfinite, figures.values())):
+        return None
+    return int(figures["code"]), [figures["hold0_v"], figures["hold1_v"]]
+
+
+def err_lsb(folder, corner, run):
+    """The joined err_lsb of the one-code runs that `signoff sim --out folder` left, or None."""
+    runs = sorted((Path(folder) / "spec" / f"code_{run}").glob(f"{corner}_code_*"))
+    records = [held(path / "post.log") for path in runs]
+    if len(records) != len(schedule.CODES) or None in records:
+        return None
+    codes = [code for code, _ in records]
+    if sorted(codes) != sorted(schedule.CODES):
+        return None
+    means = np.array([means for _, means in records]).T
+    try:
+        error, _ = chain.worst_error(*chain.joined([(codes, means)]))
+    except MeasurementError:
+        return None
+    return error
 
 
 def compare(chosen, reference, corners=CORNERS, limit=LIMIT):
@@ -52,7 +78,7 @@ def main(argv):
     if not argv:
         raise MeasurementError("usage: python3 -m hemqad.options FOLDER [CORNER ...]")
     folder, corners = Path(argv[0]), tuple(argv[1:]) or CORNERS
-    figures = {run: {corner: err_lsb(folder / f"{run}.{corner}", corner) for corner in corners} for run in RUNS}
+    figures = {run: {corner: err_lsb(folder / f"{run}.{corner}", corner, run) for corner in corners} for run in RUNS}
     lines, problems = compare(figures["chosen"], figures["reference"], corners)
     print("\n".join(lines))
     for problem in problems:

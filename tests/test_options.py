@@ -3,13 +3,16 @@ import pytest
 from hemqad import options
 
 
-def write_values(folder, corner, value, row="settled_error"):
-    (folder / "spec").mkdir(parents=True)
-    (folder / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\n"
-        f"settled_error_typical,{corner},{value},LSB,schematic\n"
-        f"{row},{corner},{value},LSB,schematic\n"
-        f"power,{corner},1.8,mW,schematic\n")
+LSB = 1e-3    # volts of the made-up chain's step
+
+
+def write_runs(folder, corner, run, error, codes=(0, 511, 512, 1023), last="hold1_v"):
+    """One-code run folders whose held means put code 511 `error` LSB off the endpoint line."""
+    for code in codes:
+        path = folder / "spec" / f"code_{run}" / f"{corner}_code_{code}.0"
+        path.mkdir(parents=True)
+        value = -0.5 + LSB * (code + (error if code == 511 else 0))
+        path.joinpath("post.log").write_text(f"code = {code}\nhold0_v = {value:.9f}\n{last} = {value:.9f}\n")
 
 
 @pytest.mark.parametrize("chosen, reference", [(0.3, 0.2499), (0.2499, 0.3), (0.01, -0.0401)])
@@ -41,19 +44,24 @@ def test_a_missing_figure_fails(missing):
     assert lines[2].split()[-1] == "-"
 
 
-def test_figures_are_read_from_each_run_folder(tmp_path):
-    for run, value in (("chosen", 0.42), ("reference", 0.40)):
-        write_values(tmp_path / f"{run}.tt", "tt", value)
-    write_values(tmp_path / "chosen.ff_hot", "ff_hot", 0.1)
-    write_values(tmp_path / "reference.ff_hot", "ff_hot", "nan")
-    assert options.err_lsb(tmp_path / "chosen.tt", "tt") == pytest.approx(0.42)
-    assert options.err_lsb(tmp_path / "reference.ff_hot", "ff_hot") is None
-    assert options.err_lsb(tmp_path / "chosen.ss_cold", "ss_cold") is None
-    assert options.err_lsb(tmp_path / "chosen.tt", "ff_hot") is None
+def test_figures_are_joined_from_the_four_one_code_runs(tmp_path):
+    write_runs(tmp_path / "chosen.tt", "tt", "chosen", 0.42)
+    write_runs(tmp_path / "reference.tt", "tt", "reference", 0.40)
+    write_runs(tmp_path / "chosen.ff_hot", "ff_hot", "chosen", 0.1)
+    write_runs(tmp_path / "reference.ff_hot", "ff_hot", "reference", 0.1, last="hold1_v_missing")
+    assert options.err_lsb(tmp_path / "chosen.tt", "tt", "chosen") == pytest.approx(0.42, abs=1e-5)
+    assert options.err_lsb(tmp_path / "reference.ff_hot", "ff_hot", "reference") is None
+    assert options.err_lsb(tmp_path / "chosen.ss_cold", "ss_cold", "chosen") is None
+    assert options.err_lsb(tmp_path / "chosen.tt", "ff_hot", "chosen") is None
     assert options.main([str(tmp_path), "tt"]) == 0
     assert options.main([str(tmp_path), "tt", "ff_hot"]) == 1
 
 
-def test_a_folder_without_the_row_gives_no_figure(tmp_path):
-    write_values(tmp_path / "chosen.tt", "tt", 0.2, row="something_else")
-    assert options.err_lsb(tmp_path / "chosen.tt", "tt") is None
+def test_a_corner_short_of_a_code_gives_no_figure(tmp_path):
+    write_runs(tmp_path / "chosen.tt", "tt", "chosen", 0.2, codes=(0, 511, 1023))
+    assert options.err_lsb(tmp_path / "chosen.tt", "tt", "chosen") is None
+
+
+def test_a_run_of_another_code_gives_no_figure(tmp_path):
+    write_runs(tmp_path / "chosen.tt", "tt", "chosen", 0.2, codes=(0, 511, 513, 1023))
+    assert options.err_lsb(tmp_path / "chosen.tt", "tt", "chosen") is None
