@@ -40,11 +40,11 @@ clean:
 	rm -rf build
 
 # the four codes of the codes bench as four one-code runs, under the chain's transient options and
-# under the reference options, at three corners; a reference corner takes about 1.5 hours on four
-# cores, so this is run by hand and recorded, never in CI
+# under the reference options, at three corners; the reference runs took 87 minutes with twenty
+# runs sharing 8 cores, so this is run by hand and recorded, never in CI
 OPTIONS_DIR ?= build/options
 OPTIONS_CORNERS ?= tt ss_cold ff_hot
-OPTIONS_JOBS ?= 2
+OPTIONS_JOBS ?= 6
 OPTIONS_CODES := 0,511,512,1023
 OPTIONS_RUNS := $(foreach corner,$(OPTIONS_CORNERS),$(OPTIONS_DIR)/chosen.$(corner) $(OPTIONS_DIR)/reference.$(corner))
 

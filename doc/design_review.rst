@@ -113,10 +113,11 @@ against the specification and the landed netlists. C1 was met on the first clock
      - One held code cannot bound the simulator's error on err_lsb, which is a difference between
        four codes and their endpoint line.
      - serious
-     - ``make options-check`` runs codes with the chain's options and with reltol 1e-4 and a 1 ns
-       step at tt, ss_cold and ff_hot, and fails where err_lsb differs by more than 0.05 LSB.
-     - ``make options-check``. Its runs under the chain's options are recorded in the README, and
-       its reference runs have not finished, so the case stands in ``signoff/pending``.
+     - ``make options-check`` runs the four codes of codes, one run each, with the chain's options
+       and with reltol 1e-4 and a 1 ns step at tt, ss_cold and ff_hot, joins them into one endpoint
+       line, and fails where err_lsb differs by more than 0.05 LSB.
+     - ``make options-check``, run by hand and recorded in the README: the two agree within
+       0.001 LSB at every corner.
    * - C1
      - The first kit-cell clock generator skipped quarters at ff_hot under reltol 1e-3 with the
        trapezoidal rule, and the chain stopped converting.

@@ -70,8 +70,10 @@ Sequencer stages loading twice
 XSPICE devices halve the chain's speed
    Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, which doubled the
    timepoints once the sequencer's bridges were in. The chain decks set ``xtrtol`` back to 7. The
-   stair bench under xtrtol 7 moved single codes by up to 1.27 mV against trtol 1, so the setting
-   waits on the reference runs of the options check.
+   stair bench under xtrtol 7 moved single codes by up to 1.27 mV against trtol 1 on the cut with
+   the bow. On the circuit with the top-plate lag, the options check's reference runs (trtol 1
+   among their options) put err_lsb within 0.001 LSB of the chain's options at tt, ss_cold and
+   ff_hot.
 
 Clock generator flip-flop flipped by its own load
    In the first hand-written clock generator, flip-flop B never changed state under the chain's

@@ -52,15 +52,15 @@ The staircase meets its row. An earlier cut missed it by a smooth odd bow of abo
 
 ## Simulator options
 
-Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs codes under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot, and fails where err_lsb differs by more than 0.05 LSB.
+Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs the four codes of the codes bench (0, 511, 512 and 1023, 50 words each from power-up) under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot. Each code is its own run (benches/code_one.sp and benches/code_one_reference.sp), so that a reference corner takes the time of one code on four threads, and the four codes' held means are joined into one endpoint line, as the codes bench draws it. The check fails where err_lsb differs by more than 0.05 LSB.
 
-| Corner | err_lsb, chain options | err_lsb, reference | Run time, chain options |
-|---|---|---|---|
-| tt | 0.0289 | not finished | 39.2 min |
-| ss_cold | 0.0213 | not finished | 35.7 min |
-| ff_hot | 0.0290 | not finished | 37.3 min |
+| Corner | err_lsb, chain options | err_lsb, reference | Difference | Run time, chain options | Run time, reference |
+|---|---|---|---|---|---|
+| tt | 0.0287 | 0.0278 | +0.0009 | 23.4 to 24.1 min | 86.8 to 87.3 min |
+| ss_cold | 0.0212 | 0.0211 | +0.0001 | 28.5 to 28.7 min | 85.7 to 87.7 min |
+| ff_hot | 0.0294 | 0.0295 | -0.0001 | 29.8 to 30.6 min | 84.5 to 86.4 min |
 
-These come from `make options-check` on the circuit with the top-plate lag, with six to nine runs sharing the machine's 8 cores. The three reference runs had used 100 minutes of processor time each, without finishing, when they were stopped to leave the cores to CI. From the options table of an earlier cut they need about seven times the chain options' time, near 4.5 hours each, so the 0.05 LSB agreement, and with it `xtrtol` 7, is not shown yet and stands in signoff/pending. On the earlier cut with the bow, the stair bench moved single codes by up to 1.27 mV between `xtrtol` 7 and trtol 1; it has not been run with trtol 1 since.
+These come from the runs of `make options-check` on the circuit with the top-plate lag: the twelve reference runs and the four runs of the chain options at tt started at once, and those at ss_cold and ff_hot 24 minutes later, up to twenty runs of one thread on the machine's 8 cores, so the times show the sharing more than the options. The chain options agree with the reference within 0.001 LSB at every corner, and so does `xtrtol` 7 with trtol 1. Joined from one-code runs, err_lsb under the chain options is within 0.0004 LSB of the codes bench in CI (0.0289, 0.0213 and 0.0290). The stair bench has not been run under the reference options; on the earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
 
 ## Run time
 
@@ -82,7 +82,7 @@ The last CI run of `.ci/run` on a fresh clone took 53 minutes on 8 cores, agains
 | `make` | compiles the sequencer RTL for Icarus (build/qdac_seq.vvp) |
 | `make test` | builds, runs pytest, runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make sim` | runs the codes bench at tt and its mismatch samples, printing its figures |
-| `make options-check` | the options check above; its reference runs take about 4.5 hours each on one core, so it is run by hand and recorded, never in CI |
+| `make options-check` | the options check above, 24 runs of one thread; its reference runs took 87 minutes sharing 8 cores, so it is run by hand and recorded, never in CI |
 | `make rate` | the timed 20 us slice at code 512, ss_cold, one thread |
 | `make stair-plot STAIR_RUN=FOLDER` | doc/stair.png from the records of a stair run |
 | `make stimulus` | regenerates the data-bit sources of the codes and stair benches |
