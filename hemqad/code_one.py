@@ -15,7 +15,10 @@ def code():
     text = os.environ.get("SIGNOFF_CODE")
     if text is None:
         raise MeasurementError("SIGNOFF_CODE is not set: run the bench with --at code=N")
-    value = float(text)
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"code {text} is not a number") from None
     if value != int(value) or not 0 <= value <= 1023:
         raise MeasurementError(f"code {text} is not a 10-bit code")
     return int(value)
