@@ -24,7 +24,7 @@ The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and was printed by the CI run of `.ci/run` on a fresh clone of commit 6fd374c (`signoff run signoff/hemqad.toml`, called by `make test`), which ended SIGNOFF OPEN with exit 0; the commit after it changes only the codes bench's `minutes`, this README and signoff/pending. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
+Every figure below is from the schematic (no layout exists yet) and was printed by the CI run of `.ci/run` on a fresh clone of commit 186588d (`signoff run signoff/hemqad.toml`, called by `make test`), which ended SIGNOFF OPEN with exit 0, with the same figures as the run of 6fd374c before it; the commit after it changes only the `minutes` of codes and stair, this README and signoff/pending. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -68,12 +68,12 @@ The chain holds 685 MOSFET instances against a budget of 700. Its rate misses th
 
 | Bench | Runs in CI | Measured in the last CI run | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 50.0 to 55.6 min | 70 |
-| stair | four runs of 151 us at once, at tt | 40.8 min | 51 |
-| clkgen_gap | tt, ss_cold, ff_hot | 7.2 to 8.0 min | 11 |
-| seq_walk | tt | 3 s | 1 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 53.5 to 57.5 min | 72 |
+| stair | four runs of 151 us at once, at tt | 43.9 min | 55 |
+| clkgen_gap | tt, ss_cold, ff_hot | 8.0 to 8.8 min | 11 |
+| seq_walk | tt | 2 s | 1 |
 
-The last CI run of `.ci/run` on a fresh clone took 56 minutes on 8 cores, against the aim of 30. The chain runs set it: signoff counts the stair bench as one core while it runs four, so ten chain runs share the eight cores for 40 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that CI run plus 25 %, rounded up. An earlier CI run with the references of the options check beside it, thirteen runs on eight cores, ran past the earlier `minutes` and failed on their time-outs: a chain bench's time follows the load of the machine, not only the circuit.
+The last CI run of `.ci/run` on a fresh clone took 58 minutes on 8 cores, against the aim of 30. The chain runs set it: signoff counts the stair bench as one core while it runs four, so ten chain runs share the eight cores for 40 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that CI run plus 25 %, rounded up; the run before it, of 6fd374c, took 56 minutes, with codes at 50.0 to 55.6 min and stair at 40.8. An earlier CI run with the references of the options check beside it, thirteen runs on eight cores, ran past the earlier `minutes` and failed on their time-outs: a chain bench's time follows the load of the machine, not only the circuit.
 
 ## Use
 
