@@ -66,14 +66,14 @@ These come from the runs of `make options-check` on the circuit with the top-pla
 
 The chain holds 685 MOSFET instances against a budget of 700. Its rate misses the budget of 3.5 s per simulated microsecond. `make rate` (a 20 us slice at code 512, ss_cold, one thread, on the machine with no other run) took 156 s, 7.8 s per simulated microsecond, with 44,574 Newton iterations over 6,877 accepted and 2,280 rejected timepoints. Matrix load, the MOSFET model evaluations, took 75 % of the analysis time and factoring 12 %. About 80 of the 96 timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns, so only fewer instances or fewer switching events would close the gap. The top-plate lag added 43 % to the timepoints; a trial lag on the falling edges alone did not bring them down. Before the lag the same slice took 4.6 s per microsecond on a near-idle machine.
 
-| Bench | Runs in CI | Measured in the last CI run | `minutes` |
+| Bench | Runs in CI | Measured in the CI run of 186588d | `minutes` |
 |---|---|---|---|
 | codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 53.5 to 57.5 min | 72 |
 | stair | four runs of 151 us at once, at tt | 43.9 min | 55 |
 | clkgen_gap | tt, ss_cold, ff_hot | 8.0 to 8.8 min | 11 |
 | seq_walk | tt | 2 s | 1 |
 
-The last CI run of `.ci/run` on a fresh clone took 58 minutes on 8 cores, against the aim of 30. The chain runs set it: signoff counts the stair bench as one core while it runs four, so ten chain runs share the eight cores for 40 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that CI run plus 25 %, rounded up; the run before it, of 6fd374c, took 56 minutes, with codes at 50.0 to 55.6 min and stair at 40.8. An earlier CI run with the references of the options check beside it, thirteen runs on eight cores, ran past the earlier `minutes` and failed on their time-outs: a chain bench's time follows the load of the machine, not only the circuit.
+The CI run of `.ci/run` on a fresh clone of 186588d took 58 minutes on 8 cores, against the aim of 30, and the last, of e8900c0 with these `minutes`, took 56 minutes, printed the same figures and ended SIGNOFF OPEN with exit 0 (codes 51.6 to 55.5 min, stair 40.1, clkgen_gap 7.1 to 7.6). The chain runs set it: signoff counts the stair bench as one core while it runs four, so ten chain runs share the eight cores for 40 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that CI run plus 25 %, rounded up; the run before it, of 6fd374c, took 56 minutes, with codes at 50.0 to 55.6 min and stair at 40.8. An earlier CI run with the references of the options check beside it, thirteen runs on eight cores, ran past the earlier `minutes` and failed on their time-outs: a chain bench's time follows the load of the machine, not only the circuit.
 
 ## Use
 
