@@ -5,10 +5,8 @@ The options check joins the four codes' means into one endpoint line, as the cod
 
 import os
 
-from . import chain
+from . import chain, schedule
 from .linearity import MeasurementError
-
-WORDS = 50
 
 
 def code():
@@ -27,7 +25,7 @@ def code():
 def main():
     value = code()
     data = chain.load("code_one")
-    means = chain.held_means(data, (value,), WORDS)
+    means = chain.held_means(data, (value,), schedule.CODES_SAMPLES)
     print(f"code = {value}")
     for hold in range(2):
         print(f"hold{hold}_v = {means[hold, 0]:.7f}")

@@ -42,14 +42,14 @@ def err_lsb(folder, corner, run):
     """The joined err_lsb of the one-code runs that `signoff sim --out folder` left, or None."""
     runs = sorted((Path(folder) / "spec" / f"code_{run}").glob(f"{corner}_code_*"))
     records = [held(path / "post.log") for path in runs]
-    if len(records) != len(schedule.CODES) or None in records:
+    if None in records:
         return None
     codes = [code for code, _ in records]
     if sorted(codes) != sorted(schedule.CODES):
         return None
     means = np.array([means for _, means in records]).T
     try:
-        error, _ = chain.worst_error(*chain.joined([(codes, means)]))
+        error, _ = chain.worst_error(codes, means)
     except MeasurementError:
         return None
     return error
