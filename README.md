@@ -44,7 +44,7 @@ Every figure below is from the schematic (no layout exists yet) and was printed 
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 | | | 0 max |
 
-The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner. The ripple row is the check of R5 in the design review. The staircase plot (doc/stair.png, `make stair-plot` on that run) shows the held output against code with the endpoint line and the error of each hold.
+The ripple and common-mode figures, and power at ss_cold and ff_hot, are no rows of the specification: the codes bench's post-script printed them in that run (build/signoff/hemqad/spec/codes/CORNER/post.log), so report.json does not hold them. The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner. The ripple row is the check of R5 in the design review. The staircase plot (doc/stair.png, `make stair-plot` on that run) shows the held output against code with the endpoint line and the error of each hold.
 
 ![Staircase at tt, schematic](doc/stair.png)
 
