@@ -13,6 +13,7 @@ include rtl/rtl.mk
 stimulus:
 	$(PYTHON) -m hemqad.stimulus codes > benches/codes_data.inc
 	$(PYTHON) -m hemqad.stimulus stair > benches/stair_data.inc
+	$(PYTHON) -m hemqad.stimulus core > benches/core_data.inc
 
 sim: all
 	signoff sim signoff/hemqad.toml codes --corner tt

@@ -1,8 +1,7 @@
 * Switched-capacitor Bessel biquad, 30 kHz at 2 MHz, with a split charge-sharing input
 
-.subckt biquad vdd vss inp inn outp outn vcm vcmi ib1 ib2 q0 q1 q2 q3 q0b q1b q2b q3b fa fb fab fbb q0h q1h q2h q3h fah fbh
-
-* outp/outn are valid (held) in q0 and q2, and move in q1 and q3
+* Charge-sharing input, both halves, also the load of the core's own bench
+.subckt biquad_input vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q0h q1h q2h fb
 
 * Both input halves share with c9 in q1. Half A dumps in q2 and half B in q0,
 * so each word reaches the first integrator twice. A dumping half takes its
@@ -46,6 +45,15 @@ xsb3p b_bot_p fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xsb3n b_bot_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsb4p b_bot_p q0 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsb4n b_bot_n q0 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.ends biquad_input
+
+.subckt biquad vdd vss inp inn outp outn vcm vcmi ib1 ib2 q0 q1 q2 q3 q0b q1b q2b q3b fa fb fab fbb q0h q1h q2h q3h fah fbh
+
+* outp/outn are valid (held) in q0 and q2, and move in q1 and q3
+
+* split charge-sharing input
+xinput vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q0h q1h q2h fb biquad_input
 
 * outer loop, output back to the first integrator (crossed for the sign)
 * sets the DC gain to one, equal to half A times the share ratio with c9

@@ -13,6 +13,14 @@ AVERAGED = 10          # last samples of each code that are averaged
 CODES = (0, 511, 512, 1023)
 CODES_SAMPLES = 50
 
+# The core's own bench: c9 of word n shares onto the filter's input in q1 of period n + 3, and
+# the shared level is read late in that quarter. The core keeps no state from word to word, so
+# a few words of each code are enough.
+CORE_LATENCY = 3
+CORE_READ = 0.5e-6 - 30e-9
+CORE_SAMPLES = 8
+CORE_AVERAGED = 4
+
 # The stair is four runs of four codes, each from power-up. The first code of a run steps from
 # code 0 by up to 818 codes, and the filter's overshoot decays with a 3.5 us time constant,
 # so that code is held eight words longer.
@@ -57,15 +65,26 @@ def read_instants(first, samples, hold):
     return START + periods * PERIOD + READS[hold]
 
 
-def data_pwl(codes, samples, bit, vhigh="{vdd}", edge=1e-9):
-    """PWL points of data bit `bit`: each word is set half a period before the clk1 edge that loads it."""
+def core_read_instants(first, samples):
+    """Instants of the last CORE_AVERAGED share reads of a block in the core's bench."""
+    periods = first + np.arange(samples - CORE_AVERAGED, samples) + CORE_LATENCY
+    return START + periods * PERIOD + CORE_READ
+
+
+def core_stop_time(codes, samples):
+    return START + (words(codes, samples) + CORE_LATENCY + 1) * PERIOD
+
+
+def data_pwl(codes, samples, bit, vhigh="{vdd}", edge=1e-9, offset=-PERIOD / 2):
+    """PWL points of data bit `bit`: each word is set `offset` from the clk1 edge that loads it,
+    by default half a period before it."""
     points = []
     level = None
     for code, first, _ in blocks(codes, samples):
         new = (code >> bit) & 1
         if new == level:
             continue
-        change = START + first * PERIOD - PERIOD / 2
+        change = START + first * PERIOD + offset
         text = vhigh if new else "0"
         if level is None:
             points.append(f"0 {text}")
@@ -82,4 +101,18 @@ def stimulus(codes, samples):
     for bit in range(10):
         lines.append(f"vd{bit} dsrc{bit} 0 pwl({data_pwl(codes, samples, bit)})")
         lines.append(f"rd{bit} dsrc{bit} d{bit} 50")
+    return lines
+
+
+def skewed_stimulus(codes, samples):
+    """SPICE lines that drive s0 to s9 through 50 Ohm as the sequencer skews them.
+
+    Bit k of word n changes in the middle of quarter 4n + k, so it is stable over quarters
+    4n + k + 1 and 4n + k + 2, when ck is precharged.
+    """
+    lines = []
+    for bit in range(10):
+        offset = (bit + 0.5) * PERIOD / 4
+        lines.append(f"vs{bit} ssrc{bit} 0 pwl({data_pwl(codes, samples, bit, offset=offset)})")
+        lines.append(f"rs{bit} ssrc{bit} s{bit} 50")
     return lines
