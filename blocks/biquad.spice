@@ -46,6 +46,16 @@ xsb3n b_bot_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xsb4p b_bot_p q0 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsb4n b_bot_n q0 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* estimated wire loads
+cw_a_top_p a_top_p vss 5f
+cw_a_top_n a_top_n vss 5f
+cw_a_bot_p a_bot_p vss 5f
+cw_a_bot_n a_bot_n vss 5f
+cw_b_top_p b_top_p vss 5f
+cw_b_top_n b_top_n vss 5f
+cw_b_bot_p b_bot_p vss 5f
+cw_b_bot_n b_bot_n vss 5f
+
 .ends biquad_input
 
 .subckt biquad vdd vss inp inn outp outn vcm vcmi ib1 ib2 q0 q1 q2 q3 q0b q1b q2b q3b fa fb fab fbb q0h q1h q2h q3h fah fbh
@@ -127,14 +137,6 @@ xamp2 vdd vss sum2n sum2p outp outn vcm ib2 fa fb fab fbb ota
 * estimated wire loads
 cw_inp inp vss 20f
 cw_inn inn vss 20f
-cw_a_top_p a_top_p vss 5f
-cw_a_top_n a_top_n vss 5f
-cw_a_bot_p a_bot_p vss 5f
-cw_a_bot_n a_bot_n vss 5f
-cw_b_top_p b_top_p vss 5f
-cw_b_top_n b_top_n vss 5f
-cw_b_bot_p b_bot_p vss 5f
-cw_b_bot_n b_bot_n vss 5f
 cw_loop_top_p loop_top_p vss 5f
 cw_loop_top_n loop_top_n vss 5f
 cw_loop_bot_p loop_bot_p vss 5f
