@@ -106,3 +106,10 @@ Clock generator bench near its time-out
    A CI run on a fresh clone with the three reference runs of the options check beside it (thirteen
    runs on eight cores) then failed on time-outs of codes, stair and clkgen_gap at tt, so the
    ``minutes`` were measured again in a CI run with nothing beside it.
+
+Wire loads left behind by a split
+   When the biquad's input halves moved into their own subcircuit, so that the core's bench could
+   load the core with them, their eight estimated wire capacitors stayed in the biquad. The nodes
+   that those capacitors named were then new nodes of the biquad with nothing else on them, so
+   every deck with the biquad failed its operating point with a singular matrix at
+   ``xfilter.a_top_p``. The capacitors now sit in the input subcircuit, beside the halves.

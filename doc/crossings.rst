@@ -1,0 +1,298 @@
+Corner crossings
+================
+
+The three corners that CI runs move process, supply, temperature and the passives together, each
+toward one end of the ranges in the specification. The ranges allow any pairing, and some pairings
+stress a block harder than either locked extreme. The bias is a constant-gm core whose current
+follows the resistor value as much as the transistors, and the gain, settling and power of the OTA
+move with it. The MIM capacitance sets the loads of the OTAs, and the supply sets the clock gaps. We
+therefore run the shortest bench of each block once, by hand, at three crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 14 12 38
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res, cap
+     - What it stresses
+   * - ff_hot_lowv
+     - ff
+     - 1.62
+     - 85
+     - low
+     - The largest bias current and the lowest output resistance, with the least headroom.
+   * - ss_cold_lowrc
+     - ss
+     - 1.62
+     - -20
+     - low
+     - Slow devices with the bias current raised by low-value resistors. The OTA benches sweep it
+       up to 85 C as well.
+   * - ff_hot_highrc
+     - ff
+     - 1.98
+     - 85
+     - high
+     - The smallest bias current against the largest capacitors, with the fastest clock edges.
+
+Slow and cold at 1.62 V with high-value passives is ss_cold itself, which is not run again. Its
+column below is copied from the CI run of commit 186588d, as the Results section of the README
+gives it.
+
+Running the crossings
+---------------------
+
+``benches/crossings.toml`` includes the chain's configuration and adds the three crossings as
+corners, with ``patience = 2``. ``benches/crossings_core.toml`` does the same for the core's own
+configuration. Neither is run in CI. Each bench was run once at each crossing, into its own folder,
+with one thread::
+
+    signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/signoff/cross/BENCH.CROSSING
+    signoff sim benches/crossings_core.toml core_codes --corner CROSSING --samples 0 --schematic -j 1 --out build/signoff/cross/core_codes.CROSSING.schematic
+
+The codes figures ``start_us`` and ``filter_peak_v`` were printed again after the runs, in each run
+folder, with ``SIGNOFF_DIR=build/signoff/cross/codes.CROSSING/spec/codes/CROSSING
+SIGNOFF_CORNER=CROSSING python3 -m hemqad.codes``, and read the same as at the end of the runs.
+
+Note that ``--corner`` puts every row at the named crossing, and signoff then also judges the rows
+that the specification holds at tt alone (``settled_error_typical`` and ``power``). Those verdicts
+are printed but carry no limit here.
+
+The codes, OTA, bias and clkgen_gap runs simulate the circuit of commit 1269176. Between that
+commit and the next fix, the biquad's input halves moved into a subcircuit of their own and left
+their eight wire capacitors behind, on nodes that then had no DC path, so every deck with the
+biquad failed its operating point (doc/failures.rst). The clkgen_gap runs were therefore made from
+a copy of 1269176, and the failed runs are kept in ``build/signoff/cross/biquad_floating``. The
+core runs used the input halves without those 5 fF wire loads. The switch runs simulate the
+switch bench on the same circuit.
+
+Results
+-------
+
+Every figure is from the schematic. The OTA, settling and bias start-up figures are the worst over
+-20, 27 and 85 C at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 14
+
+   * - Figure
+     - Bench
+     - ff_hot_lowv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - ss_cold (CI)
+     - Limit
+   * - Settled-code error, codes 0, 511, 512, 1023 (LSB)
+     - codes
+     - 0.0276
+     - 0.0259
+     - 0.0245
+     - 0.0213
+     - 1.5 max
+   * - Difference between the two holds at a steady code (LSB)
+     - codes
+     - 0.0552
+     - 0.0518
+     - 0.0490
+     - 0.0425
+     -
+   * - First integrator's input common mode while converting (V)
+     - codes
+     - 0.4517
+     - 0.4531
+     - 0.4470
+     - 0.4536
+     -
+   * - Power from the supply and both references (mW)
+     - codes
+     - 1.6382
+     - 1.2908
+     - 1.4122
+     - 0.8425
+     - 3.5 max at tt only
+   * - Chain start-up, ``start_us`` (us)
+     - codes
+     - 24.074
+     - 24.574
+     - 23.574
+     - not in CI
+     -
+   * - Filter peak during start-up, ``filter_peak_v`` (V)
+     - codes
+     - 1.2541
+     - 1.2532
+     - 1.2347
+     - not in CI
+     -
+   * - OTA DC gain (dB)
+     - ota_ac
+     - 63.7854
+     - 62.0368
+     - 66.9941
+     - 66.7398
+     - 60 min
+   * - Differential loop phase margin (deg)
+     - ota_ac
+     - 68.255
+     - 66.4434
+     - 71.2959
+     - 71.6477
+     - 50 min
+   * - Common-mode loop phase margin (deg)
+     - ota_ac
+     - 65.031
+     - 65.2907
+     - 62.8913
+     - 63.6452
+     - 50 min
+   * - Integrator settling to 0.1 % of 0.4 V (ns)
+     - ota_settle
+     - 38.93
+     - 43.27
+     - 59.63
+     - 72.65
+     - 100 max
+   * - Bias start-up after a 10 us ramp (us)
+     - bias_start
+     - 8.53281
+     - 8.66242
+     - 8.70889
+     - 8.70272
+     - 20 max
+   * - Smallest gap between phases (ns)
+     - clkgen_gap
+     - 5.454
+     - 6.12
+     - 3.713
+     - 6.359
+     - 2 min
+   * - Smallest gap from the qdac_drv lines to the next share lines (ns)
+     - clkgen_gap
+     - 5.945
+     - 7.084
+     - 4.145
+     - 7.068
+     - 2 min
+   * - Missing or extra phase pulses over 20 us
+     - clkgen_gap
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 max
+   * - Array share gates, worst on-resistance (kOhm)
+     - switch_r
+     - 4.2897
+     - 13.3951
+     - 2.2628
+     - not in CI
+     - 20 max
+   * - Filter and hold sampling gates (kOhm)
+     - switch_r
+     - 1.9556
+     - 4.8603
+     - 0.7806
+     - not in CI
+     - 5 max
+   * - Hold buffer flip-around gates (kOhm)
+     - switch_r
+     - 0.6228
+     - 1.4896
+     - 0.2598
+     - not in CI
+     - 2 max
+   * - Precharge and reset gates (kOhm)
+     - switch_r
+     - 7.1239
+     - 9.1852
+     - 4.943
+     - not in CI
+     - 20 max
+   * - Bottom-plate switches at vcmi (kOhm)
+     - switch_r
+     - 1.1092
+     - 1.302
+     - 0.6916
+     - not in CI
+     - 2 max
+   * - Core alone, settled-code error, schematic core (LSB)
+     - core_codes
+     - 0.0167
+     - 0.0013
+     - 0.0065
+     - not in CI
+     - 1.5 max
+
+Every figure meets its limit. The switch budgets are rows of the chain configuration, not of the
+locked limits of the specification.
+
+The lowest OTA gain of any corner or crossing is 62.04 dB, at ss_cold_lowrc swept to 85 C, where
+ff_hot gives 63.88 dB. Low-value resistors raise the constant-gm current, and the output resistance
+falls with it, so the resistor corner matters as much as the transistor corner for this row. The
+margin is 2 dB. The same holds for power, which at ss_cold_lowrc is 1.29 mW against 0.84 mW at
+ss_cold. At ff_hot_highrc the smaller current and larger capacitors bring settling to 59.6 ns, which
+is still below the 72.7 ns of ss_cold.
+
+switch_r draws MOSFETs only, and the passives do not enter it. Its ss_cold_lowrc figures are those of
+slow and cold at 1.62 V, and its ff_hot_highrc figures those of fast and hot at 1.98 V. The filter
+class at 4.86 kOhm is the closest of all the figures to its limit. Likewise the smallest phase gap,
+3.713 ns at ff_hot_highrc, is that of ff_hot (3.712 ns), because it is set by the transistors and
+the supply.
+
+Run times
+---------
+
+The three codes runs started together, with one shorter run beside them at a time. The three switch
+runs, and after them the three core runs, ran together. The machine was shared with other work, and
+the times show that sharing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - ff_hot_lowv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - codes
+     - 42.9 min
+     - 41.9 min
+     - 44.9 min
+   * - ota_ac
+     - 19 s
+     - 24 s
+     - 18 s
+   * - ota_settle
+     - 145 s
+     - 117 s
+     - 127 s
+   * - bias_start
+     - 5 s
+     - 4 s
+     - 4 s
+   * - clkgen_gap
+     - 7.1 min
+     - 6.7 min
+     - 6.0 min
+   * - switch_r
+     - 2 s
+     - 2 s
+     - 2 s
+   * - core_codes, schematic core
+     - 5.7 min
+     - 6.0 min
+     - 6.3 min
+
+What was not run
+----------------
+
+core_codes has not run on the extracted core, because the core is not drawn yet and its
+configuration names a layout that does not exist. That run stops at once with "there is no file
+build/layout/qdac_core.gds". The figures above are from ``--schematic`` and must be run again once
+the layout is in place. The start-up figures, the switch bench and the core's bench were not in the
+CI run that the ss_cold column comes from. The stair bench and the mismatch samples are not part of
+the crossings, since the specification holds them at tt alone.
