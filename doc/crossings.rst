@@ -64,7 +64,7 @@ are printed but carry no limit here.
 The codes, OTA, bias and clkgen_gap runs simulate the circuit of commit 1269176. Between that
 commit and the next fix, the biquad's input halves moved into a subcircuit of their own and left
 their eight wire capacitors behind, on nodes that then had no DC path, so every deck with the
-biquad failed its operating point (doc/failures.rst). The clkgen_gap runs were therefore made from
+biquad failed its operating point (Design failures, "Wire loads left behind by a split"). The clkgen_gap runs were therefore made from
 a copy of 1269176, and the failed runs are kept in ``build/signoff/cross/biquad_floating``. The
 core runs used the input halves without those 5 fF wire loads. The switch runs simulate the
 switch bench on the same circuit.
