@@ -1,11 +1,12 @@
 # HEMQAD build, simulation and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test pytest signoff stimulus clean
 
-all: build/qdac_seq.vvp
+all: build/qdac_seq.vvp layout
 
 include rtl/rtl.mk
 
@@ -75,3 +76,18 @@ rate: all
 	signoff sim benches/recorded.toml rate --corner ss_cold --samples 0 --out build/rate
 	@awk '/Total analysis time/ {printf "rate: %.1f s per simulated microsecond\n", $$NF / 20}' \
 		build/rate/spec/rate/ss_cold/run.log
+
+# drawn core: Magic draws it from the kit's generators, signoff extracts it
+.PHONY: layout extract
+
+layout: build/layout/qdac_core.gds
+
+build/layout/qdac_core.gds: layout/qdac_core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qdac_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+
+extract: layout
+	signoff extract signoff/qdac_core.toml qdac_core
+
+# the node-total test reads the extracted netlist
+pytest: extract

@@ -5,7 +5,6 @@
 * The spare precharge gate and the dummy share gate are held off, so cr
 * carries the same four switch terminals as every other node.
 xcpr pr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwpr pr vss 10f $ estimated wire load
 xresetpn pr rst refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, resets cr
 xresetpp pr rstb refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference size, keeps cr alike
 xsparepn pr vss refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off, keeps cr alike
@@ -15,7 +14,6 @@ xdummypp refn vdd pr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 
 * P bit 0
 xcp0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp0 p0 vss 10f $ estimated wire load
 xhighp0n p0 hi0 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp0p p0 hib0 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp0n p0 lo0 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -25,7 +23,6 @@ xsharep0p pr q3b p0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 1
 xcp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp1 p1 vss 10f $ estimated wire load
 xhighp1n p1 hi1 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp1p p1 hib1 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp1n p1 lo1 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -35,7 +32,6 @@ xsharep1p p0 q0b p1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 2
 xcp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp2 p2 vss 10f $ estimated wire load
 xhighp2n p2 hi2 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp2p p2 hib2 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp2n p2 lo2 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -45,7 +41,6 @@ xsharep2p p1 q1b p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 3
 xcp3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp3 p3 vss 10f $ estimated wire load
 xhighp3n p3 hi3 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp3p p3 hib3 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp3n p3 lo3 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -55,7 +50,6 @@ xsharep3p p2 q2b p3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 4
 xcp4 p4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp4 p4 vss 10f $ estimated wire load
 xhighp4n p4 hi4 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp4p p4 hib4 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp4n p4 lo4 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -65,7 +59,6 @@ xsharep4p p3 q3b p4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 5
 xcp5 p5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp5 p5 vss 10f $ estimated wire load
 xhighp5n p5 hi5 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp5p p5 hib5 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp5n p5 lo5 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -75,7 +68,6 @@ xsharep5p p4 q0b p5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 6
 xcp6 p6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp6 p6 vss 10f $ estimated wire load
 xhighp6n p6 hi6 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp6p p6 hib6 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp6n p6 lo6 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -85,7 +77,6 @@ xsharep6p p5 q1b p6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 7
 xcp7 p7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp7 p7 vss 10f $ estimated wire load
 xhighp7n p7 hi7 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp7p p7 hib7 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp7n p7 lo7 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -95,7 +86,6 @@ xsharep7p p6 q2b p7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 8
 xcp8 p8 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp8 p8 vss 10f $ estimated wire load
 xhighp8n p8 hi8 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp8p p8 hib8 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp8n p8 lo8 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -105,7 +95,6 @@ xsharep8p p7 q3b p8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * P bit 9
 xcp9 p9 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwp9 p9 vss 10f $ estimated wire load
 xhighp9n p9 hi9 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
 xhighp9p p9 hib9 refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes refp, 9.2 kOhm ss_cold
 xlowp9n p9 lo9 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
@@ -121,7 +110,6 @@ xoutputpp p9 q1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 * The spare precharge gate and the dummy share gate are held off, so cr
 * carries the same four switch terminals as every other node.
 xcnr nr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwnr nr vss 10f $ estimated wire load
 xresetnn nr rst refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, resets cr
 xresetnp nr rstb refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference size, keeps cr alike
 xsparenn nr vss refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off, keeps cr alike
@@ -131,7 +119,6 @@ xdummynp refn vdd nr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 
 * N bit 0
 xcn0 n0 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn0 n0 vss 10f $ estimated wire load
 xhighn0n n0 hi0 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn0p n0 hib0 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown0n n0 lo0 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -141,7 +128,6 @@ xsharen0p nr q3b n0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 1
 xcn1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn1 n1 vss 10f $ estimated wire load
 xhighn1n n1 hi1 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn1p n1 hib1 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown1n n1 lo1 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -151,7 +137,6 @@ xsharen1p n0 q0b n1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 2
 xcn2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn2 n2 vss 10f $ estimated wire load
 xhighn2n n2 hi2 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn2p n2 hib2 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown2n n2 lo2 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -161,7 +146,6 @@ xsharen2p n1 q1b n2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 3
 xcn3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn3 n3 vss 10f $ estimated wire load
 xhighn3n n3 hi3 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn3p n3 hib3 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown3n n3 lo3 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -171,7 +155,6 @@ xsharen3p n2 q2b n3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 4
 xcn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn4 n4 vss 10f $ estimated wire load
 xhighn4n n4 hi4 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn4p n4 hib4 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown4n n4 lo4 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -181,7 +164,6 @@ xsharen4p n3 q3b n4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 5
 xcn5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn5 n5 vss 10f $ estimated wire load
 xhighn5n n5 hi5 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn5p n5 hib5 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown5n n5 lo5 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -191,7 +173,6 @@ xsharen5p n4 q0b n5 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 6
 xcn6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn6 n6 vss 10f $ estimated wire load
 xhighn6n n6 hi6 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn6p n6 hib6 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown6n n6 lo6 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -201,7 +182,6 @@ xsharen6p n5 q1b n6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 7
 xcn7 n7 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn7 n7 vss 10f $ estimated wire load
 xhighn7n n7 hi7 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn7p n7 hib7 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown7n n7 lo7 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -211,7 +191,6 @@ xsharen7p n6 q2b n7 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 8
 xcn8 n8 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn8 n8 vss 10f $ estimated wire load
 xhighn8n n8 hi8 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn8p n8 hib8 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown8n n8 lo8 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp
@@ -221,7 +200,6 @@ xsharen8p n7 q3b n8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 
 * N bit 9
 xcn9 n9 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF unit
-cwn9 n9 vss 10f $ estimated wire load
 xhighn9n n9 hi9 refn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes refn, 8.2 kOhm ss_cold
 xhighn9p n9 hib9 refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the refp pfet, the nfet passes refn
 xlown9n n9 lo9 refp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, the pfet passes refp

@@ -6,7 +6,8 @@ shown on a concrete case by reading and hand arithmetic. The table keeps the fai
 was, what changed, and the run that now covers it. A case marked "not covered yet" has no run behind
 it today and stands in ``signoff/pending`` until its part is built. R11 to R14 come from a second
 reading, of the change that moved the sequencer into d_cosim and set the chain's run-time budget,
-against the specification and the landed netlists. C1 was met on the first clock generator, and C2 on the first staircase.
+against the specification and the landed netlists. C1 was met on the first clock generator, and C2 on the first staircase. The crossings of the
+specification's ranges beyond the three corners were run once by hand (see Corner crossings).
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,10 @@ against the specification and the landed netlists. C1 was met on the first clock
      - At 1.62 V, ss and -20 C an lvt transmission gate passing 0.9 V is at threshold in both halves.
      - serious
      - A mid-rail switch class with a boosted thick-oxide NMOS half.
-     - Not covered yet. The mid-rail switches are plain lvt transmission gates in this cut, so the
-       boosters, the switch on-resistance bench and codes at ss_cold stand in ``signoff/pending``.
+     - ``switch_r`` at tt, ss_cold and ff_hot (rows ``switch_r_array``, ``switch_r_filter``,
+       ``switch_r_loop``, ``switch_r_reference`` and ``switch_r_vground``), and ``codes`` at
+       ss_cold. Every plain lvt gate meets its class's budget at ss_cold, so the boosted class is
+       not built (see Switches).
    * - R3
      - A 20 kOhm switch in series with the hold capacitor left about 20 degrees of phase margin, and
        the first integrator's dump took 73 ns to 0.1 % on its own.
@@ -60,7 +63,10 @@ against the specification and the landed netlists. C1 was met on the first clock
      - Drawn node totals that differ by one array pitch of wire break the typical row.
      - serious
      - A 0.98 pF unit, wiring drawn alike on every node, and node-total limits from the extraction.
-     - Not covered yet: the core is not drawn.
+     - ``tests/test_core_nodes.py`` on the extracted core (|C9 - C8| and |C8 - C7| of each chain),
+       and ``core_codes`` on the extracted core at tt, ss_cold and ff_hot (row
+       ``core_settled_error`` of the core's configuration). ``codes`` and ``stair`` run on the
+       extracted core too.
    * - R8
      - The planned chain runs did not fit CI's time.
      - serious
