@@ -65,8 +65,8 @@ specification's ranges beyond the three corners were run once by hand (see Corne
      - A 0.98 pF unit, wiring drawn alike on every node, and node-total limits from the extraction.
      - ``tests/test_core_nodes.py`` on the extracted core (|C9 - C8| and |C8 - C7| of each chain),
        and ``core_codes`` on the extracted core at tt, ss_cold and ff_hot (row
-       ``core_settled_error`` of the core's configuration). ``codes`` and ``stair`` run on the
-       extracted core too.
+       ``core_settled_error`` of the core's configuration). The chain benches do not run on the
+       extracted core yet, because its control bus breaks the clkgen gap rows.
    * - R8
      - The planned chain runs did not fit CI's time.
      - serious

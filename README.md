@@ -14,13 +14,13 @@ HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from
 | qdac_seq | rtl/qdac_seq.sv | 31 flip-flops, run in the chain as RTL in Icarus through ngspice's d_cosim | 0 |
 | clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap, top-plate lag and line drivers, hand-written transistors | 160 |
 | qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 172 |
-| qdac_core | blocks/qdac_core.spice | 22 unit MIM capacitors and their switches | 136 |
+| qdac_core | blocks/qdac_core.spice, layout/qdac_core.tcl | 22 unit MIM capacitors and their switches, drawn in Magic and simulated from its extraction | 136 |
 | biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input | 134 |
 | shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold (one OTA) | 73 |
 | ota | blocks/ota.spice | PMOS-input folded cascode with switched-capacitor CMFB | 37 |
 | bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers | 10 |
 
-The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. In this cut the mid-rail switches are plain lvt transmission gates and the clock boosters are not built, so each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The array is not drawn yet.
+The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. Every mid-rail switch is a plain lvt transmission gate, because the switch_r bench shows each switch class inside its on-resistance budget at every corner (see the Switches document in doc/). The clock boosters and the thick-oxide switch class are therefore not built, and each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The core is drawn and is clean in DRC and LVS (signoff/qdac_core.toml, see the Drawn core document in doc/), but the chain benches still simulate its schematic: with the extraction in the chain, the CI run of 2ff73c2 missed the clkgen gap rows at every corner (signoff/pending, extracted_chain). The schematic has lost its estimated wire loads, which LVS refuses.
 
 ## Results
 
