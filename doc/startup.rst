@@ -13,7 +13,8 @@ What happens
 While the supply ramps, the filter's outputs and the first integrator's outputs follow it up
 together, with no differential signal. At ff_hot the outputs overshoot to 1.26 V near 3.8 us, when
 the supply is at about 1.5 V, and the common-mode feedback brings them back to 0.9 V within a few
-microseconds. At ss_cold the ramp peak is lower (1.09 V at 5.5 us). No node sticks at a rail at any corner that was run.
+microseconds. At ss_cold the ramp peak is lower (1.09 V at 5.5 us). No node sticks at a rail at
+any corner that was run.
 
 The data inputs are at code 0 from the start, and the array converts them as soon as the clocks
 and drivers run, so the filter sees code 0 well before the first word is loaded. The differential
@@ -44,9 +45,9 @@ in it.
      - Run
    * - tt
      - 24.074
-     - 1.2521
-     - CI run of ``.ci/run`` on a fresh clone of 2ff73c2, with the extracted core in the chain
-       (``build/signoff/hemqad/spec/codes/tt/post.log``)
+     - 1.2396
+     - ``signoff sim signoff/hemqad.toml codes --corner tt --samples 0``, circuit of commit
+       1269176, 26.7 min on one thread
    * - ss_cold
      - 24.574
      - 1.2473
@@ -61,8 +62,8 @@ in it.
 The same runs gave the settled-code figures of the CI run of e8900c0 (err_lsb 0.0213 at ss_cold
 and 0.0290 at ff_hot). Applied to the codes records of that CI run, which hold no filter nodes,
 the start-up measurement gives the same ``start_us`` as these runs (24.074, 24.574 and 24.074 us at
-tt, ss_cold and ff_hot). At ss_cold the peak comes during conversion (code 1023 puts one output near 1.2 V, plus the
-switching steps), not at start-up.
+tt, ss_cold and ff_hot). At ss_cold the peak comes during conversion (code 1023 puts one output
+near 1.2 V, plus the switching steps), not at start-up.
 
 Bound
 -----
