@@ -4,6 +4,7 @@ import numpy as np
 
 from .chain import run_folder
 from .linearity import MeasurementError
+from .waveform import read_named
 
 PERIOD = 1e-6
 QUARTER = PERIOD / 4
@@ -36,21 +37,7 @@ SIGNALS = ("vdd", "i(vclk)", *BUS, "rst", "rstb", *(f"{name}{bit}" for name in (
 
 def read_record(path, names=SIGNALS):
     """Read wrdata output written with wr_singlescale and wr_vecnames; the header must name exactly these vectors."""
-    try:
-        with open(path) as file:
-            header = file.readline().split()
-            table = np.loadtxt(file, ndmin=2)
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable line ({error})") from None
-    expected = ["time", *(name if name.startswith("i(") else f"v({name})" for name in names)]
-    if [word.lower() for word in header] != expected:
-        raise MeasurementError(f"{path}: header {' '.join(header[:6])} ... does not name the expected vectors")
-    if table.shape[0] < 2 or table.shape[1] != len(expected):
-        raise MeasurementError(f"{path}: {table.shape[1] if table.size else 0} columns and {table.shape[0]} rows")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: holds NaN or infinity")
+    table = read_named(path, ["time", *(name if name.startswith("i(") else f"v({name})" for name in names)])
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     data = {"time": table[:, 0]}

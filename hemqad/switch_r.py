@@ -6,6 +6,7 @@ import numpy as np
 
 from .chain import run_folder
 from .linearity import MeasurementError
+from .waveform import read_named
 
 DROP = 1e-3            # volts across each switch in the deck
 STEP = 0.01
@@ -31,21 +32,7 @@ CLASSES = {
 def read_sweep(path):
     """Passed voltage and the current of each deck source, from wrdata with wr_singlescale and wr_vecnames."""
     sources = [source for source, *_ in CLASSES.values()]
-    try:
-        with open(path) as file:
-            header = file.readline().split()
-            table = np.loadtxt(file, ndmin=2)
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable line ({error})") from None
-    expected = ["v-sweep", *(f"i({source})" for source in sources)]
-    if [word.lower() for word in header] != expected:
-        raise MeasurementError(f"{path}: header {' '.join(header)} does not name {' '.join(expected)}")
-    if table.shape[0] < 2 or table.shape[1] != len(expected):
-        raise MeasurementError(f"{path}: {table.shape[1] if table.size else 0} columns and {table.shape[0]} rows")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: holds NaN or infinity")
+    table = read_named(path, ["v-sweep", *(f"i({source})" for source in sources)])
     sweep = {"pass": table[:, 0]}
     for index, source in enumerate(sources):
         sweep[source] = table[:, index + 1]

@@ -33,6 +33,27 @@ def read_wrdata(path, names):
     return data
 
 
+def read_named(path, expected):
+    """Table of a wrdata file written with wr_singlescale and wr_vecnames, whose header must be exactly
+    the expected names (the scale first), in lower case."""
+    try:
+        with open(path) as file:
+            header = file.readline().split()
+            table = np.loadtxt(file, ndmin=2)
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable line ({error})") from None
+    if [word.lower() for word in header] != list(expected):
+        shown = " ".join(header[:6]) + (" ..." if len(header) > 6 else "")
+        raise MeasurementError(f"{path}: header {shown} does not name the expected vectors")
+    if table.shape[0] < 2 or table.shape[1] != len(expected):
+        raise MeasurementError(f"{path}: {table.shape[1] if table.size else 0} columns and {table.shape[0]} rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: holds NaN or infinity")
+    return table
+
+
 def sample(time, signal, instants):
     """The signal at each instant, interpolated; every instant must lie inside the record."""
     instants = np.asarray(instants, dtype=float)
