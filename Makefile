@@ -71,11 +71,15 @@ STAIR_RUN ?= build/signoff/hemqad/spec/stair/tt
 stair-plot:
 	$(PYTHON) -m hemqad.stair_plot $(STAIR_RUN) doc/stair.png
 
-# the chain's rate: code 512 from power-up for 20 us at ss_cold, on one thread
+# the chain's rate: code 512 from power-up for 20 us at ss_cold, on one thread; the counts hold
+# the budget, because the seconds follow the machine and its load
 rate: all
 	signoff sim benches/recorded.toml rate --corner ss_cold --samples 0 --out build/rate
-	@awk '/Total analysis time/ {printf "rate: %.1f s per simulated microsecond\n", $$NF / 20}' \
-		build/rate/spec/rate/ss_cold/run.log
+	@awk '/^Transient iterations =/ {iterations = $$NF} /^Accepted timepoints =/ {accepted = $$NF} \
+		/^Rejected timepoints =/ {rejected = $$NF} /^Total analysis time/ {seconds = $$NF} \
+		END {if (!iterations || !accepted || !seconds) {print "rate: no rusage figures in the log"; exit 1}; \
+		printf "rate: %.0f iterations, %.0f accepted and %.0f rejected timepoints per simulated microsecond; %.1f s per microsecond on this machine\n", \
+		iterations / 20, accepted / 20, rejected / 20, seconds / 20}' build/rate/spec/rate/ss_cold/run.log
 
 # drawn core: Magic draws it from the kit's generators, signoff extracts it
 .PHONY: layout extract
