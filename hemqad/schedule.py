@@ -3,6 +3,7 @@
 import numpy as np
 
 PERIOD = 1e-6
+RAMP = 5e-6            # supply and references rise from 0 V over this
 START = 10e-6          # first word after the supply ramp and reset
 LATENCY = 4            # periods from a word's load to its held output
 # The hold buffer's two pairs drive the output from the start of q1 and of q3 of each period.
@@ -10,7 +11,9 @@ HOLDS = ((0.25e-6, 0.75e-6), (0.75e-6, 1.25e-6))
 READS = tuple(end - 50e-9 for _, end in HOLDS)   # late in each hold, from the period's clk1 edge
 AVERAGED = 10          # last samples of each code that are averaged
 
-CODES = (0, 511, 512, 1023)
+# 1023 comes first and sits on d while reset is held, so the release of reset makes a
+# full-scale step from the reset code 0.
+CODES = (1023, 0, 511, 512)
 CODES_SAMPLES = 50
 
 # The core's own bench: c9 of word n shares onto the filter's input in q1 of period n + 3, and
@@ -77,7 +80,7 @@ def core_stop_time(codes, samples):
 
 def data_pwl(codes, samples, bit, vhigh="{vdd}", edge=1e-9, offset=-PERIOD / 2):
     """PWL points of data bit `bit`: each word is set `offset` from the clk1 edge that loads it,
-    by default half a period before it."""
+    by default half a period before it. A bit set in the first word rises with the supply."""
     points = []
     level = None
     for code, first, _ in blocks(codes, samples):
@@ -87,7 +90,7 @@ def data_pwl(codes, samples, bit, vhigh="{vdd}", edge=1e-9, offset=-PERIOD / 2):
         change = START + first * PERIOD + offset
         text = vhigh if new else "0"
         if level is None:
-            points.append(f"0 {text}")
+            points.append(f"0 0 {RAMP:.9g} {text}" if new else "0 0")
         else:
             old = vhigh if level else "0"
             points.append(f"{change:.9g} {old} {change + edge:.9g} {text}")

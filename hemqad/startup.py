@@ -1,4 +1,5 @@
-"""Start-up of the chain from power-up: start_us and filter_peak_v, printed by the codes bench."""
+"""Start-up of the chain from power-up: start_us, filter_peak_v and the sequencer's outputs around
+reset, printed by the codes bench."""
 
 import re
 
@@ -9,7 +10,9 @@ from .linearity import MeasurementError
 from .waveform import read_wrdata, sample
 
 FILTER_SIGNALS = ("filtp", "filtn", "v1p", "v1n")
+SEQUENCER_SIGNALS = ("vdd",) + tuple(f"s{bit}" for bit in range(10))
 TOLERANCE_LSB = 0.5
+QUARTER = schedule.PERIOD / 4
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -77,3 +80,39 @@ def filter_peak_v(data):
 
 def load_filter(folder):
     return read_wrdata(folder / "filter.dat", FILTER_SIGNALS)
+
+
+def sequencer_reads(data, release):
+    """Reads of s[9:0] in the middle of every quarter from the end of the supply ramp, as fractions
+    of the supply at that instant: (instants, levels of shape (reads, 10)).
+
+    The sequencer's outputs move on clock edges, at quarter boundaries, so mid-quarter reads miss
+    the bridges' edges.
+    """
+    time = data["time"]
+    first = np.ceil(schedule.RAMP / QUARTER) * QUARTER + QUARTER / 2
+    instants = np.arange(first, time[-1], QUARTER)
+    if instants.size == 0 or instants[0] >= release:
+        raise MeasurementError("no read of s between the end of the supply ramp and the release of reset")
+    if instants[-1] <= release:
+        raise MeasurementError("no read of s after the release of reset")
+    supply = sample(time, data["vdd"], instants)
+    if np.any(supply <= 0):
+        raise MeasurementError("the supply is not up at a read of s")
+    levels = np.column_stack([sample(time, data[f"s{bit}"], instants) for bit in range(10)])
+    return instants, levels / supply[:, None]
+
+
+def reset_s_high(instants, levels, release):
+    """Reads of any bit of s above a quarter of the supply while reset is held (the reset code is 0)."""
+    return int(np.count_nonzero(levels[instants < release] > 0.25))
+
+
+def s_unknown(levels):
+    """Reads of any bit of s between a quarter and three quarters of the supply. The bridges show an
+    unknown output as half the supply."""
+    return int(np.count_nonzero((levels > 0.25) & (levels < 0.75)))
+
+
+def load_sequencer(folder):
+    return read_wrdata(folder / "sequencer.dat", SEQUENCER_SIGNALS)
