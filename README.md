@@ -1,6 +1,8 @@
 # HEMQAD
 
-HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from 1.62 to 1.98 V over -20 to 85 C. A bit sequencer skews each word into the four 250 ns quarters of the pipeline. Two chains of eleven 0.98 pF MIM capacitors then convert it by serial charge bisection (the Wang-Temes quasi-passive technique), and the last capacitor of each chain shares its charge with the split input of a switched-capacitor 30 kHz Bessel biquad. A ping-pong sample-and-hold buffer holds each filtered sample, so the differential output (+-0.6 V full scale around 0.9 V) changes once every 500 ns.
+HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from 1.62 to 1.98 V over -20 to 85 C. A bit sequencer skews each word into the four 250 ns quarters of the pipeline. Two chains of eleven 0.98 pF MIM capacitors then convert it by serial charge bisection (the Wang-Temes quasi-passive technique), and the last capacitor of each chain shares its charge with the split input of a switched-capacitor Bessel biquad. A ping-pong sample-and-hold buffer holds each filtered sample, so the differential output (+-0.6 V full scale around 0.9 V) changes once every 500 ns.
+
+The biquad is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pseudo Passive DAC" (Behera, M.S. thesis, Oregon State University, 2005), Section 4.3.1, H(s) = 1.065917e11 / (s^2 + 5.65487e5 s + 1.065917e11). Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point, which lies at 40.85 kHz. At 20 kHz it is 0.68 dB down, where a Bessel with its -3 dB point at 30 kHz would be 1.30 dB down.
 
 ```
  d[9:0] -> qdac_seq -- s[9:0] --> qdac_drv -- hi/lo --> qdac_core -- share --> biquad --> shbuf --> outp/outn
