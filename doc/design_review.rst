@@ -6,8 +6,11 @@ shown on a concrete case by reading and hand arithmetic. The table keeps the fai
 was, what changed, and the run that now covers it. A case marked "not covered yet" has no run behind
 it today and stands in ``signoff/pending`` until its part is built. R11 to R14 come from a second
 reading, of the change that moved the sequencer into d_cosim and set the chain's run-time budget,
-against the specification and the landed netlists. C1 was met on the first clock generator, and C2 on the first staircase. The crossings of the
-specification's ranges beyond the three corners were run once by hand (see Corner crossings).
+against the specification and the landed netlists. R15 to R19 come from a third reading, of the
+drawn core, the chain benches and their runs, with the extracted core in the chain and one-code
+runs between the codes that the benches read. C1 was met on the first clock generator, and C2 on
+the first staircase. The crossings of the specification's ranges beyond the three corners were run
+once by hand (see Corner crossings).
 
 .. list-table::
    :header-rows: 1
@@ -141,3 +144,44 @@ specification's ranges beyond the three corners were run once by hand (see Corne
        ss_cold, 1.5 to 2.2 ns at ff_hot), so every bottom plate opens first. done follows the b line,
        so the gaps between quarters stay as they were.
      - ``stair`` at tt (row ``staircase``), and ``clkgen_gap`` at every corner for the gaps.
+   * - R16
+     - ``ota_ac`` rebuilt each feedback configuration from its own capacitors and switch copies, with
+       the phases reduced to fa and fb. The hold configuration tied the holding pair's bottom plate
+       straight to the summing node without its in-loop switch and kept a 0.98 pF pair between the
+       summing node and vcm in fb, and the second integrator's damping capacitor and hold load sat in
+       other places and phases than in the biquad, so the margins were those of circuits not built.
+     - serious
+     - ``ota_ac`` is a command (``python3 -m hemqad.loops``) that reads the filter, hold and top-level
+       netlists as they are, swaps each ota instance for a wrapper holding the real ota cell with a
+       loop probe at its outputs, and holds the clock lines at DC in each quarter's state. Every OTA's
+       operating point is checked, its differential loop is measured by Middlebrook's double injection
+       and its common-mode loop from the output impedance with vctrl free and held, and the bench fails
+       where a loop has no crossover or an operating point is off.
+     - ``ota_ac`` at tt, ss_cold and ff_hot over -20, 27 and 85 C (rows ``ota_dc_gain``,
+       ``diff_loop_pm`` and ``cm_loop_pm``), all three OTAs in all four quarters, and the planted fault
+       ``ota_small_compensation``. The worst case is the first integrator in quarter 1.
+   * - R17
+     - The codes bench held every data bit at 0 from power-up, and the sequencer resets to code 0, so
+       nothing changed when rst_n was released. ``start_us`` timed the filter's recovery from the
+       supply ramp, and a sequencer that ignored reset, left it late or kept its outputs unknown
+       (half the supply through the bridges) still passed.
+     - serious
+     - d rises with the supply to code 1023 and stays there through reset, and the codes bench
+       converts 1023 first, so the release makes a full-scale step. ``start_us`` is timed from the
+       release on that step, and its 36 us bound is derived for it (see Start-up). The bench reads
+       s[9:0] in the middle of every quarter.
+     - ``codes`` at every corner: rows ``chain_start``, ``chain_reset_hold`` (no bit of s above a
+       quarter of the supply while reset is held) and ``chain_s_known`` (no bit of s between a quarter
+       and three quarters of the supply).
+   * - R19
+     - The README gave figures of a CI run of an older circuit, the run-time budget was stated in
+       seconds, which follow the machine (the same commit's CI took 25.6 and 56 minutes on two
+       8-core machines), and the filter was called a 30 kHz Bessel although its -3 dB point lies at
+       40.85 kHz.
+     - minor
+     - The README gives the figures of the last CI run of the committed circuit, ``make rate`` prints
+       Newton iterations and accepted timepoints per simulated microsecond, which hold the budget
+       beside the instance count, CI prints its processor time beside its wall time, and the README
+       names the filter as the delay-normalised Bessel of "A MOSCAP Pipeline Pseudo Passive DAC",
+       Section 4.3.1.
+     - The README's results and run-time tables, from the CI run they name.
