@@ -10,8 +10,10 @@ xmb1 pbias ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 xmb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 10 uA into the ncas diode
 xmb3 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* weak diode, 0.3 V on the sinks
-xmb4 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* weak diode, 0.21 V on the sinks at ff_hot and 0.17 V at ss_cold
+* At 0.6 um the sinks sat at 0.41 V at ff_hot, and the output cascode left
+* saturation below about 0.68 V out, which bowed the staircase by 0.87 LSB.
+xmb4 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 10 uA from the pcas diode
 xmb5 pcas ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * weak diode, 0.17 V on the loads at ss_cold
