@@ -50,6 +50,24 @@ def joined(records):
     return codes, means
 
 
+def split_run_folder(folder, run):
+    """Folder of run `run` of a bench that splits its codes over several runs."""
+    return Path(folder) / f"run{run}"
+
+
+def read_runs(folder, runs, words, record):
+    """Codes and held means of split runs, joined in run order.
+
+    runs holds the codes of each run, words the words of each run's blocks, and record the name of
+    the wrdata file in each run's folder.
+    """
+    records = []
+    for run, (codes, counts) in enumerate(zip(runs, words)):
+        data = read_wrdata(split_run_folder(folder, run) / record, SIGNALS)
+        records.append((codes, held_means(data, codes, counts)))
+    return joined(records)
+
+
 def worst_error(codes, means):
     """Largest error of either hold from one endpoint line through both holds' mean end codes.
 

@@ -5,20 +5,16 @@ from pathlib import Path
 
 from . import chain, schedule
 from .linearity import MeasurementError
-from .waveform import read_wrdata
 
 
 def run_folder(folder, run):
-    return Path(folder) / f"run{run}"
+    return chain.split_run_folder(folder, run)
 
 
 def read_runs(folder):
     """Codes and held means of every run, joined in run order: (codes, means of shape (2, 16))."""
-    records = []
-    for run, codes in enumerate(schedule.STAIR_RUNS):
-        data = read_wrdata(run_folder(folder, run) / "stair.dat", chain.SIGNALS)
-        records.append((codes, chain.held_means(data, codes, schedule.stair_samples(codes))))
-    return chain.joined(records)
+    words = [schedule.stair_samples(codes) for codes in schedule.STAIR_RUNS]
+    return chain.read_runs(folder, schedule.STAIR_RUNS, words, "stair.dat")
 
 
 def report(folder):

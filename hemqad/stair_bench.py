@@ -72,14 +72,14 @@ def simulate(folder):
     return done.returncode, time.monotonic() - start
 
 
-def failures(folder, returncode):
+def failures(folder, returncode, record="stair.dat"):
     """What went wrong in a run, from its exit code and its log."""
     found = [] if returncode == 0 else [f"ngspice exited with {returncode}"]
     log = folder / "run.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     found += [line.strip() for line in text.split("\n") if FAILURE.search(line)]
-    if not (folder / "stair.dat").is_file():
-        found.append("no stair.dat")
+    if not (folder / record).is_file():
+        found.append(f"no {record}")
     return found
 
 

@@ -1,9 +1,16 @@
 """Synthetic chain records with a known held output."""
 
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 
 from hemqad import chain, schedule
 
+ROOT = Path(__file__).resolve().parents[1]
 LSB = 1.2 / 1024     # 0.6 V x (2 code - 1023) / 1024 differential
 
 
@@ -38,3 +45,23 @@ def write_wrdata(path, data, names=chain.SIGNALS):
     for name in names:
         columns += [data["time"], data[name]]
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def run_bench_command(tmp_path, fake_ngspice, arguments):
+    """Run a command bench as signoff would, with `fake_ngspice` (a script's text) as ngspice on PATH."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(fake_ngspice)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    environment = os.environ | {
+        "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}",
+        "SIGNOFF_DIR": str(tmp_path / "out"),
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+    }
+    (tmp_path / "out").mkdir()
+    return subprocess.run([sys.executable, "-m", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)

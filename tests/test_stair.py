@@ -1,13 +1,12 @@
 import os
 import re
-import stat
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
-from records import LSB, synthetic, write_wrdata
+from records import LSB, run_bench_command, synthetic, write_wrdata
 
 from hemqad import chain, schedule, stair, stair_bench, stimulus
 from hemqad.linearity import MeasurementError
@@ -135,22 +134,8 @@ shutil.copy(source, "stair.dat")
 def run_command(tmp_path, broken=-1, code=1):
     data = tmp_path / "data"
     write_runs(data, run2={"errors": {614: 0.4}})
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, data=str(data), broken=broken, code=code))
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
-    environment = os.environ | {
-        "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}",
-        "SIGNOFF_DIR": str(tmp_path / "out"),
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-    }
-    (tmp_path / "out").mkdir()
-    return subprocess.run([sys.executable, "-m", "hemqad.stair_bench", "--jobs", "2"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    fake = FAKE_NGSPICE.format(python=sys.executable, data=str(data), broken=broken, code=code)
+    return run_bench_command(tmp_path, fake, ["hemqad.stair_bench", "--jobs", "2"])
 
 
 def test_the_command_prints_the_figures_of_four_runs(tmp_path):
