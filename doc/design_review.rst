@@ -173,6 +173,18 @@ once by hand (see Corner crossings).
      - ``codes`` at every corner: rows ``chain_start``, ``chain_reset_hold`` (no bit of s above a
        quarter of the supply while reset is held) and ``chain_s_known`` (no bit of s between a quarter
        and three quarters of the supply).
+   * - R18
+     - An odd bow about the endpoint line is zero at codes 0, 511, 512 and 1023, and the staircase
+       ran at tt alone. One-code runs at codes between them found it at ff_hot, 0.86 LSB on the
+       schematic core and 1.02 LSB on the extracted one. At ff_hot the OTA's NMOS cascode bias left
+       the folding nodes at 0.41 V, so the output cascode left saturation below about 0.68 V out and
+       the gain fell from about 62 dB at half swing to 54 dB at full swing.
+     - serious
+     - The OTA's cascode-bias diode (xmb4) is widened from 0.6 to 1 um, which puts the folding nodes
+       at 0.21 V at ff_hot and 0.17 V at ss_cold (see Design failures).
+     - ``bow`` at ff_hot (row ``staircase_bow``: codes 0 and 256, and 1023 and 767, in two runs from
+       power-up), ``stair`` at tt (row ``staircase``), and ``ota_ac`` and ``ota_settle`` at every
+       corner for the gain, margins and settling that the change costs.
    * - R19
      - The README gave figures of a CI run of an older circuit, the run-time budget was stated in
        seconds, which follow the machine (the same commit's CI took 25.6 and 56 minutes on two

@@ -113,3 +113,23 @@ Wire loads left behind by a split
    that those capacitors named were then new nodes of the biquad with nothing else on them, so
    every deck with the biquad failed its operating point with a singular matrix at
    ``xfilter.a_top_p``. The capacitors now sit in the input subcircuit, beside the halves.
+
+Staircase bow at ff_hot
+   With the top-plate lag in, the staircase met its row at tt, but one-code runs between the codes of
+   the codes bench found the odd bow back at ff_hot: 0.86 LSB on the schematic core at codes 256 and
+   767 (the bow bench read 0.87 LSB). A testbench of the biquad and the hold buffer alone, driven by
+   a DC differential source at codes 0, 256 and 1023, showed every switched capacitor holding its
+   sample within 0.05 LSB of a straight line, so neither the switches nor the lag caused it. The
+   summing nodes did. Their differential error was 1.20 mV at full scale and only 0.23 mV at half
+   scale at ff_hot, against 0.29 mV at full scale at tt. At ff_hot the OTA's NMOS cascode bias sat at
+   1.26 V and left the folding nodes at 0.41 V, so at 0.59 V out the output cascode had 0.20 V
+   across it against a 0.27 V saturation voltage, and the OTA's gain fell from about 62 dB at half
+   swing to 54 dB. At DC the biquad's output follows the first integrator's charge balance, where
+   the summing-node error counts about three times (0.9 LSB), and the hold buffer adds its own
+   0.3 LSB. The first integrator's output looked straight in the chain because the second
+   integrator's error only moves it. The cascode-bias diode is now 1 um wide against 0.6 um, which
+   puts the folding nodes at 0.21 V at ff_hot and 0.17 V at ss_cold. In schematic runs this gave
+   0.117 LSB on the bow bench at ff_hot and a staircase of 0.144 LSB at ff_hot and 0.195 LSB at
+   ss_cold, for 2.6 dB of mid-swing gain and 4 degrees of common-mode margin. Doubling the first
+   integrator's and forward capacitors also cut the bow, to 0.28 LSB, but it slowed the first
+   integrator past 100 ns for a 0.4 V step at ss_cold, so it was not kept.
