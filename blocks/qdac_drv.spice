@@ -11,7 +11,8 @@ xwindow01 q0 q1 vss vss vdd vdd window01 sky130_fd_sc_hd__or2_1
 
 * Bit gating
 * Each hi, lo, hib and lob line carries two switch gates (under 10 fF) and
-* about 20 fF of wire across the array, so unit cells drive them.
+* 75 to 130 fF of shielded wire in the drawn core, which unit cells still
+* switch well inside the quarter gaps.
 xhib0 s0 window12 vss vss vdd vdd hib0 sky130_fd_sc_hd__nand2_1
 xhi0 hib0 vss vss vdd vdd hi0 sky130_fd_sc_hd__inv_1
 xlob0 s0 window12 vss vss vdd vdd lob0 sky130_fd_sc_hd__nand2b_1
@@ -54,6 +55,8 @@ xlob9 s9 window23 vss vss vdd vdd lob9 sky130_fd_sc_hd__nand2b_1
 xlo9 lob9 vss vss vdd vdd lo9 sky130_fd_sc_hd__inv_1
 
 * Reset of cr
+* rstb rises through the three series pfets of the nor3_1, so the drawn core
+* keeps wide gaps between the rst and rstb lines and their shields.
 xrstb q0 q1 q2 vss vss vdd vdd rstb sky130_fd_sc_hd__nor3_1
 xrst rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 

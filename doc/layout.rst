@@ -52,32 +52,97 @@ one to three sites, so every lane is drawn exactly 93 um long, the length of the
 the shorter ones run on past their last via. Each tile draws the same rail and the same arriving
 metal3 drop whether or not it needs them, so a wire end sees the same neighbours in every tile.
 
-Consecutive nodes of a chain are joined at their share switch, which gives about 1 fF between
-them. Other pairs of nodes only cross where one lane passes another node's drop, about 0.07 to
-0.14 fF each.
+Consecutive nodes of a chain meet at their share switch. The arriving lane drops to a metal1 bar
+just above the pair, 1.6 um below the node's rail, and the source and drain straps of both share
+devices keep only their top contacts, because straps that face each other across the gate couple
+one node into the next. That leaves 0.39 fF between the two sides of a share pair, of which the
+devices' own diffusions and contacts give about 0.23 fF. With the lanes, consecutive nodes see 0.46
+to 0.65 fF (P) and 0.52 to 0.57 fF (N) between them. Other pairs of nodes only cross where one lane
+passes another node's drop, 0.14 fF at most.
+
+This coupling matters because each node precharges while the next two share. When c7 swings to its
+next reference, it kicks the c8 and c9 pair that is sharing at the time, and c8 kicks c9 as it shares
+onto the filter's input, so the error grows with each node's swing (largest at code 512 in the core's
+bench). Results gives the core's bench with and without it.
+
+Control bus
+-----------
+
+The bus under the strips carries the supplies, the references and the 50 control lines (q0h to
+q3h, q0b to q3b, the hi, hib, lo and lob line of each bit, rst and rstb), all on metal1. Every
+control line is 0.26 um wide and runs between two vss shields 0.25 um away, so an edge on one line
+couples into vss rather than into the next control line. vdd, refp and refn are 1 um wide, each
+between shields of its own, and run the whole row. The shields are tied together by metal2 straps
+at both ends of the row and in the gap beside every site, where no drop comes down.
+
+A control line runs only from the nearer end of the row, where its port is, to its farthest tap.
+The two taps of a bit's lines sit on either side of the centre (sites 1 and -1 for bit 4, 10 and
+-7 for bit 0), so the bit lines are 357 to 591 um long, the share lines 500 to 665 um and rst and
+rstb 578 and 595 um. rst and rstb keep 1.2 um to their shields. rstb is pulled up through the
+three series pfets of a nor3_1 in qdac_drv and must be off before q3h opens the next share gate.
+With the wide gaps it carries 75 fF, against 128 fF at the 0.25 um gap of the other lines.
+
+A quiet hi or lo line is held by an inv_1 of qdac_drv. An edge on another line steps it by about
+vdd times the coupling over the quiet line's total before the inverter can pull it back, and the
+clkgen gap rows count a gate as conducting once it is 10 % of vdd from its off rail. Two lines can
+step a victim together, so tests/test_core_nodes.py holds the coupling from any control line into
+any other to 5 % of the victim's total.
+
+=================  ==============
+Lines              Total (fF)
+=================  ==============
+hi0 to hi9         77.5 to 121.1
+hib0 to hib9       81.2 to 126.4
+lo0 to lo9         83.3 to 125.6
+lob0 to lob9       87.0 to 129.5
+q0h to q3h         107.6 to 143.0
+q0b to q3b         110.3 to 146.5
+rst, rstb          75.9, 75.0
+=================  ==============
+
+Almost all of each total goes to vss. The largest coupling between two control lines is 0.76 fF
+from lob4 into hib4, 0.93 % of hib4's 81.2 fF, and a control line sees about 0.1 fF from a line
+two tracks away across a shield. Summed over every other control line, the coupling into one line
+is at most 6.7 % of its total (lob4), most of it from drops that cross the bus.
 
 Results
 -------
 
-The cell is 78,786 um\ :sup:`2` (qdac_core.area_um2 from the lvs item of
-``signoff run signoff/qdac_core.toml --only drc,lvs,pex``). DRC is clean in both the kit's
-KLayout deck and Magic's full rules, and LVS matches, in that run.
+The cell is 103,446 um\ :sup:`2` (682 by 151.7 um, qdac_core.area_um2 from the lvs item of
+``signoff run signoff/qdac_core.toml``). DRC is clean in both the kit's KLayout deck and Magic's
+full rules, LVS matches, and the LVS fault below is caught, in that run, which ended SIGNOFF PASS.
+
+The core's own bench gives the figures below on the extraction (that run) and on the schematic
+(``signoff sim signoff/qdac_core.toml core_codes --schematic``). The error is largest at code 512.
+
+==================  ==========  ==========  ==========  ======
+core_settled_error  tt          ss_cold     ff_hot      Limit
+==================  ==========  ==========  ==========  ======
+Extracted (LSB)     0.2798      0.2529      0.3030      1.5
+Schematic (LSB)     0.0047      0.0015      0.0103      1.5
+==================  ==========  ==========  ==========  ======
+
+Most of the difference is the coupling between nodes. In trial runs at tt on an earlier extraction
+with 0.89 to 1.02 fF between consecutive nodes (0.47 LSB), taking every capacitor between two nodes
+out of the netlist gave 0.060 LSB, and taking out every capacitor on a node gave 0.011 LSB. Taking
+out the capacitance of the control lines instead left the error at 0.45 to 0.47 LSB.
 
 The node totals below are the sum of every extracted capacitor on the net, to every other net,
 in build/extracted/qdac_core.spice (``make extract``, which runs
-``signoff extract signoff/qdac_core.toml qdac_core``). About 77.5 fF of each goes to vss.
+``signoff extract signoff/qdac_core.toml qdac_core``). About 77.3 to 77.6 fF of each goes to vss.
 
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 Chain   r       0       1       2       3       4       5       6       7       8       9
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-P (fF)  81.799  81.813  81.780  81.820  81.639  81.708  81.813  81.792  81.841  81.820  81.793
-N (fF)  81.872  81.927  81.904  81.866  81.841  81.785  81.909  81.896  81.902  81.927  81.872
+P (fF)  80.865  80.890  80.858  80.898  80.716  80.786  80.891  80.866  80.918  80.898  80.873
+N (fF)  80.937  81.003  80.982  80.942  80.919  80.862  80.987  80.974  80.978  80.999  80.952
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-On the P chain |C9 - C8| is 0.027 fF and |C8 - C7| 0.021 fF, and on the N chain 0.054 and
-0.024 fF, against the budget of 0.38 and 0.76 fF. The eleven nodes of a chain lie within 0.21 fF
-(P) and 0.15 fF (N) of each other. tests/test_core_nodes.py holds the extraction to the budget
-and checks that every node of a chain carries the same device terminals, junctions included.
+On the P chain |C9 - C8| is 0.025 fF and |C8 - C7| 0.021 fF, and on the N chain 0.047 and
+0.022 fF, against the budget of 0.38 and 0.76 fF. The eleven nodes of a chain lie within 0.20 fF
+(P) and 0.14 fF (N) of each other. tests/test_core_nodes.py holds the extraction to the budget,
+checks that every node of a chain carries the same device terminals, junctions included, and
+holds the coupling between control lines to its bound.
 
 A deliberate fault, tests/faults/core_share_wire.patch, takes the share wire of p7 back to its own
 tile, where it joins p6, and ``signoff run signoff/qdac_core.toml --only lvs`` then fails.

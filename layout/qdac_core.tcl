@@ -38,6 +38,16 @@ foreach name {unit npre ppre nshare pshare} {
     delete
 }
 
+# The share pair's source and drain straps face each other across the gate and couple one node
+# into the next, so they keep only their top contacts. That takes 0.17 fF off each pair.
+foreach {name bottom top} {nshare -0.345 0.2 pshare -0.82 0.77} {
+    load $cell($name)
+    box -0.5um ${bottom}um 0.5um ${top}um
+    erase metal1
+    erase mcon
+}
+load qdac_core
+
 # sites -11 to 11 of the active row, from the reset capacitor to bit 9; the output switches sit at -12 and 12
 set chain(p) {11 10 7 4 3 1 -2 -5 -8 -11 -10}
 set chain(n) {-9 -7 -6 -4 -3 -1 2 5 6 8 9}
@@ -112,21 +122,46 @@ set lane_bottom [expr {$lane_top - 2 * $lane_count * $lane_pitch}]
 
 set strip [expr {$lane_bottom - 3.17}]
 set rail [expr {$strip + 2.36}]
-set join [expr {$strip + 1.75}]
+set join [expr {$strip + 0.78}]
 set drop [expr {$strip - 2.2}]
 set bus_top [expr {$drop - 0.7}]
-set bus_pitch 0.46
+set bus_space 0.25
+set wide_space 1.2
 
-# bus, nearest the strip first
-set bus_nets {vss vdd refp refn q0h q1h q2h q3h q0b q1b q2b q3b}
+# bus tracks from the strip down, each control line between vss shields so that an edge on one
+# line couples into vss and not into the next line; the supplies and references are wide
+set tracks {{vss 0.26} {vdd 1.0} {vss 0.26} {refp 1.0} {vss 0.26} {refn 1.0} {vss 0.26}}
+set control_nets {q0h q1h q2h q3h q0b q1b q2b q3b}
 foreach group {hi hib lo lob} {
-    for {set bit 0} {$bit < 10} {incr bit} { lappend bus_nets $group$bit }
+    for {set bit 0} {$bit < 10} {incr bit} { lappend control_nets $group$bit }
 }
-lappend bus_nets rst rstb
-set index 0
-foreach net $bus_nets {
-    set bus($net) [expr {$bus_top - $index * $bus_pitch}]
-    incr index
+lappend control_nets rst rstb
+foreach net $control_nets {
+    lappend tracks [list $net 0.26] {vss 0.26}
+}
+
+# rstb rises through the three series pfets of a nor3_1 into rst's inverter and must be off before
+# the next share gate opens, so rst and rstb keep wide gaps to their shields
+set roomy {rst rstb}
+
+set edge $bus_top
+set shields {}
+set previous vss
+foreach track $tracks {
+    lassign $track net width
+    if {$net in $roomy || $previous in $roomy} {
+        set edge [expr {$edge - $wide_space + $bus_space}]
+    }
+    set y [expr {$edge - $width / 2.0}]
+    if {$net == "vss"} {
+        lappend shields $y
+        if {![info exists bus(vss)]} { set bus(vss) $y }
+    } else {
+        set bus($net) $y
+        set bus_width($net) $width
+    }
+    set edge [expr {$edge - $width - $bus_space}]
+    set previous $net
 }
 
 # shields between lanes, joined to vss at both ends of the row
@@ -152,7 +187,8 @@ foreach lane $lane_track {
 }
 
 proc drop_to {net x} {
-    global drop bus
+    global drop bus taps
+    lappend taps($net) $x
     cut via1 0.26 $x $drop
     rect metal1 [expr {$x - 0.16}] [expr {$drop - 0.16}] [expr {$x + 0.16}] [expr {$drop + 0.16}]
     rect metal2 [expr {$x - 0.13}] [expr {$bus($net) - 0.16}] [expr {$x + 0.13}] [expr {$drop + 0.16}]
@@ -206,8 +242,6 @@ proc share {x gaten gatep} {
     drop_to vdd [expr {$xp + 0.89}]
     to_rail [expr {$xn - 0.335}] [expr {$xn - 0.105}] [expr {$strip + 0.655}]
     to_rail [expr {$xp + 0.205}] [expr {$xp + 0.435}] [expr {$strip + 1.18}]
-    rect metal1 [expr {$xn + 0.105}] [expr {$strip + 0.655}] [expr {$xn + 0.335}] [expr {$join + 0.15}]
-    rect metal1 [expr {$xp - 0.435}] [expr {$strip + 1.18}] [expr {$xp - 0.205}] [expr {$join + 0.15}]
     rect metal1 [expr {$xn + 0.105}] [expr {$join - 0.15}] [expr {$xp - 0.205}] [expr {$join + 0.15}]
     set xa [expr {$x - 1.3}]
     cut via1 0.26 $xa $join
@@ -270,11 +304,50 @@ foreach tile $tile_list {
     share $x q${phase}h q${phase}b
 }
 
-# bus tracks, labelled at the left end
-foreach net $bus_nets {
+# supplies and references run the whole row and are labelled at the left end
+set bus_left [expr {-$row_end - 3.5}]
+set bus_right [expr {$row_end + 3.5}]
+foreach net {vdd refp refn} {
     set y $bus($net)
-    rect metal1 [expr {-$row_end - 3.5}] [expr {$y - 0.13}] [expr {$row_end + 1.8}] [expr {$y + 0.13}]
-    box [grid [expr {-$row_end - 3.5}]]um [grid [expr {$y - 0.13}]]um [grid [expr {-$row_end - 3.0}]]um [grid [expr {$y + 0.13}]]um
+    set half [expr {$bus_width($net) / 2.0}]
+    rect metal1 $bus_left [expr {$y - $half}] $bus_right [expr {$y + $half}]
+    box [grid $bus_left]um [grid [expr {$y - $half}]]um [grid [expr {$bus_left + 0.5}]]um [grid [expr {$y + $half}]]um
+    label $net c metal1
+}
+
+# shields, tied together at both ends and in the gap beside every site
+foreach y $shields {
+    rect metal1 $bus_left [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
+}
+box [grid $bus_left]um [grid [expr {$bus(vss) - 0.13}]]um [grid [expr {$bus_left + 0.5}]]um [grid [expr {$bus(vss) + 0.13}]]um
+label vss c metal1
+set straps [list [expr {-$row_end - 1.4}] [expr {$row_end + 1.4}]]
+for {set site -12} {$site < 12} {incr site} {
+    lappend straps [expr {$site * $pitch + 12.5}]
+}
+foreach x $straps {
+    rect metal2 [expr {$x - 0.2}] [expr {[lindex $shields end] - 0.2}] [expr {$x + 0.2}] [expr {$bus(vss) + 0.2}]
+    foreach y $shields {
+        cut via1 0.26 $x $y
+    }
+}
+
+# a control line runs from the nearer end of the row, where it is labelled, to its farthest tap
+foreach net $control_nets {
+    set y $bus($net)
+    set low [tcl::mathfunc::min {*}$taps($net)]
+    set high [tcl::mathfunc::max {*}$taps($net)]
+    if {$bus_right - $low < $high - $bus_left} {
+        set x1 [expr {$low - 0.3}]
+        set x2 $bus_right
+        set tag [expr {$bus_right - 0.5}]
+    } else {
+        set x1 $bus_left
+        set x2 [expr {$high + 0.3}]
+        set tag $x1
+    }
+    rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    box [grid $tag]um [grid [expr {$y - 0.13}]]um [grid [expr {$tag + 0.5}]]um [grid [expr {$y + 0.13}]]um
     label $net c metal1
 }
 

@@ -1,5 +1,6 @@
 """Node totals of the drawn core, from the netlist that signoff extract writes."""
 import collections
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,16 @@ CHAINS = {side: [f"{side}r"] + [f"{side}{bit}" for bit in range(10)] for side in
 
 # the specification's budget for the last three nodes of each chain (fF)
 LIMITS = {("9", "8"): 0.38, ("8", "7"): 0.76}
+
+# hi, hib, lo and lob of each bit, the share gates and the reset pair
+CONTROL = re.compile(r"(hi|hib|lo|lob)\d|q\d[hb]|rstb?")
+CONTROL_COUNT = 50
+
+# A quiet control line is held by one small kit cell of qdac_drv (an inv_1 for hi, lo and rst).
+# A fast edge on another line steps it by vdd * Cc / Ctotal before that cell can pull it back, and
+# the clkgen gap rows count a gate as conducting once it is 10% of vdd from its off rail. Two
+# neighbours can step it together, so each pair gets half of that.
+MAX_COUPLING = 0.05
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -46,9 +57,10 @@ def joined_lines(text):
 
 
 def parse(text):
-    """Capacitance on each net (F) and the device terminals on each net."""
+    """Capacitance on each net (F), the device terminals on each net, and the capacitance between each pair of nets."""
     totals = collections.defaultdict(float)
     terminals = collections.defaultdict(list)
+    pairs = collections.defaultdict(float)
     inside = False
     for line in joined_lines(text):
         fields = line.split()
@@ -67,6 +79,8 @@ def parse(text):
                 raise NetlistError(f"negative capacitance: {line}")
             totals[fields[1]] += value
             totals[fields[2]] += value
+            if fields[1] != fields[2]:
+                pairs[frozenset(fields[1:3])] += value
         elif head[0] == "x":
             nets = [field for field in fields[1:] if "=" not in field]
             params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
@@ -92,7 +106,24 @@ def parse(text):
             raise NetlistError(f"unknown line: {line}")
     if not totals:
         raise NetlistError("no capacitors")
-    return totals, terminals
+    return totals, terminals, pairs
+
+
+def worst_coupling(totals, pairs, count=CONTROL_COUNT):
+    """Largest capacitance from one control line into another over the victim's total: (fraction, victim, aggressor)."""
+    lines = sorted(net for net in totals if CONTROL.fullmatch(net))
+    if len(lines) != count:
+        raise NetlistError(f"{len(lines)} control lines, expected {count}")
+    worst = (0.0, None, None)
+    for victim in lines:
+        if totals[victim] <= 0:
+            raise NetlistError(f"no capacitance on {victim}")
+        for aggressor in lines:
+            if aggressor != victim:
+                fraction = pairs.get(frozenset((victim, aggressor)), 0.0) / totals[victim]
+                if fraction > worst[0]:
+                    worst = (fraction, victim, aggressor)
+    return worst
 
 
 @pytest.fixture(scope="module")
@@ -104,7 +135,7 @@ def extracted():
 
 @pytest.mark.parametrize("side", "pn")
 def test_last_nodes_within_budget(extracted, side):
-    totals, _ = extracted
+    totals, _, _ = extracted
     femto = {node[1:]: totals[node] * 1e15 for node in CHAINS[side]}
     missing = [node for node in CHAINS[side] if node not in totals]
     assert not missing, f"no capacitance on {missing}"
@@ -115,11 +146,19 @@ def test_last_nodes_within_budget(extracted, side):
 
 @pytest.mark.parametrize("side", "pn")
 def test_every_node_carries_the_same_devices(extracted, side):
-    _, terminals = extracted
+    _, terminals, _ = extracted
     reference = sorted(terminals[CHAINS[side][0]])
     assert len(reference) == 9, f"{CHAINS[side][0]} carries {len(reference)} terminals"
     for node in CHAINS[side][1:]:
         assert sorted(terminals[node]) == reference, f"{node} differs from {CHAINS[side][0]}"
+
+
+def test_control_lines_stay_apart(extracted):
+    totals, _, pairs = extracted
+    fraction, victim, aggressor = worst_coupling(totals, pairs)
+    total = totals[victim] * 1e15
+    assert fraction <= MAX_COUPLING, (f"{100 * fraction:.1f}% of {victim}'s {total:.1f} fF goes to {aggressor}, "
+                                      f"limit {100 * MAX_COUPLING:.0f}%")
 
 
 SMALL = """\
@@ -136,24 +175,26 @@ C2 b vss 0.25f
 
 
 def test_parser_totals_each_net():
-    totals, terminals = parse(SMALL)
+    totals, terminals, pairs = parse(SMALL)
     assert totals["a"] == pytest.approx(1.7e-15)
     assert totals["b"] == pytest.approx(0.45e-15)
     assert totals["vss"] == pytest.approx(1.75e-15)
     assert sorted(role for _, role, _ in terminals["a"]) == ["diffusion", "top"]
     assert terminals["g"] == [("sky130_fd_pr__nfet_01v8_lvt", "gate", (1.0, 0.15))]
+    assert pairs[frozenset(("a", "b"))] == pytest.approx(2e-16)
+    assert frozenset(("a", "vss")) in pairs and frozenset(("b", "a")) in pairs
 
 
 def test_swapped_nodes_swap_the_difference(tmp_path):
     for upper, lower in ((1.0, 1.5), (1.5, 1.0)):
-        totals, _ = parse(f".subckt t x y vss\nC0 x vss {upper}f\nC1 y vss {lower}f\n.ends\n")
+        totals, _, _ = parse(f".subckt t x y vss\nC0 x vss {upper}f\nC1 y vss {lower}f\n.ends\n")
         assert (totals["x"] - totals["y"]) * 1e15 == pytest.approx(upper - lower)
 
 
 def test_unequal_junctions_are_seen():
     uneven = SMALL.replace("as=0.29", "as=0.3")
-    _, even = parse(SMALL)
-    _, odd = parse(uneven)
+    _, even, _ = parse(SMALL)
+    _, odd, _ = parse(uneven)
     assert sorted(even["b"]) != sorted(odd["b"])
 
 
@@ -167,3 +208,52 @@ def test_garbled_line_fails(line):
 def test_empty_netlist_fails():
     with pytest.raises(NetlistError):
         parse("* nothing\n")
+
+
+BUS = """\
+* three control lines over vss
+.subckt bus hi0 hi1 lob2 vss
+C0 hi0 vss {hi0}f
+C1 hi1 vss 20f
+C2 lob2 vss 30f
+C3 hi0 hi1 {near}f
+C4 hi1 lob2 1f
+C5 hi0 lob2 0.5f
+C6 hi0 outp {outp}f
+.ends
+"""
+
+
+def bus(hi0=10.0, near=2.0, outp=40.0):
+    totals, _, pairs = parse(BUS.format(hi0=hi0, near=near, outp=outp))
+    return worst_coupling(totals, pairs, count=3)
+
+
+def test_worst_coupling_over_the_victim_total():
+    # hi0 carries 10 + 2 + 0.5 + 40 fF, hi1 20 + 2 + 1 fF; the pair with outp is no control pair
+    fraction, victim, aggressor = bus()
+    assert (victim, aggressor) == ("hi1", "hi0")
+    assert fraction == pytest.approx(2 / 23)
+
+
+def test_worst_coupling_follows_the_smaller_total():
+    # with hi0's own load small, the same 2 fF is a larger share of hi0 than of hi1
+    fraction, victim, aggressor = bus(hi0=1.0, outp=0.0)
+    assert (victim, aggressor) == ("hi0", "hi1")
+    assert fraction == pytest.approx(2 / 3.5)
+
+
+def test_worst_coupling_fails_the_old_bus():
+    fraction, _, _ = bus(hi0=10.0, near=20.0)
+    assert fraction == pytest.approx(20 / 41)
+    assert fraction > MAX_COUPLING
+    assert bus(near=0.5)[0] <= MAX_COUPLING
+
+
+def test_missing_control_line_fails():
+    totals, _, pairs = parse(BUS.format(hi0=10, near=2, outp=40))
+    with pytest.raises(NetlistError):
+        worst_coupling(totals, pairs)
+    del totals["lob2"]
+    with pytest.raises(NetlistError):
+        worst_coupling(totals, pairs, count=3)
