@@ -68,8 +68,8 @@ once by hand (see Corner crossings).
      - A 0.98 pF unit, wiring drawn alike on every node, and node-total limits from the extraction.
      - ``tests/test_core_nodes.py`` on the extracted core (|C9 - C8| and |C8 - C7| of each chain),
        and ``core_codes`` on the extracted core at tt, ss_cold and ff_hot (row
-       ``core_settled_error`` of the core's configuration). The chain benches do not run on the
-       extracted core yet, because its control bus breaks the clkgen gap rows.
+       ``core_settled_error`` of the core's configuration). The chain benches run on the extracted
+       core (see R15).
    * - R8
      - The planned chain runs did not fit CI's time.
      - serious
@@ -144,6 +144,25 @@ once by hand (see Corner crossings).
        ss_cold, 1.5 to 2.2 ns at ff_hot), so every bottom plate opens first. done follows the b line,
        so the gaps between quarters stay as they were.
      - ``stair`` at tt (row ``staircase``), and ``clkgen_gap`` at every corner for the gaps.
+   * - R15
+     - The drawn control bus ran 54 metal1 lines for 680 um at a 0.46 um pitch with no shields. A
+       switching line put about 67 fF of its 150 fF onto each quiet neighbour, quiet hib and lob
+       lines dipped by up to 0.46 V within 1.5 ns of a neighbour's edge, and with the extracted core
+       in the chain ``gap_ns`` fell to -2.7 ns and ``drv_gap_ns`` to -9.5 ns at tt.
+     - serious
+     - Every control line runs between vss shields, from its nearer row end only as far as its
+       farthest tap, and vdd, refp and refn run 1 um wide between their own shields. rst and rstb
+       keep 1.2 um gaps, because rstb rises through the three series pfets of a nor3_1. The largest
+       coupling between two control lines is now 0.93 % of the victim's total (lob4 into hib4). The
+       extracted core's settled error is 0.25 to 0.30 LSB against 0.002 to 0.010 LSB for its
+       schematic, which is still open. It comes from the coupling between consecutive nodes
+       (0.46 to 0.65 fF, about 0.23 fF of it the devices' own diffusions), because each node
+       precharges while the next two share. Taking those capacitors out of the extracted netlist
+       gave 0.060 LSB at tt.
+     - ``tests/test_core_nodes.py`` (control-line coupling at most 5 % of the victim's total),
+       ``clkgen_gap`` at every corner with the extracted core in the chain, ``core_codes`` on the
+       extracted core (row ``core_settled_error``), and ``codes``, ``stair`` and ``bow`` on the
+       extracted core.
    * - R16
      - ``ota_ac`` rebuilt each feedback configuration from its own capacitors and switch copies, with
        the phases reduced to fa and fb. The hold configuration tied the holding pair's bottom plate

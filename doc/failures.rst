@@ -133,3 +133,16 @@ Staircase bow at ff_hot
    ss_cold, for 2.6 dB of mid-swing gain and 4 degrees of common-mode margin. Doubling the first
    integrator's and forward capacitors also cut the bow, to 0.28 LSB, but it slowed the first
    integrator past 100 ns for a 0.4 V step at ss_cold, so it was not kept.
+
+Control bus coupling
+   The first drawn bus ran 54 metal1 lines for 680 um at a 0.46 um pitch with no shields. A switching
+   line put 67 fF, nearly half its 150 fF, onto each quiet neighbour, and quiet hib and lob lines
+   dipped by up to 0.46 V, so with the extracted core in the chain ``clkgen_gap`` read -2.7 ns
+   between phases and -9.5 ns from the qdac_drv lines at tt. Each control line now runs between vss
+   shields, only from the nearer row end to its farthest tap, so no pair couples more than 0.93 % of
+   a line's total. With 0.25 um gaps everywhere, rstb, which rises through the three series pfets of
+   a nor3_1, missed the drive gap at ss_cold (1.2 ns), so rst and rstb keep 1.2 um gaps to their
+   shields. The extracted core's settled error of 0.47 LSB at tt then turned out to come from the
+   coupling between consecutive nodes, not from the bus, because each node precharges while the
+   next two share. A lower join bar and share-device straps cut back to their top contacts took it
+   to 0.28 LSB, against 0.005 LSB for the schematic.
