@@ -55,10 +55,10 @@ def main():
     parser = argparse.ArgumentParser(description="Staircase plot from the records of a stair run.")
     parser.add_argument("folder", type=Path, help="the stair bench's run folder, which holds run0 to run3")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--source", help="where the data comes from, for the title (default: schematic and the folder's corner)")
+    parser.add_argument("--source", help="where the data comes from, for the title (default: extracted core and the folder's corner)")
     arguments = parser.parse_args()
     try:
-        plot(arguments.folder, arguments.output, arguments.source or f"schematic, {arguments.folder.resolve().name}")
+        plot(arguments.folder, arguments.output, arguments.source or f"extracted core, {arguments.folder.resolve().name}")
     except MeasurementError as error:
         sys.exit(f"stair_plot: {error}")
 
