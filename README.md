@@ -51,7 +51,9 @@ Every figure below was printed by the CI run of `.ci/run` on a fresh clone of co
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 | | | 0 max |
 
-report.json holds the worst of each row. The figures at each corner were read from the post-scripts' and commands' logs of that run (build/signoff/NAME/spec/BENCH/CORNER/), and the ripple, common-mode and ss_cold and ff_hot power figures are in those logs only, because they are no rows. The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner, and the OTA's worst loop is the first integrator in quarter 1 at every corner. The core's area is 103,446 um2. The staircase plot (doc/stair.png, `make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt` on that run) shows the held output against code with the endpoint line and the error of each hold.
+report.json holds the worst of each row. The figures at each corner were read from the post-scripts' and commands' logs of that run (build/signoff/NAME/spec/BENCH/CORNER/), and the ripple, common-mode and ss_cold and ff_hot power figures are in those logs only, because they are no rows. The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner, and the OTA's worst loop is the first integrator in quarter 1 at every corner. The core's area is 103,446 um2 (qdac_core.area_um2 of that run), drawn as below (`$PYTHON_EXE layout/plot.py build/layout/qdac_core.gds doc/core.png` after `make layout`). The staircase plot (doc/stair.png, `make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt` on that run) shows the held output against code with the endpoint line and the error of each hold.
+
+![Drawn core](doc/core.png)
 
 ![Staircase at tt, extracted core](doc/stair.png)
 
