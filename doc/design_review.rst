@@ -203,7 +203,9 @@ once by hand (see Corner crossings).
        at 0.21 V at ff_hot and 0.17 V at ss_cold (see Design failures).
      - ``bow`` at ff_hot (row ``staircase_bow``: codes 0 and 256, and 1023 and 767, in two runs from
        power-up), ``stair`` at tt (row ``staircase``), and ``ota_ac`` and ``ota_settle`` at every
-       corner for the gain, margins and settling that the change costs.
+       corner for the gain, margins and settling that the change costs. On the extracted core, CI
+       gave 0.1403 LSB on ``bow`` at ff_hot and 0.3391 LSB on ``stair`` at tt, and one stair run
+       outside CI gave 0.3132 LSB at ss_cold and 0.3908 LSB at ff_hot.
    * - R19
      - The README gave figures of a CI run of an older circuit, the run-time budget was stated in
        seconds, which follow the machine (the same commit's CI took 25.6 and 56 minutes on two

@@ -59,7 +59,7 @@ report.json holds the worst of each row. The figures at each corner were read fr
 
 On the extracted core the settled-code error is 0.25 to 0.34 LSB, against 0.028 and 0.029 LSB on the schematic core at tt and ff_hot (the schematic runs in the Start-up document). Most of it is coupling between consecutive nodes of a chain (0.46 to 0.65 fF, about 0.23 fF of it in the switches' own diffusions), because each node precharges while the next two share. The error is largest at code 512, and the core alone shows the same figure (design review R15).
 
-The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing. Its cascode-bias diode is wider now, and the bow bench holds the fast corner in CI (R18 in doc/design_review.rst, and doc/failures.rst). An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
+The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing. Its cascode-bias diode is wider now, and the bow bench holds the fast corner in CI (R18 in doc/design_review.rst, and doc/failures.rst). The stair bench run once outside CI on the extracted core, at the circuit of 26434d3 (`signoff sim signoff/hemqad.toml stair --corner ss_cold,ff_hot -j 2 --samples 0`, four runs of 13 to 14 minutes for each corner), gave 0.3132 LSB at ss_cold and 0.3908 LSB at ff_hot. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
 
 ## Simulator options
 
