@@ -287,12 +287,48 @@ the times show that sharing.
      - 6.0 min
      - 6.3 min
 
+After the OTA change
+--------------------
+
+The OTA's cascode-bias diode was later widened from 0.6 to 1 um (see Design failures), and the loop
+bench was rebuilt on the filter and hold netlists themselves. The two OTA benches were then run
+again at the three crossings on the circuit of commit e1d4db9, one thread each::
+
+    signoff sim benches/crossings.toml ota_ac ota_settle --corner CROSSING --samples 0 --schematic -j 1 --out build/lead/cross_CROSSING
+
+Each figure is the worst over -20, 27 and 85 C, and every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ff_hot_lowv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - OTA DC gain (dB)
+     - 62.3871
+     - 64.2464
+     - 62.5769
+   * - Differential loop phase margin (deg)
+     - 66.3044
+     - 65.0560
+     - 69.1096
+   * - Common-mode loop phase margin (deg)
+     - 61.5428
+     - 61.8652
+     - 59.7415
+   * - Integrator settling (ns)
+     - 40.53
+     - 44.09
+     - 63.06
+
 What was not run
 ----------------
 
-core_codes has not run on the extracted core, because the core is not drawn yet and its
-configuration names a layout that does not exist. That run stops at once with "there is no file
-build/layout/qdac_core.gds". The figures above are from ``--schematic`` and must be run again once
-the layout is in place. The start-up figures, the switch bench and the core's bench were not in the
+The core_codes figures above are from ``--schematic``, since the core was not drawn when the
+crossings were run, and core_codes has not been run on the extracted core at the crossings. The
+chain benches and clkgen_gap were not run again at the crossings after the OTA change or with the
+extracted core. The start-up figures, the switch bench and the core's bench were not in the
 CI run that the ss_cold column comes from. The stair bench and the mismatch samples are not part of
 the crossings, since the specification holds them at tt alone.
