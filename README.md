@@ -26,7 +26,7 @@ The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 26434d3 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF OPEN for hemqad and SIGNOFF PASS for qdac_core, with exit 0. The commits after it change only `minutes`, signoff/pending, the staircase plot's title and documents. The chain rows (codes, stair, bow) simulate the extracted core with every other block as its schematic. The OTA, settling, bias, clock and switch rows are on the schematic. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 26434d3 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF OPEN for hemqad and SIGNOFF PASS for qdac_core, with exit 0. The last CI run, on a fresh clone of e1d4db9 with the `minutes` below, printed the same figures and ended the same way. The commits between the two change only `minutes`, signoff/pending, the staircase plot's title and documents, and those after e1d4db9 only documents. The chain rows (codes, stair, bow) simulate the extracted core with every other block as its schematic. The OTA, settling, bias, clock and switch rows are on the schematic. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The chain holds 685 MOSFET instances against a budget of 700, with the extracted
 | core_codes | tt, ss_cold, ff_hot, extracted | 3.3 min for all three | |
 | seq_walk | tt | 2 s | 1 |
 
-The CI run of `.ci/run` on a fresh clone of 26434d3 took 40.7 minutes of wall time and 282 minutes of processor time (user and system, of everything it ran) on 8 cores, against the aim of 30 minutes. The twelve chain runs of codes, stair and bow start together, because signoff counts the stair and bow benches as one core each, so they share the eight cores for 36 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that run plus 25 %, rounded up.
+The CI run of `.ci/run` on a fresh clone of 26434d3 took 40.7 minutes of wall time and 282 minutes of processor time (user and system, of everything it ran) on 8 cores, against the aim of 30 minutes. The twelve chain runs of codes, stair and bow start together, because signoff counts the stair and bow benches as one core each, so they share the eight cores for 36 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that run plus 25 %, rounded up. The last CI run, of e1d4db9 with these `minutes`, took 37.2 minutes of wall time and 262 processor minutes (codes 31.6 to 33.1 min, stair 27.3, bow 17.5, clkgen_gap 2.3 to 2.6).
 
 ## Use
 
