@@ -2,16 +2,14 @@
 power-up, judged against the endpoint line through 0 and 1023."""
 
 import argparse
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import chain, schedule
 from .linearity import MeasurementError
-from .stair_bench import failures, flatten, link_cosim, simulate
+from .stair_bench import flatten, link_cosim, run_split
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bow.sp"
@@ -25,10 +23,6 @@ DECK = ROOT / "benches" / "bow.sp"
 RUNS = ((0, 256), (1023, 767))
 WORDS = ((40, 40), (44, 40))
 RECORD = "bow.dat"
-
-
-def run_folder(folder, run):
-    return chain.split_run_folder(folder, run)
 
 
 def stop_time(run):
@@ -78,33 +72,7 @@ def main():
             sys.exit(f"bow: {error}")
         return
 
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        sys.exit(f"bow: {error.args[0]} is not set; run this bench through signoff")
-
-    # decks
-    runs = range(len(RUNS))
-    for run in runs:
-        run_dir = run_folder(folder, run)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / RECORD).unlink(missing_ok=True)
-        write_deck(run_dir, run, header, netlist)
-
-    # simulations
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        outcomes = list(pool.map(simulate, [run_folder(folder, run) for run in runs]))
-
-    failed = False
-    for run, (returncode, seconds) in zip(runs, outcomes):
-        run_dir = run_folder(folder, run)
-        print(f"* run {run}: codes {' '.join(map(str, RUNS[run]))}, {seconds / 60:.1f} min")
-        for problem in failures(run_dir, returncode, RECORD)[:5]:
-            print(f"bow: run {run}: {problem}; see {run_dir / 'run.log'}", file=sys.stderr)
-            failed = True
-    if failed:
-        sys.exit(1)
+    folder = run_split("bow", RUNS, write_deck, RECORD, arguments.jobs)
 
     # figures
     try:

@@ -72,7 +72,7 @@ def simulate(folder):
     return done.returncode, time.monotonic() - start
 
 
-def failures(folder, returncode, record="stair.dat"):
+def failures(folder, returncode, record):
     """What went wrong in a run, from its exit code and its log."""
     found = [] if returncode == 0 else [f"ngspice exited with {returncode}"]
     log = folder / "run.log"
@@ -83,38 +83,53 @@ def failures(folder, returncode, record="stair.dat"):
     return found
 
 
+def signoff_paths(name):
+    """Run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as error:
+        sys.exit(f"{name}: {error.args[0]} is not set; run this bench through signoff")
+
+
+def run_split(name, runs, write, record, jobs):
+    """Write and simulate the decks of a bench split over several runs, all from power-up, and exit
+    with a list of what went wrong where any run failed.
+
+    runs holds the codes of each run, and write(run_dir, run, header, netlist) writes run's deck.
+    """
+    folder, header, netlist = signoff_paths(name)
+
+    # decks
+    numbers = range(len(runs))
+    for run in numbers:
+        run_dir = stair.run_folder(folder, run)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / record).unlink(missing_ok=True)
+        write(run_dir, run, header, netlist)
+
+    # simulations
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(simulate, [stair.run_folder(folder, run) for run in numbers]))
+
+    failed = False
+    for run, (returncode, seconds) in zip(numbers, outcomes):
+        run_dir = stair.run_folder(folder, run)
+        print(f"* run {run}: codes {' '.join(map(str, runs[run]))}, {seconds / 60:.1f} min")
+        for problem in failures(run_dir, returncode, record)[:5]:
+            print(f"{name}: run {run}: {problem}; see {run_dir / 'run.log'}", file=sys.stderr)
+            failed = True
+    if failed:
+        sys.exit(1)
+    return folder
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=len(schedule.STAIR_RUNS), help="runs at once")
     jobs = parser.parse_args().jobs
 
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        sys.exit(f"stair_bench: {error.args[0]} is not set; run this bench through signoff")
-
-    # decks
-    runs = range(len(schedule.STAIR_RUNS))
-    for run in runs:
-        run_dir = stair.run_folder(folder, run)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / "stair.dat").unlink(missing_ok=True)
-        write_deck(run_dir, run, header, netlist)
-
-    # simulations
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        outcomes = list(pool.map(simulate, [stair.run_folder(folder, run) for run in runs]))
-
-    failed = False
-    for run, (returncode, seconds) in zip(runs, outcomes):
-        run_dir = stair.run_folder(folder, run)
-        print(f"* run {run}: codes {' '.join(map(str, schedule.STAIR_RUNS[run]))}, {seconds / 60:.1f} min")
-        for problem in failures(run_dir, returncode)[:5]:
-            print(f"stair_bench: run {run}: {problem}; see {run_dir / 'run.log'}", file=sys.stderr)
-            failed = True
-    if failed:
-        sys.exit(1)
+    folder = run_split("stair_bench", schedule.STAIR_RUNS, write_deck, "stair.dat", jobs)
 
     # figures
     try:
