@@ -51,3 +51,23 @@ def inl_dnl(values):
     lsb, _ = endpoint_line(codes, values)
     dnl = np.diff(values) / lsb - 1.0
     return inl, dnl
+
+
+def transfer_lsb(values, codes=1024):
+    """Largest |INL| and |DNL| of a full transfer of exactly `codes` outputs, in LSB of its endpoint line."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (codes,):
+        raise MeasurementError(f"a transfer of {codes} codes needs {codes} outputs, got shape {values.shape}")
+    inl, dnl = inl_dnl(values)
+    return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
+
+
+def worst(figures, lowest=False):
+    """(index, value) of the worst of several figures: the largest, or the lowest where lowest is set."""
+    figures = np.asarray(figures, dtype=float)
+    if figures.ndim != 1 or figures.size == 0:
+        raise MeasurementError(f"need a 1-D list of figures, got shape {figures.shape}")
+    if np.any(np.isnan(figures)):
+        raise MeasurementError("a figure is NaN")
+    index = int(np.argmin(figures) if lowest else np.argmax(figures))
+    return index, float(figures[index])

@@ -1,129 +1,20 @@
 """Node totals of the drawn core, from the netlist that signoff extract writes."""
-import collections
-import re
 from pathlib import Path
 
 import pytest
 
+from hemqad.core_nodes import CHAINS, NetlistError, node_totals, parse, subckt_text, worst_coupling
+
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted" / "qdac_core.spice"
-CHAINS = {side: [f"{side}r"] + [f"{side}{bit}" for bit in range(10)] for side in "pn"}
 
 # the specification's budget for the last three nodes of each chain (fF)
 LIMITS = {("9", "8"): 0.38, ("8", "7"): 0.76}
-
-# hi, hib, lo and lob of each bit, the share gates and the reset pair
-CONTROL = re.compile(r"(hi|hib|lo|lob)\d|q\d[hb]|rstb?")
-CONTROL_COUNT = 50
 
 # A quiet control line is held by one small kit cell of qdac_drv (an inv_1 for hi, lo and rst).
 # A fast edge on another line steps it by vdd * Cc / Ctotal before that cell can pull it back, and
 # the clkgen gap rows count a gate as conducting once it is 10% of vdd from its off rail. Two
 # neighbours can step it together, so each pair gets half of that.
 MAX_COUPLING = 0.05
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        pass
-    if text[-1:].lower() in SCALE:
-        try:
-            return float(text[:-1]) * SCALE[text[-1].lower()]
-        except ValueError:
-            pass
-    raise NetlistError(f"not a number: {text}")
-
-
-def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation with nothing before it: {raw}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def parse(text):
-    """Capacitance on each net (F), the device terminals on each net, and the capacitance between each pair of nets."""
-    totals = collections.defaultdict(float)
-    terminals = collections.defaultdict(list)
-    pairs = collections.defaultdict(float)
-    inside = False
-    for line in joined_lines(text):
-        fields = line.split()
-        head = fields[0].lower()
-        if head == ".subckt":
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif not inside or head.startswith("."):
-            continue
-        elif head[0] == "c":
-            if len(fields) < 4:
-                raise NetlistError(f"capacitor without a value: {line}")
-            value = number(fields[3])
-            if value < 0:
-                raise NetlistError(f"negative capacitance: {line}")
-            totals[fields[1]] += value
-            totals[fields[2]] += value
-            if fields[1] != fields[2]:
-                pairs[frozenset(fields[1:3])] += value
-        elif head[0] == "x":
-            nets = [field for field in fields[1:] if "=" not in field]
-            params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-            if len(nets) < 3:
-                raise NetlistError(f"device without a model: {line}")
-            model, nets = nets[-1], nets[:-1]
-            size = tuple(number(params[key]) for key in ("w", "l") if key in params)
-            if model.endswith("cap_mim_m3_1"):
-                terminals[nets[0]].append((model, "top", size))
-                terminals[nets[1]].append((model, "bottom", size))
-                continue
-            if len(nets) != 4:
-                raise NetlistError(f"a MOSFET needs four nets: {line}")
-            try:
-                drain = tuple(number(params[key]) for key in ("ad", "pd"))
-                source = tuple(number(params[key]) for key in ("as", "ps"))
-            except KeyError as missing:
-                raise NetlistError(f"no {missing} on: {line}") from None
-            for net, role, junction in ((nets[0], "diffusion", drain), (nets[1], "gate", ()),
-                                        (nets[2], "diffusion", source)):
-                terminals[net].append((model, role, size + junction))
-        else:
-            raise NetlistError(f"unknown line: {line}")
-    if not totals:
-        raise NetlistError("no capacitors")
-    return totals, terminals, pairs
-
-
-def worst_coupling(totals, pairs, count=CONTROL_COUNT):
-    """Largest capacitance from one control line into another over the victim's total: (fraction, victim, aggressor)."""
-    lines = sorted(net for net in totals if CONTROL.fullmatch(net))
-    if len(lines) != count:
-        raise NetlistError(f"{len(lines)} control lines, expected {count}")
-    worst = (0.0, None, None)
-    for victim in lines:
-        if totals[victim] <= 0:
-            raise NetlistError(f"no capacitance on {victim}")
-        for aggressor in lines:
-            if aggressor != victim:
-                fraction = pairs.get(frozenset((victim, aggressor)), 0.0) / totals[victim]
-                if fraction > worst[0]:
-                    worst = (fraction, victim, aggressor)
-    return worst
 
 
 @pytest.fixture(scope="module")
@@ -257,3 +148,52 @@ def test_missing_control_line_fails():
     del totals["lob2"]
     with pytest.raises(NetlistError):
         worst_coupling(totals, pairs, count=3)
+
+
+# node totals as the model takes them
+
+def chain_netlist(extra="", skip=None):
+    lines = [".subckt qdac_core vss"]
+    for side in "pn":
+        for node in CHAINS[side]:
+            if node != skip:
+                lines.append(f"xc{node} {node} vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ unit")
+    lines += [extra, ".ends", ".subckt other a b", "R1 a b 1k", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_node_totals_add_the_unit_and_the_wires():
+    text = subckt_text(chain_netlist("C1 p9 vss 1.5f\nC2 p8 n8 0.5f"), "qdac_core")
+    totals = node_totals(text)
+    unit = 2e-15 * 22.15 * 22.15
+    assert totals["p"][0] == pytest.approx(unit)
+    assert totals["p"][10] == pytest.approx(unit + 1.5e-15)
+    assert totals["p"][9] == pytest.approx(unit + 0.5e-15)
+    assert totals["n"][9] == pytest.approx(unit + 0.5e-15)
+    assert totals["n"][10] == pytest.approx(unit)
+
+
+def test_node_totals_follow_the_corner_area():
+    nominal = node_totals(subckt_text(chain_netlist(), "qdac_core"))
+    high = node_totals(subckt_text(chain_netlist(), "qdac_core"), ca=2.23e-15, dw=0.245)
+    assert high["p"][3] / nominal["p"][3] == pytest.approx(2.23 * 22.245 ** 2 / (2 * 22.15 ** 2))
+
+
+def test_node_without_a_unit_fails():
+    with pytest.raises(NetlistError):
+        node_totals(subckt_text(chain_netlist(skip="n5"), "qdac_core"))
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(NetlistError):
+        subckt_text(chain_netlist(), "qdac_drv")
+    with pytest.raises(NetlistError):
+        subckt_text(".subckt qdac_core a\nC1 a 0 1f\n", "qdac_core")
+
+
+def test_extracted_node_totals_near_the_unit(extracted):
+    totals = node_totals(subckt_text(EXTRACTED.read_text(), "qdac_core"))
+    for side in "pn":
+        assert len(totals[side]) == 11
+        for value in totals[side]:
+            assert 0.98e-12 < value < 1.1e-12

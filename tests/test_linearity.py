@@ -74,3 +74,62 @@ def test_empty_or_unequal_input_is_refused():
 def test_a_flat_line_has_no_lsb():
     with pytest.raises(MeasurementError, match="flat"):
         settled_error_lsb([0, 511, 1023], [0.5, 0.5, 0.5])
+
+
+# full transfers and the worst over draws
+
+from hemqad.linearity import transfer_lsb, worst  # noqa: E402
+
+
+def test_ramp_with_one_planted_step_error():
+    lsb = 1.17e-3
+    values = -0.6 + lsb * np.arange(1024)
+    values[300:] += 0.5 * lsb
+    values[-1] -= 0.5 * lsb
+    inl, dnl = transfer_lsb(values)
+    # endpoint line is unchanged, codes 300 to 1022 sit half an LSB high
+    assert inl == pytest.approx(0.5, abs=1e-9)
+    assert dnl == pytest.approx(0.5, abs=1e-9)
+
+
+def test_bow_of_known_height():
+    codes = np.arange(1024)
+    x = codes / 1023
+    values = 2e-3 * codes + 2e-3 * 0.8 * 4 * x * (1 - x)
+    inl, dnl = transfer_lsb(values)
+    assert inl == pytest.approx(0.8, abs=1e-3)
+    assert dnl == pytest.approx(0.8 * 4 / 1023, rel=1e-2)
+
+
+def test_falling_transfer_counts_in_its_own_lsb():
+    values = 1.0 - 1e-3 * np.arange(1024)
+    values[512] += 0.3e-3
+    inl, _ = transfer_lsb(values)
+    assert inl == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [np.arange(1000.0), np.append(np.arange(1023.0), np.nan),
+                                    np.zeros(1024), np.arange(2048.0).reshape(2, 1024)])
+def test_garbled_transfer_fails(values):
+    with pytest.raises(MeasurementError):
+        transfer_lsb(values)
+
+
+@pytest.mark.parametrize("figures", [[0.2, 0.7], [0.7, 0.2]])
+def test_worst_is_the_largest_in_either_order(figures):
+    index, value = worst(figures)
+    assert value == 0.7
+    assert figures[index] == 0.7
+
+
+@pytest.mark.parametrize("figures", [[78.0, 71.5], [71.5, 78.0]])
+def test_worst_sfdr_is_the_lowest_in_either_order(figures):
+    index, value = worst(figures, lowest=True)
+    assert value == 71.5
+    assert figures[index] == 71.5
+
+
+@pytest.mark.parametrize("figures", [[], [0.1, float("nan")], [[0.1, 0.2]]])
+def test_worst_of_garbled_figures_fails(figures):
+    with pytest.raises(MeasurementError):
+        worst(figures)
