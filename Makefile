@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build/qdac_seq.vvp layout
 
 include rtl/rtl.mk
+include tb/tb.mk flow/flow.mk
 
 # generated stimulus, committed beside its generator
 stimulus:
@@ -95,3 +96,26 @@ extract: layout
 
 # the node-total test reads the extracted netlist
 pytest: extract
+
+# output noise at tt: .noise of the filter and hold in a frozen quarter plus kT/C of each switched
+# capacitor, an estimate because ngspice has no periodic noise analysis; recorded, never in CI
+.PHONY: noise glitch
+
+noise:
+	signoff sim benches/recorded.toml noise --corner tt --samples 0 --out build/noise
+
+# glitch at the hold swap, full-scale settling, output common mode and power by supply, from one
+# chain run of 161 us at tt (18.6 minutes on one thread), then doc/glitch.png; recorded, never in CI
+GLITCH_DIR ?= build/glitch
+
+glitch: all
+	signoff sim benches/recorded.toml glitch --corner tt --samples 0 --out $(GLITCH_DIR)
+	$(PYTHON) -m hemqad.glitch plot $(GLITCH_DIR)/spec/glitch/tt doc/glitch.png
+
+# datasheet plots of the model (transfer with INL and DNL, output spectrum, filter response) from the
+# records that the model bench leaves in its run folder
+MODEL_RUN ?= build/signoff/hemqad/spec/model/tt
+
+.PHONY: model-plots
+model-plots:
+	$(PYTHON) -m hemqad.model_plot $(MODEL_RUN) doc

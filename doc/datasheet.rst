@@ -1,0 +1,596 @@
+Datasheet
+=========
+
+HEMQAD is a 10-bit, 1 MS/s fully differential DAC for audio on SKY130. It takes an offset-binary
+word on d0 to d9 once per microsecond and gives a filtered, held differential voltage on outp and
+outn, +-0.6 V full scale around 0.9 V. Inside, a bit sequencer skews each word into four 250 ns
+quarters, two chains of eleven 0.98 pF MIM capacitors convert it by serial charge bisection, a
+switched-capacitor Bessel biquad at 2 MHz smooths it, and a ping-pong sample-and-hold buffer holds
+each filtered sample for 500 ns. The design follows "A MOSCAP Pipeline Pseudo Passive DAC" (Behera,
+M.S. thesis, Oregon State University, 2005), and the Port note lists what changed.
+
+Ideally the held output for code n is
+
+    outp - outn = 0.6 V x (2 n - 1023) / 1024
+
+so one LSB is 1.17 mV differential, code 0 gives -0.5994 V and code 1023 gives +0.5994 V. The
+chain's gain at tt is 4.4 % above one, so the held outputs measured -625.45 and +625.40 mV at
+codes 0 and 1023 in the glitch bench (below). The specification's rows judge the error from the
+endpoint line, which leaves gain and offset out.
+
+Ports
+-----
+
+The top level is the subcircuit ``hemqad`` in blocks/hemqad.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V supply of every block, 1.62 to 1.98 V
+   * - vss
+     - supply
+     - Ground
+   * - refp
+     - reference
+     - High reference, 1.2 V. The P chain precharges to it for a one and the N chain for a zero.
+   * - refn
+     - reference
+     - Low reference, 0.6 V. Its midpoint with refp sets the internal vcm (0.9 V).
+   * - clk1
+     - input
+     - 1 MHz clock, 50 % duty. A word is loaded on its rising edge.
+   * - clk2
+     - input
+     - 2 MHz clock, 50 % duty, every second rising edge on a rising edge of clk1
+   * - rst_n
+     - input
+     - Asynchronous reset of the sequencer, active low. It gives code 0.
+   * - d0 ... d9
+     - input
+     - Data word, offset binary, d9 the MSB. It must change away from the rising edge of clk1
+       (the testbenches change it on the falling edge).
+   * - outp, outn
+     - output
+     - Differential output, held for 500 ns at a time, common mode about 0.9 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     - 1.8 V nominal
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Corners simulated
+     - tt, ss_cold, ff_hot
+     - tt at 1.8 V and 27 C, ss at 1.62 V and -20 C, ff at 1.98 V and 85 C
+   * - refp, refn
+     - 1.2 V, 0.6 V
+     - Driven through 50 Ohm in every testbench. The output scales with refp - refn.
+   * - clk1, clk2
+     - 1 MHz, 2 MHz
+     - Edges of 1 ns through 50 Ohm in the testbenches. The quarters q0 to q3 follow
+       (clk1, clk2) = (1, 1), (1, 0), (0, 1), (0, 0).
+   * - Reset
+     - rst_n low through power-up
+     - Release it in the middle of a quarter, never on a clock edge.
+   * - Load
+     - 2 pF from each output to vss
+     - As in the chain testbenches
+   * - Latency
+     - 4 periods
+     - Word n, loaded on the rising edge of clk1 at the start of period n, first reaches the
+       output at the start of q1 of period n + 4. The filter then settles to it (see the settling
+       time below).
+
+Specification
+-------------
+
+Every row of the specification is below, with its limit and the figure at each corner. The rows
+of signoff/hemqad.limits.toml and signoff/qdac_core.limits.toml are the specification's, and those
+of signoff/hemqad.toml are the project's own. The chain rows simulate the drawn core from its
+extraction with every other block as its schematic ("extracted core" below). The OTA, settling
+and bias rows give the worst over -20, 27 and 85 C at each corner.
+
+Unless the Run column says otherwise, the figures were printed by the CI run of `.ci/run` on a
+fresh clone of commit 26434d3 and read from its logs, as the README's Results give them. The
+switch rows were not among the README's figures, so they come from
+``signoff sim signoff/hemqad.toml switch_r --corner CORNER --out build/doc_work/switch_r_CORNER``
+at each corner on a tree whose circuit is that of 26434d3. A blank cell is a corner at which the
+row is not held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 9 9 9 9 16 12 12
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+     - Part of
+   * - settled_error_typical (codes.err_lsb)
+     - max 1.0 LSB, tt
+     - 0.2775
+     -
+     -
+     - extracted core
+     - CI 26434d3
+     - specification
+   * - settled_error (codes.err_lsb)
+     - max 1.5 LSB
+     - 0.2775
+     - 0.2508
+     - 0.3050
+     - extracted core
+     - CI 26434d3
+     - specification
+   * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
+     - max 1.0 LSB
+     - 0.2618, 0.2983, 0.3440
+     -
+     -
+     - extracted core
+     - CI 26434d3
+     - specification
+   * - staircase (stair.err_lsb)
+     - max 1.0 LSB, tt
+     - 0.3391
+     -
+     -
+     - extracted core
+     - CI 26434d3
+     - specification
+   * - power (codes.power_mw)
+     - max 3.5 mW, tt
+     - 1.3500
+     -
+     -
+     - extracted core
+     - CI 26434d3
+     - specification
+   * - ota_dc_gain (ota_ac.gain_db)
+     - min 60 dB
+     - 64.4685
+     - 64.8619
+     - 62.4818
+     - schematic
+     - CI 26434d3
+     - specification
+   * - diff_loop_pm (ota_ac.pm_deg)
+     - min 50 deg
+     - 67.2318
+     - 70.0312
+     - 65.2398
+     - schematic
+     - CI 26434d3
+     - specification
+   * - cm_loop_pm (ota_ac.cm_pm_deg)
+     - min 50 deg
+     - 60.9960
+     - 60.0355
+     - 61.6665
+     - schematic
+     - CI 26434d3
+     - specification
+   * - ota_settling (ota_settle.settle_ns)
+     - max 100 ns
+     - 47.67
+     - 74.22
+     - 34.8
+     - schematic
+     - CI 26434d3
+     - specification
+   * - bias_startup (bias_start.start_us)
+     - max 20 us
+     - 8.66334
+     - 8.70272
+     - 8.63391
+     - schematic
+     - CI 26434d3
+     - specification
+   * - sfdr (model.sfdr_db)
+     - min 70 dB
+     - not run in CI yet
+     - not run in CI yet
+     - not run in CI yet
+     - model
+     - none yet
+     - specification
+   * - inl_mismatch (model.inl_lsb)
+     - max 1.0 LSB
+     - not run in CI yet
+     - not run in CI yet
+     - not run in CI yet
+     - model
+     - none yet
+     - specification
+   * - model_agreement (agree.diff_lsb)
+     - max 0.5 LSB
+     - not run in CI yet
+     - not run in CI yet
+     - not run in CI yet
+     - model and extracted core
+     - none yet
+     - specification
+   * - sfdr_stretch (model.sfdr_db)
+     - min 76 dB, stretch
+     - not run in CI yet
+     - not run in CI yet
+     - not run in CI yet
+     - model
+     - none yet
+     - specification
+   * - bessel_20k_stretch (model.resp_20k_db)
+     - max 0.2 dB, stretch
+     - not run in CI yet
+     - not run in CI yet
+     - not run in CI yet
+     - model
+     - none yet
+     - specification
+   * - sequencer_bench (seq_tb.failures)
+     - max 0, tt
+     - not run in CI yet
+     -
+     -
+     - RTL
+     - none yet
+     - specification
+   * - sequencer_reset (seq_reset.unknowns)
+     - max 0, tt
+     - not run in CI yet
+     -
+     -
+     - RTL
+     - none yet
+     - specification
+   * - sequencer_routing (seq_flow.violations)
+     - max 0, tt
+     - not run in CI yet
+     -
+     -
+     - stock OpenROAD flow
+     - none yet
+     - specification
+   * - sequencer_setup (seq_flow.setup_slack_ns)
+     - min 0 ns, tt
+     - not run in CI yet
+     -
+     -
+     - stock OpenROAD flow
+     - none yet
+     - specification
+   * - sequencer_hold (seq_flow.hold_slack_ns)
+     - min 0 ns, tt
+     - not run in CI yet
+     -
+     -
+     - stock OpenROAD flow
+     - none yet
+     - specification
+   * - core_settled_error (core_codes.err_lsb)
+     - max 1.5 LSB
+     - 0.2798
+     - 0.2529
+     - 0.3030
+     - extracted layout
+     - CI 26434d3
+     - specification (qdac_core)
+   * - staircase_bow (bow.err_lsb)
+     - max 1.0 LSB, ff_hot
+     -
+     -
+     - 0.1403
+     - extracted core
+     - CI 26434d3
+     - project
+   * - chain_start (codes.start_us)
+     - max 36 us
+     - 34.074
+     - 34.074
+     - 34.574
+     - extracted core
+     - CI 26434d3
+     - project
+   * - chain_reset_hold (codes.reset_s_high)
+     - max 0
+     - 0
+     - 0
+     - 0
+     - extracted core, RTL
+     - CI 26434d3
+     - project
+   * - chain_s_known (codes.s_unknown)
+     - max 0
+     - 0
+     - 0
+     - 0
+     - extracted core, RTL
+     - CI 26434d3
+     - project
+   * - sequencer_walk (seq_walk.wrong_quarters)
+     - max 0, tt
+     - 0
+     -
+     -
+     - RTL through d_cosim
+     - CI 26434d3
+     - project
+   * - clkgen_gap_min (clkgen_gap.gap_ns)
+     - min 2 ns
+     - 4.270
+     - 5.988
+     - 3.636
+     - schematic
+     - CI 26434d3
+     - project
+   * - clkgen_phase_faults (clkgen_gap.phase_faults)
+     - max 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - CI 26434d3
+     - project
+   * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
+     - min 2 ns
+     - 4.942
+     - 5.621
+     - 4.120
+     - schematic
+     - CI 26434d3
+     - project
+   * - switch_r_reference (switch_r.r_reference_kohm)
+     - max 20 kOhm
+     - 7.961
+     - 9.1852
+     - 4.943
+     - schematic
+     - switch_r, by hand
+     - project
+   * - switch_r_array (switch_r.r_array_kohm)
+     - max 20 kOhm
+     - 4.333
+     - 13.395
+     - 2.2628
+     - schematic
+     - switch_r, by hand
+     - project
+   * - switch_r_filter (switch_r.r_filter_kohm)
+     - max 5 kOhm
+     - 1.9019
+     - 4.8603
+     - 0.7806
+     - schematic
+     - switch_r, by hand
+     - project
+   * - switch_r_loop (switch_r.r_loop_kohm)
+     - max 2 kOhm
+     - 0.5975
+     - 1.4896
+     - 0.2598
+     - schematic
+     - switch_r, by hand
+     - project
+   * - switch_r_vground (switch_r.r_vground_kohm)
+     - max 2 kOhm
+     - 0.8445
+     - 1.302
+     - 0.6916
+     - schematic
+     - switch_r, by hand
+     - project
+
+The model rows, the agree row and the sequencer's bench, reset and flow rows have no figure yet,
+because those benches have not run in CI. They stand in signoff/pending until they do.
+
+The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
+filter, which is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pseudo Passive
+DAC", Section 4.3.1:
+
+    H(s) = 1.065917e11 / (s^2 + 5.65487e5 s + 1.065917e11)
+
+Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point, which lies near
+40.85 kHz. At 20 kHz it is 0.68 dB down, where a Bessel with its -3 dB point at 30 kHz would be
+1.30 dB down.
+
+A few more figures are printed by the same runs without being rows. The stair bench, run once
+outside CI on the extracted core at the circuit of 26434d3
+(``signoff sim signoff/hemqad.toml stair --corner ss_cold,ff_hot -j 2 --samples 0``), gave 0.3132 LSB
+at ss_cold and 0.3908 LSB at ff_hot. The codes bench's power was 0.8575 mW at ss_cold and
+2.1898 mW at ff_hot, and the two holds differed by 0.0448, 0.0354 and 0.0513 LSB at a steady code
+at tt, ss_cold and ff_hot (CI 26434d3).
+
+Dynamic figures
+---------------
+
+The figures below come from one chain run at tt on the extracted core, the glitch bench of
+benches/recorded.toml, run as
+``signoff sim benches/recorded.toml glitch --corner tt --samples 0 --out build/doc_work/glitch2``.
+``make glitch`` runs the same bench and then the plot. It holds code 0 from power-up for 24 words, then 1023 for 50 words, then
+767, 512 and 256 for 24 words each, and keeps the time step at 1 ns or less around both swaps of
+the last two periods of each code. It took 18.6 minutes on one thread (461,017 iterations, 83,558
+accepted and 22,676 rejected timepoints over 161 us).
+
+Glitch at the hold swap
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold buffer's two capacitor pairs take turns at the start of q1 and q3, and every swap puts a
+short glitch on the output even at a steady code. For about 8 ns after the clk2 edge the output
+steps away from zero by up to 9 mV, then it kicks about 25 mV the other way and settles within
+some 40 ns. The area is taken from 5 ns before the
+clk2 edge to 150 ns after it, against the old hold's level before the edge and the new hold's level
+after it (hemqad/glitch.py). At every code the two holds differed by less than 0.12 mV, so the
+step between them adds under 0.5 pV s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 20
+
+   * - Code
+     - Held output (mV)
+     - Glitch area, mean of four swaps (pV s)
+     - Peak (mV)
+     - Area less the endpoint line (pV s)
+   * - 0
+     - -625.45
+     - 132.6
+     - 25.8
+     - 0
+   * - 256
+     - -313.12
+     - 86.2
+     - 15.5
+     - +20.1
+   * - 512
+     - -0.46
+     - -1.5
+     - -0.1
+     - -1.2
+   * - 767
+     - 311.60
+     - -88.9
+     - -15.6
+     - -22.3
+   * - 1023
+     - 625.40
+     - -133.1
+     - -25.8
+     - 0
+
+The glitch area changes with the code, and it changes sign with the output. Most of it is in
+proportion to the held output, about -0.21 pV s per mV, which moves the output's mean over a hold
+by -0.042 % of its value. That is a gain error, not distortion. The rest is an odd bow of about
+21 pV s at codes 256 and 767 against the line through the end codes, which is 0.034 LSB of the
+mean over one 500 ns hold. This part is odd-order distortion of the continuous output. A held sample read late in its hold, as every bench reads it, does not see the glitch.
+
+.. image:: glitch.png
+
+The plot shows the second-to-last swap of each code, less the new hold's level, made with
+``python3 -m hemqad.glitch plot build/doc_work/glitch2/spec/glitch/tt doc/glitch.png``.
+
+Settling, common mode and power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Figure at tt (glitch bench)
+     - Value
+   * - Settling after the full-scale step from 0 to 1023, to 1 LSB
+     - 26.5 us
+   * - Settling after the same step, to 0.5 LSB
+     - 28.5 us
+   * - Output common mode while converting, mean of (outp + outn) / 2
+     - 0.9027 V
+   * - Power from vdd
+     - 1.3440 mW
+   * - Power from refp
+     - 0.0065 mW
+   * - Power from refn
+     - -0.0005 mW
+   * - Total power
+     - 1.3500 mW
+   * - LSB, from the held outputs at codes 0 and 1023
+     - 1.2232 mV
+
+Settling is counted from the first held read after the step (late in the hold that starts at q1
+of the fourth period after the word is loaded) to the first read after which every read stays within the tolerance of the code's
+settled mean, the mean of its last ten periods. The reads are 500 ns apart, so that is the
+resolution. The filter's small overshoot decays slowly, which sets most of the time. refn takes in
+a little power, because on average its current flows into the source. The total matches the
+codes bench's 1.3500 mW in CI. The measured LSB is 4.4 % larger than the ideal 1.1719 mV, which is
+the chain's gain from the references to the output.
+
+Noise
+-----
+
+The output noise is an estimate, because ngspice has no periodic noise analysis. The noise bench
+(``make noise``, that is
+``signoff sim benches/recorded.toml noise --corner tt --samples 0 --out build/noise``) runs
+``.noise`` on the biquad and the hold with the bias generator, as the chain instantiates them, with
+every clock line held at its level in quarter 0. In that quarter the hold's pair 2 drives the
+output and pair 1 samples the filter's output, so one operating point gives the noise of both.
+The OTAs' and resistors' noise is integrated from 10 Hz to 500 kHz at each output. The kT/C noise
+of every switched capacitor is then added, referred to the output through a difference-equation
+model of the biquad whose capacitor ratios reproduce the denominator of its H(z) to 0.001.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Contribution at tt (differential, rms)
+     - uV
+   * - Hold buffer, OTA and resistors, 10 Hz to 500 kHz
+     - 30.7
+   * - Filter output as the hold samples it, 10 Hz to 500 kHz
+     - 26.9
+   * - kT/C of the array (each node holds kT/C after the bisection)
+     - 28.1
+   * - kT/C of the share between c9 and the filter's input
+     - 39.8
+   * - kT/C of the input halves A and B
+     - 81.2
+   * - kT/C of the outer loop capacitor
+     - 56.9
+   * - kT/C of the forward capacitor
+     - 69.1
+   * - kT/C of the damping capacitor
+     - 69.1
+   * - kT/C of the hold capacitors
+     - 91.7
+   * - All kT/C together
+     - 173.7
+   * - Total
+     - 178.5
+   * - Quantisation (1 LSB / sqrt(12))
+     - 338.3
+
+With a full-scale sine (0.424 V rms differential), the total and the quantisation noise together
+give a signal-to-noise ratio of 60.9 dB, against 62.0 dB for quantisation alone. The plan's hand
+estimate was 0.28 mV of kT/C at the output. Each filter capacitor is counted with kT C of charge
+on each of its two phases, and the share and the input halves are counted separately, which
+counts the share's noise twice and errs on the high side. Above 500 kHz the frozen spectra are
+mostly switch thermal noise over the sampling capacitors, which is the kT/C counted above, so the
+integration stops there. The OTAs' wideband noise that the hold folds into its samples is left
+out, and it is the main reason the figure is an estimate. Over the whole sweep to 1 GHz the two
+frozen outputs carry 146.7 uV (hold) and 168.1 uV (filter).
+
+Plots
+-----
+
+.. image:: stair.png
+
+The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
+hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
+bench's records of the CI run of 26434d3.
+
+.. image:: core.png
+
+The drawn core, made with ``$PYTHON_EXE layout/plot.py build/layout/qdac_core.gds doc/core.png``
+after ``make layout``.
+
+The model's plots are doc/transfer.png (the transfer of all 1024 codes with its INL and DNL against
+the endpoint line), doc/spectrum.png (the output spectrum of the -1 dBFS 10.254 kHz tone that gives
+the SFDR rows) and doc/filter.png (the model's response against the ideal Bessel above). They are
+made with ``make model-plots MODEL_RUN=FOLDER`` from the records of a model bench run. The model
+bench has not run in CI yet, so these plots are not shown here until they are made from its
+records.
