@@ -146,3 +146,16 @@ Control bus coupling
    coupling between consecutive nodes, not from the bus, because each node precharges while the
    next two share. A lower join bar and share-device straps cut back to their top contacts took it
    to 0.28 LSB, against 0.005 LSB for the schematic.
+
+Agreement from short holds
+   The first agree bench ran the chain once from power-up on codes 1023, 0, 511 and 512 held eight
+   words each, so that a run stayed near 47 us. None of the codes settles in eight words, and the
+   held levels had to be told apart from the filter's step response. With the plan's H(z) as the
+   step response the fit left 2.3 LSB between the chain's reads and the fit, and put 511 and 512
+   8.5 and 3.3 LSB off the endpoint line. With the two poles fitted to the chain, 1.5 % slower, the
+   residual fell to 0.42 LSB but 511 and 512 still came out 1.3 and 0.8 LSB off, with 511 above
+   512, so the levels of eight-word holds cannot be read to a tenth of an LSB. The bench now runs
+   two chains from power-up at once (codes 0 and 511, and 1023 and 512, 20 to 24 words each), where
+   a half-scale step is within about 1.7 LSB of its level at the last read, and fits each code's
+   level with the model's own step response. A difference in the filter's dynamics then costs a
+   small part of that 1.7 LSB.
