@@ -1,7 +1,7 @@
 * Switched-capacitor Bessel biquad, 30 kHz at 2 MHz, with a split charge-sharing input
 
 * Charge-sharing input, both halves, also the load of the core's own bench
-.subckt biquad_input vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q0h q1h q2h fb
+.subckt biquad_input vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q3b q0h q1h q2h q3h fb
 
 * Both input halves share with c9 in q1. Half A dumps in q2 and half B in q0,
 * so each word reaches the first integrator twice. A dumping half takes its
@@ -46,6 +46,25 @@ xsb3n b_bot_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xsb4p b_bot_p q0 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsb4n b_bot_n q0 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* input nodes at vcm outside q1
+* Between shares inp and inn float on the core's output lines, which couple
+* 0.4 fF to c9. c9's precharge and its share with c8 then left a charge there
+* that depended on the next word's bits and entered the next share. A gate to
+* vcm in every other quarter takes it, and the node's own charge at the share
+* is then the same each word.
+xrq2np inp q2h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq2pp inp q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq2nn inn q2h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq2pn inn q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq3np inp q3h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq3pp inp q3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq3nn inn q3h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq3pn inn q3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq0np inp q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq0pp inp q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq0nn inn q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrq0pn inn q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * estimated wire loads
 cw_a_top_p a_top_p vss 5f
 cw_a_top_n a_top_n vss 5f
@@ -63,7 +82,7 @@ cw_b_bot_n b_bot_n vss 5f
 * outp/outn are valid (held) in q0 and q2, and move in q1 and q3
 
 * split charge-sharing input
-xinput vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q0h q1h q2h fb biquad_input
+xinput vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q3b q0h q1h q2h q3h fb biquad_input
 
 * outer loop, output back to the first integrator (crossed for the sign)
 * sets the DC gain to one, equal to half A times the share ratio with c9

@@ -8,7 +8,7 @@ it today and stands in ``signoff/pending`` until its part is built. R11 to R14 c
 reading, of the change that moved the sequencer into d_cosim and set the chain's run-time budget,
 against the specification and the landed netlists. R15 to R19 come from a third reading, of the
 drawn core, the chain benches and their runs, with the extracted core in the chain and one-code
-runs between the codes that the benches read. C1 was met on the first clock generator, and C2 on
+runs between the codes that the benches read. R20 and R21 come from the model and agree benches. C1 was met on the first clock generator, and C2 on
 the first staircase. The crossings of the specification's ranges beyond the three corners were run
 once by hand (see Corner crossings).
 
@@ -154,11 +154,11 @@ once by hand (see Corner crossings).
        farthest tap, and vdd, refp and refn run 1 um wide between their own shields. rst and rstb
        keep 1.2 um gaps, because rstb rises through the three series pfets of a nor3_1. The largest
        coupling between two control lines is now 0.93 % of the victim's total (lob4 into hib4). The
-       extracted core's settled error is 0.25 to 0.30 LSB against 0.002 to 0.010 LSB for its
-       schematic, which is still open. It comes from the coupling between consecutive nodes
-       (0.46 to 0.65 fF, about 0.23 fF of it the devices' own diffusions), because each node
-       precharges while the next two share. Taking those capacitors out of the extracted netlist
-       gave 0.060 LSB at tt.
+       extracted core's settled error was then 0.25 to 0.30 LSB against 0.002 to 0.010 LSB for its
+       schematic. It came from the coupling between consecutive nodes (0.46 to 0.65 fF, about
+       0.23 fF of it the devices' own diffusions), because each node precharged while the next two
+       shared. Taking those capacitors out of the extracted netlist gave 0.060 LSB at tt. R20
+       moves the precharge instead.
      - ``tests/test_core_nodes.py`` (control-line coupling at most 5 % of the victim's total),
        ``clkgen_gap`` at every corner with the extracted core in the chain, ``core_codes`` on the
        extracted core (row ``core_settled_error``), and ``codes``, ``stair`` and ``bow`` on the
@@ -218,3 +218,35 @@ once by hand (see Corner crossings).
        names the filter as the delay-normalised Bessel of "A MOSCAP Pipeline Pseudo Passive DAC",
        Section 4.3.1.
      - The README's results and run-time tables, from the CI run they name.
+   * - R20
+     - On the extracted core each precharge step coupled 0.46 to 0.65 fF into its neighbours. With
+       ck precharging in quarters k + 1 and k + 2, its step in k + 1 landed on c(k+1) while that
+       node shared with c(k+2), and for c8 that pair is c9 and the filter's input. The core bench
+       read 0.25 to 0.30 LSB, and the chain -0.25 LSB at 511 and +0.37 LSB at 512 at tt (a step of
+       0.62 LSB between them), against 0.002 to 0.010 LSB for the schematic core. Moving the
+       precharge alone made the chain worse (-0.58 and +0.69 LSB), because the filter's input
+       nodes float between shares on the core's output lines, which couple 0.4 fF to c9, and c9's
+       precharge and its share with c8 left a charge there that entered the next share.
+     - serious
+     - ck precharges in quarter k + 2 alone, and cr is reset in q1 and q2 (qdac_drv). In k + 2 the
+       next node idles until its own precharge overwrites the kick, and the only isolated
+       neighbour is the earlier pair, which reaches the output at about a quarter of the weight.
+       The precharge still has some 20 time constants, s[k] still holds for both quarters, and the
+       window gates lose their or2 cells. The biquad's input nodes are held at vcm through a
+       transmission gate in q2, q3 and q0, so they reach every share with the same charge.
+     - ``core_codes`` on the extracted core at every corner (row ``core_settled_error``), ``codes``,
+       ``stair``, ``bow`` and ``agree`` on the extracted core, ``ota_ac`` for the filter's loops,
+       and ``clkgen_gap`` for the drive gaps. ``agree`` at tt before CI, chain errors at 511 and 512
+       (hold 0): -0.25 and +0.37 LSB before, -0.58 and +0.69 with the precharge moved, +0.13 and
+       -0.10 with the input held and the precharge as before, -0.20 and +0.22 with both. The core
+       bench read 0.0535 LSB at tt with both (0.2751 with the input held alone).
+   * - R21
+     - The model bench and the agree bench were planned as one short chain run on a few codes. Held
+       eight words each, no code settles, and the held levels could not be read from the step
+       response to a tenth of an LSB (Design failures, "Agreement from short holds").
+     - serious
+     - ``agree`` runs two chains from power-up at once (codes 0 and 511, and 1023 and 512, 20 to 24
+       words each) and fits each code's settled level with the model's own step response, for the
+       chain and the model alike. Each run is about 57 us of chain time, more than the 8 minutes
+       the plan gave one run on a loaded machine (see Run time in the README).
+     - ``agree`` at every corner (row ``model_agreement``).

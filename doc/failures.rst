@@ -159,3 +159,20 @@ Agreement from short holds
    a half-scale step is within about 1.7 LSB of its level at the last read, and fits each code's
    level with the model's own step response. A difference in the filter's dynamics then costs a
    small part of that 1.7 LSB.
+
+Precharge kick on the extracted core
+   With the bus shielded, the extracted core still read 0.25 to 0.30 LSB of settled-code error,
+   largest at 512, against 0.002 to 0.010 LSB for the schematic. Consecutive nodes of a chain couple
+   by 0.46 to 0.65 fF, and each node precharged in two quarters. Its step at the start of the first
+   one landed on the next node, which was then sharing with the node after it, and for c8 that pair
+   is c9 and the filter's input. A version of the model with every node-to-node capacitor of the
+   extraction reproduced the core bench's share levels within 0.011 LSB, but gave 511 and 512 the
+   opposite sign to the chain's, so it was not kept, and the chain showed why. With the precharge in
+   the second quarter alone the core bench fell to 0.05 LSB at every corner, but the chain rose from
+   -0.25 and +0.37 LSB at 511 and 512 to -0.58 and +0.69 LSB. The core bench reads c9's share level
+   and never sees the filter's input nodes after the share. They floated until the next share on
+   the core's output lines, which couple 0.4 fF to c9, and c9's precharge and its share with c8
+   left a charge there that depended on the next word. Holding the input nodes at vcm in q2, q3 and
+   q0 took the chain to -0.20 and +0.22 LSB with the precharge moved (+0.13 and -0.10 with the old
+   precharge, whose core error of 0.28 LSB had partly cancelled the input's). Both are kept. What is
+   left in the chain is not in the core bench and not yet explained.

@@ -79,7 +79,8 @@ A control line runs only from the nearer end of the row, where its port is, to i
 The two taps of a bit's lines sit on either side of the centre (sites 1 and -1 for bit 4, 10 and
 -7 for bit 0), so the bit lines are 357 to 591 um long, the share lines 500 to 665 um and rst and
 rstb 578 and 595 um. rst and rstb keep 1.2 um to their shields. rstb is pulled up through the
-three series pfets of a nor3_1 in qdac_drv and must be off before q3h opens the next share gate.
+series pfets of a nor gate in qdac_drv (a nor3_1 when the gaps were set, a nor2_1 now) and must be
+off before the next share gate opens.
 With the wide gaps it carries 75 fF, against 128 fF at the 0.25 um gap of the other lines.
 
 A quiet hi or lo line is held by an inv_1 of qdac_drv. An edge on another line steps it by about

@@ -111,7 +111,7 @@ def skewed_stimulus(codes, samples):
     """SPICE lines that drive s0 to s9 through 50 Ohm as the sequencer skews them.
 
     Bit k of word n changes in the middle of quarter 4n + k, so it is stable over quarters
-    4n + k + 1 and 4n + k + 2, when ck is precharged.
+    4n + k + 1 and 4n + k + 2, as the sequencer holds it. ck precharges in the second.
     """
     lines = []
     for bit in range(10):

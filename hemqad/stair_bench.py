@@ -15,7 +15,9 @@ from .linearity import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "stair.sp"
 INCLUDE = re.compile(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""")
-FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+# A missing sequencer object only warns in ngspice, and the chain then converts code 0 throughout.
+FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+                     r"|unable to open input file|mismatched xspice/co-simulator")
 
 
 def flatten(path, parents=()):

@@ -140,8 +140,8 @@ foreach net $control_nets {
     lappend tracks [list $net 0.26] {vss 0.26}
 }
 
-# rstb rises through the three series pfets of a nor3_1 into rst's inverter and must be off before
-# the next share gate opens, so rst and rstb keep wide gaps to their shields
+# rstb rises through the series pfets of qdac_drv's nor gate into rst's inverter and must be off
+# before the next share gate opens, so rst and rstb keep wide gaps to their shields
 set roomy {rst rstb}
 
 set edge $bus_top

@@ -219,18 +219,18 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
   endtask
 
   task automatic quarter_actions(input int quarter);
-    // reset capacitor
+    // reset capacitor, idle in q0
     if (quarter == 3) share(1);
-    else begin
+    else if (quarter != 0) begin
       vp[0] = refn; vn[0] = refn;
       bits[0] = '0;
       known[0] = 1'b1;
       precharged[0] = 1'b1;
     end
 
-    // ck precharges in quarters k + 1 and k + 2 and shares with c(k-1) in k + 3, modulo 4
+    // ck idles in quarter k + 1, precharges in k + 2 and shares with c(k-1) in k + 3, modulo 4
     for (int k = 0; k < 10; k++) begin
-      if ((k + 1) % 4 == quarter || (k + 2) % 4 == quarter) precharge(k + 1);
+      if ((k + 2) % 4 == quarter) precharge(k + 1);
       else if (k > 0 && (k + 3) % 4 == quarter) share(k + 1);
     end
 

@@ -191,3 +191,21 @@ def test_no_plot_without_every_run(tmp_path):
     with pytest.raises(MeasurementError):
         stair_plot.plot(tmp_path / "tt", tmp_path / "stair.png", "schematic, tt")
     assert not (tmp_path / "stair.png").exists()
+
+
+# run logs
+
+@pytest.mark.parametrize("line", [
+    "./cosim0: Unable to open input file.",
+    "Instance: a.xdut.aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 13/0.",
+])
+def test_a_sequencer_that_did_not_load_fails_the_run(tmp_path, line):
+    (tmp_path / "run.log").write_text(f"Circuit: HEMQAD\n{line}\nNo. of Data Rows : 23707\n")
+    (tmp_path / "stair.dat").write_text("0 0\n")
+    assert stair_bench.failures(tmp_path, 0, "stair.dat") == [line]
+
+
+def test_a_clean_log_has_no_failures(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: HEMQAD\nNo. of Data Rows : 23707\n")
+    (tmp_path / "stair.dat").write_text("0 0\n")
+    assert stair_bench.failures(tmp_path, 0, "stair.dat") == []
