@@ -245,8 +245,8 @@ once by hand (see Corner crossings).
        eight words each, no code settles, and the held levels could not be read from the step
        response to a tenth of an LSB (Design failures, "Agreement from short holds").
      - serious
-     - ``agree`` runs two chains from power-up at once (codes 0 and 511, and 1023 and 512, 20 to 24
+     - ``agree`` runs two chains from power-up at once (codes 0 and 511, and 1023 and 512, 30 to 34
        words each) and fits each code's settled level with the model's own step response, for the
-       chain and the model alike. Each run is about 57 us of chain time, more than the 8 minutes
+       chain and the model alike. Each run is 79 or 83 us of chain time, more than the 8 minutes
        the plan gave one run on a loaded machine (see Run time in the README).
      - ``agree`` at every corner (row ``model_agreement``).

@@ -154,11 +154,12 @@ Agreement from short holds
    step response the fit left 2.3 LSB between the chain's reads and the fit, and put 511 and 512
    8.5 and 3.3 LSB off the endpoint line. With the two poles fitted to the chain, 1.5 % slower, the
    residual fell to 0.42 LSB but 511 and 512 still came out 1.3 and 0.8 LSB off, with 511 above
-   512, so the levels of eight-word holds cannot be read to a tenth of an LSB. The bench now runs
-   two chains from power-up at once (codes 0 and 511, and 1023 and 512, 20 to 24 words each), where
-   a half-scale step is within about 1.7 LSB of its level at the last read, and fits each code's
-   level with the model's own step response. A difference in the filter's dynamics then costs a
-   small part of that 1.7 LSB.
+   512, so the levels of eight-word holds cannot be read to a tenth of an LSB. A second version ran
+   two chains from power-up at once (codes 0 and 511, and 1023 and 512, 20 to 24 words each) and
+   fitted each code's level with the model's own step response. It read the chain 0.2 LSB off the
+   line at 511 and 512 at tt, where the codes bench, with 50 words, read 0.027 LSB on the same
+   circuit, so the difference in the filter's dynamics still cost 0.2 LSB of a half-scale step's
+   last 1.7 LSB. The holds are now 30 to 34 words, after which such a step is within about 0.1 LSB.
 
 Precharge kick on the extracted core
    With the bus shielded, the extracted core still read 0.25 to 0.30 LSB of settled-code error,

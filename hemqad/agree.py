@@ -17,12 +17,13 @@ DECK = ROOT / "benches" / "agree.sp"
 RECORD = "agree.dat"
 
 # The codes of the codes bench in two runs from power-up, each its own ngspice. Run 0 keeps code 0
-# through reset, and run 1 steps from it to full scale at the release. Twenty words leave a step
-# of half scale about 1.7 LSB short of its level, so each code's settled level is fitted with the
-# model's own step response, for the chain and the model alike, and a difference in the filter's
-# dynamics costs a small part of that.
+# through reset, and run 1 steps from it to full scale at the release. A step of half scale is
+# within about 0.1 LSB of its level 30 words after it, and each code's settled level is fitted
+# with the model's own step response, for the chain and the model alike, so that a difference in
+# the filter's dynamics costs a small part of what is left. With 20 words it cost 0.2 LSB at 511
+# and 512, where the codes bench read the chain within 0.03 LSB of the line.
 RUNS = ((0, 511), (1023, 512))
-WORDS = ((20, 20), (24, 20))
+WORDS = ((30, 34), (34, 34))
 
 # Words that the model sees before a run's first word: the reset code until the release of
 # reset, then the first code, which the sequencer loads at the clk1 edge after the release.

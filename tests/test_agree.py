@@ -63,9 +63,9 @@ def test_model_words_follow_the_chain_bench():
     assert len(words) == agree.PREFIX + sum(agree.WORDS[1]) + schedule.LATENCY + 1
     assert set(words[:agree.RELEASE]) == {0}
     assert words[agree.PREFIX - 1] == 1023
-    assert list(words[agree.PREFIX:agree.PREFIX + 24]) == [1023] * 24
-    assert list(words[agree.PREFIX + 24:agree.PREFIX + 44]) == [512] * 20
-    assert set(agree.model_words(0)[:agree.PREFIX + 20]) == {0}
+    assert list(words[agree.PREFIX:agree.PREFIX + 34]) == [1023] * 34
+    assert list(words[agree.PREFIX + 34:agree.PREFIX + 68]) == [512] * 34
+    assert set(agree.model_words(0)[:agree.PREFIX + 30]) == {0}
 
 
 def test_free_responses_start_before_the_first_read_by_the_filter_input():
@@ -76,7 +76,7 @@ def test_free_responses_start_before_the_first_read_by_the_filter_input():
 
 def test_runs_are_short():
     for run in range(len(agree.RUNS)):
-        assert agree.stop_time(run) <= 60e-6
+        assert agree.stop_time(run) <= 85e-6
 
 
 def test_deck_stops_where_the_schedule_does(tmp_path):
@@ -85,9 +85,9 @@ def test_deck_stops_where_the_schedule_does(tmp_path):
     stop = re.search(r"(?m)^\.param stop_time=(\S+)$", deck)
     assert stop and float(stop[1]) == pytest.approx(agree.stop_time(1))
     assert "$ROOT" not in deck and ".subckt hemqad" in deck
-    # 1023 from the start, 512 (bit 9 stays, bits 0 to 8 fall) 24 words later
+    # 1023 from the start, 512 (bit 9 stays, bits 0 to 8 fall) 34 words later
     bit0 = re.search(r"(?m)^vd0 dsrc0 0 pwl\((.*)\)$", deck)[1].split()
-    assert float(bit0[-2]) == pytest.approx(schedule.START + 24 * schedule.PERIOD - schedule.PERIOD / 2 + 1e-9)
+    assert float(bit0[-2]) == pytest.approx(schedule.START + 34 * schedule.PERIOD - schedule.PERIOD / 2 + 1e-9)
 
 
 # step response

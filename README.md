@@ -15,14 +15,14 @@ The biquad is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pse
 | hemqad | blocks/hemqad.spice | top level | |
 | qdac_seq | rtl/qdac_seq.sv | 31 flip-flops, run in the chain as RTL in Icarus through ngspice's d_cosim | 0 |
 | clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap, top-plate lag and line drivers, hand-written transistors | 160 |
-| qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 172 |
+| qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 146 |
 | qdac_core | blocks/qdac_core.spice, layout/qdac_core.tcl | 22 unit MIM capacitors and their switches, drawn in Magic and simulated from its extraction | 136 |
-| biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input | 134 |
+| biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input held at vcm between shares | 146 |
 | shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold (one OTA) | 73 |
 | ota | blocks/ota.spice | PMOS-input folded cascode with switched-capacitor CMFB | 37 |
 | bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers | 10 |
 
-The chain has 685 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. Every mid-rail switch is a plain lvt transmission gate, because the switch_r bench shows each switch class inside its on-resistance budget at every corner (see the Switches document in doc/). The clock boosters and the thick-oxide switch class are therefore not built, and each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The core is drawn, clean in DRC and LVS, and the chain benches simulate its extraction (signoff/qdac_core.toml and the layout key in signoff/hemqad.toml, see the Drawn core document in doc/). Every control line of the drawn core runs between vss shields, so no line couples more than 0.93 % of its capacitance into another.
+The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. Every mid-rail switch is a plain lvt transmission gate, because the switch_r bench shows each switch class inside its on-resistance budget at every corner (see the Switches document in doc/). The clock boosters and the thick-oxide switch class are therefore not built, and each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The core is drawn, clean in DRC and LVS, and the chain benches simulate its extraction (signoff/qdac_core.toml and the layout key in signoff/hemqad.toml, see the Drawn core document in doc/). Every control line of the drawn core runs between vss shields, so no line couples more than 0.93 % of its capacitance into another. Consecutive nodes of a chain still couple by 0.46 to 0.65 fF, so each node precharges in the second of the two quarters in which its bit is held, when the next node idles, and the filter's input nodes are held at vcm between shares (R20 in doc/design_review.rst).
 
 ## Results
 
