@@ -40,6 +40,7 @@ CORE_WORDS = 5
 # OTA sweep of the target output, differential (V)
 SWEEP = (-0.9, 0.9, 0.005)
 GAIN_AT = (-0.6, 0.0, 0.6)
+GAIN_WINDOW = 0.05
 TABLE_POINTS = 181              # the model's table is evenly spaced in output, so it can index it
 
 # Every phase is high for at least 230 ns, and the OTA settles over that time.
@@ -243,12 +244,29 @@ def ota_table(path):
     return output, error - np.interp(0.0, output, error)
 
 
+def local_slopes(output, error, points):
+    """Slope of the input error at each of points, from a straight line through the sweep within
+    GAIN_WINDOW of it."""
+    slopes = []
+    for at in points:
+        near = np.abs(output - at) <= GAIN_WINDOW
+        if np.count_nonzero(near) < 5:
+            raise BenchError(f"the OTA sweep has too few points near {at:+.3f} V")
+        slopes.append(np.polyfit(output[near], error[near], 1)[0])
+    return np.array(slopes)
+
+
 def gains(output, error):
-    """Incremental gain of the OTA at each output of GAIN_AT."""
-    slope = np.gradient(error, output)
-    if np.any(slope <= 0):
+    """Incremental gain of the OTA at each output of GAIN_AT.
+
+    A point-to-point slope of the sweep is noise where the gain is high, and a faulty OTA can
+    step by tens of microvolts between two points, so each slope is a line through the points
+    within GAIN_WINDOW.
+    """
+    inside = output[(output >= output[0] + GAIN_WINDOW) & (output <= output[-1] - GAIN_WINDOW)]
+    if np.any(local_slopes(output, error, inside) <= 0):
         raise BenchError("the OTA's input error does not rise with its output")
-    return {at: float(1 / np.interp(at, output, slope)) for at in GAIN_AT}
+    return {at: float(1 / slope) for at, slope in zip(GAIN_AT, local_slopes(output, error, GAIN_AT))}
 
 
 def settle_figure(text):

@@ -243,6 +243,21 @@ def test_ota_table_and_gain(tmp_path):
         model.ota_table(path)
 
 
+def test_gain_survives_a_small_step_in_the_sweep():
+    output = np.linspace(-0.9, 0.9, 361)
+    error = output / 2000 + 1e-4 * output ** 3
+    error[277:] += 80e-6
+    gain = model.gains(output, error)
+    assert gain[-0.6] == pytest.approx(1 / (1 / 2000 + 3e-4 * 0.36), rel=0.05)
+    assert gain[0.0] > 1000
+
+
+def test_a_falling_sweep_has_no_gain():
+    output = np.linspace(-0.9, 0.9, 361)
+    with pytest.raises(MeasurementError):
+        model.gains(output, -output / 2000)
+
+
 def test_settle_figure_is_read_once():
     assert model.settle_figure("rising ...\nsettle_ns = 47.67\n") == pytest.approx(47.67)
     for text in ("nothing\n", "settle_ns = 47\nsettle_ns = 48\n", "settle_ns = -3\n"):
