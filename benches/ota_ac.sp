@@ -11,8 +11,12 @@ vrefn refn_src 0 0.6
 rrefn refn_src refn 50
 
 * share lines of the array, parked at mid-rail
-vsharep sharep 0 0.9
-vsharen sharen 0 0.9
+* Through 1 MOhm, because outside q1 the filter's input gates tie these lines to vcm, and with an
+* ideal source there the operating point of quarter 3 did not converge.
+vsharep sharep_src 0 0.9
+vsharen sharen_src 0 0.9
+rsharep sharep_src sharep 1meg
+rsharen sharen_src sharen 1meg
 
 * hold buffer's load, as in the chain benches
 cloadp outp 0 2p

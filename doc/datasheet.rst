@@ -14,7 +14,7 @@ Ideally the held output for code n is
     outp - outn = 0.6 V x (2 n - 1023) / 1024
 
 so one LSB is 1.17 mV differential, code 0 gives -0.5994 V and code 1023 gives +0.5994 V. The
-chain's gain at tt is 4.4 % above one, so the held outputs measured -625.45 and +625.40 mV at
+chain's gain at tt is 1.5 % above one, so the held outputs measured -608.27 and +608.23 mV at
 codes 0 and 1023 in the glitch bench (below). The specification's rows judge the error from the
 endpoint line, which leaves gain and offset out.
 
@@ -106,12 +106,15 @@ of signoff/hemqad.toml are the project's own. The chain rows simulate the drawn 
 extraction with every other block as its schematic ("extracted core" below). The OTA, settling
 and bias rows give the worst over -20, 27 and 85 C at each corner.
 
-Unless the Run column says otherwise, the figures were printed by the CI run of `.ci/run` on a
-fresh clone of commit 26434d3 and read from its logs, as the README's Results give them. The
-switch rows were not among the README's figures, so they come from
-``signoff sim signoff/hemqad.toml switch_r --corner CORNER --out build/doc_work/switch_r_CORNER``
-at each corner on a tree whose circuit is that of 26434d3. A blank cell is a corner at which the
-row is not held.
+Every figure except the OTA rows was printed by the CI run of `.ci/run` on a fresh clone of commit
+16457d2, whose circuit is that of the last commit, and read
+from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). The
+model rows are the worst of 20 fixed-seed mismatch draws at each corner, and the agree row compares
+the model with the chain on the extracted core. A blank cell is a corner at which the row is not
+held. That run failed on ota_ac, whose operating point in quarter 3 did not converge with the
+share lines parked by ideal sources. The OTA rows come from ``signoff sim signoff/hemqad.toml ota_ac
+--corner CORNER`` on the mended bench (Run column "ota_ac by hand"). sfdr_stretch is missed at ff_hot, where the OTA's gain falls from about 63 dB at zero output
+to about 57 dB at 0.6 V out. A stretch row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -127,67 +130,67 @@ row is not held.
      - Part of
    * - settled_error_typical (codes.err_lsb)
      - max 1.0 LSB, tt
-     - 0.2775
+     - 0.0273
      -
      -
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
-     - 0.2775
-     - 0.2508
-     - 0.3050
+     - 0.0273
+     - 0.0198
+     - 0.0329
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
-     - 0.2618, 0.2983, 0.3440
+     - 0.0708, 0.0596, 0.1144
      -
      -
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
-     - 0.3391
+     - 0.1493
      -
      -
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
-     - 1.3500
+     - 1.3424
      -
      -
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
-     - 64.4685
-     - 64.8619
-     - 62.4818
+     - 64.469
+     - 64.819
+     - 63.338
      - schematic
-     - CI 26434d3
+     - ota_ac by hand
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
-     - 67.2318
-     - 70.0312
-     - 65.2398
+     - 67.232
+     - 70.031
+     - 65.240
      - schematic
-     - CI 26434d3
+     - ota_ac by hand
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
-     - 60.9960
-     - 60.0355
-     - 61.6665
+     - 60.996
+     - 60.035
+     - 61.666
      - schematic
-     - CI 26434d3
+     - ota_ac by hand
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
@@ -195,7 +198,7 @@ row is not held.
      - 74.22
      - 34.8
      - schematic
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -203,103 +206,103 @@ row is not held.
      - 8.70272
      - 8.63391
      - schematic
-     - CI 26434d3
+     - CI 16457d2
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
-     - not run in CI yet
-     - not run in CI yet
-     - not run in CI yet
+     - 77.10
+     - 77.12
+     - 72.88
      - model
-     - none yet
+     - CI 16457d2
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
-     - not run in CI yet
-     - not run in CI yet
-     - not run in CI yet
+     - 0.1337
+     - 0.1336
+     - 0.2135
      - model
-     - none yet
+     - CI 16457d2
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
-     - not run in CI yet
-     - not run in CI yet
-     - not run in CI yet
+     - 0.1201
+     - 0.0970
+     - 0.1229
      - model and extracted core
-     - none yet
+     - CI 16457d2
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
-     - not run in CI yet
-     - not run in CI yet
-     - not run in CI yet
+     - 77.10
+     - 77.12
+     - 72.88 (missed)
      - model
-     - none yet
+     - CI 16457d2
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
-     - not run in CI yet
-     - not run in CI yet
-     - not run in CI yet
+     - 0.0252
+     - 0.0035
+     - 0.0484
      - model
-     - none yet
+     - CI 16457d2
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
-     - not run in CI yet
+     - 0
      -
      -
      - RTL
-     - none yet
+     - CI 16457d2
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
-     - not run in CI yet
+     - 0
      -
      -
      - RTL
-     - none yet
+     - CI 16457d2
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
-     - not run in CI yet
+     - 0
      -
      -
      - stock OpenROAD flow
-     - none yet
+     - CI 16457d2
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
-     - not run in CI yet
+     - 124.613
      -
      -
      - stock OpenROAD flow
-     - none yet
+     - CI 16457d2
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
-     - not run in CI yet
+     - 0.1966
      -
      -
      - stock OpenROAD flow
-     - none yet
+     - CI 16457d2
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
-     - 0.2798
-     - 0.2529
-     - 0.3030
+     - 0.0535
+     - 0.0456
+     - 0.0633
      - extracted layout
-     - CI 26434d3
+     - CI 16457d2
      - specification (qdac_core)
    * - staircase_bow (bow.err_lsb)
      - max 1.0 LSB, ff_hot
      -
      -
-     - 0.1403
+     - 0.1885
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - chain_start (codes.start_us)
      - max 36 us
@@ -307,7 +310,7 @@ row is not held.
      - 34.074
      - 34.574
      - extracted core
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
@@ -315,7 +318,7 @@ row is not held.
      - 0
      - 0
      - extracted core, RTL
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
@@ -323,7 +326,7 @@ row is not held.
      - 0
      - 0
      - extracted core, RTL
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -331,15 +334,15 @@ row is not held.
      -
      -
      - RTL through d_cosim
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
-     - 4.270
-     - 5.988
-     - 3.636
+     - 4.296
+     - 5.785
+     - 3.706
      - schematic
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -347,31 +350,31 @@ row is not held.
      - 0
      - 0
      - schematic
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
-     - 4.942
-     - 5.621
-     - 4.120
+     - 6.228
+     - 8.198
+     - 5.496
      - schematic
-     - CI 26434d3
+     - CI 16457d2
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
-     - 7.961
+     - 7.9610
      - 9.1852
-     - 4.943
+     - 4.9430
      - schematic
-     - switch_r, by hand
+     - CI 16457d2
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
-     - 4.333
-     - 13.395
+     - 4.3330
+     - 13.3951
      - 2.2628
      - schematic
-     - switch_r, by hand
+     - CI 16457d2
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -379,7 +382,7 @@ row is not held.
      - 4.8603
      - 0.7806
      - schematic
-     - switch_r, by hand
+     - CI 16457d2
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -387,19 +390,16 @@ row is not held.
      - 1.4896
      - 0.2598
      - schematic
-     - switch_r, by hand
+     - CI 16457d2
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
      - 0.8445
-     - 1.302
+     - 1.3020
      - 0.6916
      - schematic
-     - switch_r, by hand
+     - CI 16457d2
      - project
-
-The model rows, the agree row and the sequencer's bench, reset and flow rows have no figure yet,
-because those benches have not run in CI. They stand in signoff/pending until they do.
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
 filter, which is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pseudo Passive
@@ -411,23 +411,23 @@ Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point,
 40.85 kHz. At 20 kHz it is 0.68 dB down, where a Bessel with its -3 dB point at 30 kHz would be
 1.30 dB down.
 
-A few more figures are printed by the same runs without being rows. The stair bench, run once
-outside CI on the extracted core at the circuit of 26434d3
-(``signoff sim signoff/hemqad.toml stair --corner ss_cold,ff_hot -j 2 --samples 0``), gave 0.3132 LSB
-at ss_cold and 0.3908 LSB at ff_hot. The codes bench's power was 0.8575 mW at ss_cold and
-2.1898 mW at ff_hot, and the two holds differed by 0.0448, 0.0354 and 0.0513 LSB at a steady code
-at tt, ss_cold and ff_hot (CI 26434d3).
+A few more figures are printed by the same runs without being rows. The codes bench's power was
+0.8513 mW at ss_cold and 2.1804 mW at ff_hot, and the two holds differed by 0.0423, 0.0351 and
+0.0543 LSB at a steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was
+0.2150, 0.2142 and 0.2153 LSB (CI 16457d2). The stair bench has not been run at ss_cold and ff_hot
+on the current circuit. Before the precharge moved to a single quarter it gave 0.3132 and
+0.3908 LSB there, against 0.3391 LSB at tt, where it now gives 0.1493 LSB.
 
 Dynamic figures
 ---------------
 
 The figures below come from one chain run at tt on the extracted core, the glitch bench of
 benches/recorded.toml, run as
-``signoff sim benches/recorded.toml glitch --corner tt --samples 0 --out build/doc_work/glitch2``.
-``make glitch`` runs the same bench and then the plot. It holds code 0 from power-up for 24 words, then 1023 for 50 words, then
+``make glitch`` (``signoff sim benches/recorded.toml glitch --corner tt --samples 0 --out build/glitch``,
+then the plot) on the circuit of the last commit. It holds code 0 from power-up for 24 words, then 1023 for 50 words, then
 767, 512 and 256 for 24 words each, and keeps the time step at 1 ns or less around both swaps of
-the last two periods of each code. It took 18.6 minutes on one thread (461,017 iterations, 83,558
-accepted and 22,676 rejected timepoints over 161 us).
+the last two periods of each code. It took 26.8 minutes on one thread beside a CI run (430,537
+iterations, 81,095 accepted and 23,933 rejected timepoints over 161 us).
 
 Glitch at the hold swap
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -450,41 +450,41 @@ step between them adds under 0.5 pV s.
      - Peak (mV)
      - Area less the endpoint line (pV s)
    * - 0
-     - -625.45
-     - 132.6
-     - 25.8
+     - -608.27
+     - 128.4
+     - 25.1
      - 0
    * - 256
-     - -313.12
-     - 86.2
-     - 15.5
-     - +20.1
+     - -304.76
+     - 83.8
+     - 15.1
+     - +19.6
    * - 512
-     - -0.46
-     - -1.5
+     - -0.10
+     - -1.4
      - -0.1
      - -1.2
    * - 767
-     - 311.60
-     - -88.9
-     - -15.6
-     - -22.3
+     - 303.30
+     - -86.4
+     - -15.1
+     - -22.0
    * - 1023
-     - 625.40
-     - -133.1
-     - -25.8
+     - 608.23
+     - -128.9
+     - -25.1
      - 0
 
 The glitch area changes with the code, and it changes sign with the output. Most of it is in
 proportion to the held output, about -0.21 pV s per mV, which moves the output's mean over a hold
 by -0.042 % of its value. That is a gain error, not distortion. The rest is an odd bow of about
-21 pV s at codes 256 and 767 against the line through the end codes, which is 0.034 LSB of the
+21 pV s at codes 256 and 767 against the line through the end codes, which is 0.035 LSB of the
 mean over one 500 ns hold. This part is odd-order distortion of the continuous output. A held sample read late in its hold, as every bench reads it, does not see the glitch.
 
 .. image:: glitch.png
 
 The plot shows the second-to-last swap of each code, less the new hold's level, made with
-``python3 -m hemqad.glitch plot build/doc_work/glitch2/spec/glitch/tt doc/glitch.png``.
+``python3 -m hemqad.glitch plot build/glitch/spec/glitch/tt doc/glitch.png`` (the last step of ``make glitch``).
 
 Settling, common mode and power
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -502,23 +502,23 @@ Settling, common mode and power
    * - Output common mode while converting, mean of (outp + outn) / 2
      - 0.9027 V
    * - Power from vdd
-     - 1.3440 mW
+     - 1.3364 mW
    * - Power from refp
      - 0.0065 mW
    * - Power from refn
      - -0.0005 mW
    * - Total power
-     - 1.3500 mW
+     - 1.3424 mW
    * - LSB, from the held outputs at codes 0 and 1023
-     - 1.2232 mV
+     - 1.1896 mV
 
 Settling is counted from the first held read after the step (late in the hold that starts at q1
 of the fourth period after the word is loaded) to the first read after which every read stays within the tolerance of the code's
 settled mean, the mean of its last ten periods. The reads are 500 ns apart, so that is the
 resolution. The filter's small overshoot decays slowly, which sets most of the time. refn takes in
 a little power, because on average its current flows into the source. The total matches the
-codes bench's 1.3500 mW in CI. The measured LSB is 4.4 % larger than the ideal 1.1719 mV, which is
-the chain's gain from the references to the output.
+codes bench's 1.3424 mW in the CI run of 16457d2. The measured LSB is 1.5 % larger than the ideal
+1.1719 mV, which is the chain's gain from the references to the output.
 
 Noise
 -----
@@ -531,7 +531,9 @@ every clock line held at its level in quarter 0. In that quarter the hold's pair
 output and pair 1 samples the filter's output, so one operating point gives the noise of both.
 The OTAs' and resistors' noise is integrated from 10 Hz to 500 kHz at each output. The kT/C noise
 of every switched capacitor is then added, referred to the output through a difference-equation
-model of the biquad whose capacitor ratios reproduce the denominator of its H(z) to 0.001.
+model of the biquad whose capacitor ratios reproduce the denominator of its H(z) to 0.001. The figures below
+are from ``make noise`` on the circuit of the last commit, which gave the same figures as the circuit
+before its filter input was held at vcm.
 
 .. list-table::
    :header-rows: 1
@@ -581,16 +583,22 @@ Plots
 
 The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
 hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
-bench's records of the CI run of 26434d3.
+bench's records of the CI run of 16457d2.
 
 .. image:: core.png
 
 The drawn core, made with ``$PYTHON_EXE layout/plot.py build/layout/qdac_core.gds doc/core.png``
 after ``make layout``.
 
-The model's plots are doc/transfer.png (the transfer of all 1024 codes with its INL and DNL against
-the endpoint line), doc/spectrum.png (the output spectrum of the -1 dBFS 10.254 kHz tone that gives
-the SFDR rows) and doc/filter.png (the model's response against the ideal Bessel above). They are
-made with ``make model-plots MODEL_RUN=FOLDER`` from the records of a model bench run. The model
-bench has not run in CI yet, so these plots are not shown here until they are made from its
-records.
+.. image:: transfer.png
+
+.. image:: spectrum.png
+
+.. image:: filter.png
+
+The model's transfer of all 1024 codes with its INL and DNL against the endpoint line, for the
+worst of the 20 draws, its output spectrum for the -1 dBFS tone of the SFDR rows (in bin 21 of 2048
+samples, 10.2539 kHz, because 10.254 kHz is 21.0002 cycles and not coherent), and its filter's
+response against the ideal Bessel above, all at tt. They were made with
+``make model-plots MODEL_RUN=build/signoff/hemqad/spec/model/tt`` from the model bench's records of
+the CI run of 16457d2.

@@ -175,5 +175,7 @@ Precharge kick on the extracted core
    the core's output lines, which couple 0.4 fF to c9, and c9's precharge and its share with c8
    left a charge there that depended on the next word. Holding the input nodes at vcm in q2, q3 and
    q0 took the chain to -0.20 and +0.22 LSB with the precharge moved (+0.13 and -0.10 with the old
-   precharge, whose core error of 0.28 LSB had partly cancelled the input's). Both are kept. What is
-   left in the chain is not in the core bench and not yet explained.
+   precharge, whose core error of 0.28 LSB had partly cancelled the input's), as agree's fit read
+   them. Both are kept, and the codes bench, with 50 words a code, then read 0.0273 LSB at tt. Most
+   of the 0.2 LSB that the fit still showed came from its 20-word holds (Agreement from short
+   holds), and with 30 to 34 words it reads about 0.1 LSB.

@@ -60,10 +60,12 @@ devices' own diffusions and contacts give about 0.23 fF. With the lanes, consecu
 to 0.65 fF (P) and 0.52 to 0.57 fF (N) between them. Other pairs of nodes only cross where one lane
 passes another node's drop, 0.14 fF at most.
 
-This coupling matters because each node precharges while the next two share. When c7 swings to its
-next reference, it kicks the c8 and c9 pair that is sharing at the time, and c8 kicks c9 as it shares
-onto the filter's input, so the error grows with each node's swing (largest at code 512 in the core's
-bench). Results gives the core's bench with and without it.
+This coupling mattered while each node precharged in both quarters of its bit. In the first one
+the next two nodes share, so when c7 swung to its next reference it kicked the c8 and c9 pair, and
+c8 kicked c9 as it shared onto the filter's input. The error grew with each node's swing and was
+largest at code 512. qdac_drv now precharges each node in the second quarter alone, when the next
+node idles until its own precharge, so only the earlier pair takes a kick, at about a quarter of
+the weight (Design review, R20). Results gives the core's bench with and without the coupling.
 
 Control bus
 -----------
@@ -113,17 +115,20 @@ The cell is 103,446 um\ :sup:`2` (682 by 151.7 um, qdac_core.area_um2 from the l
 ``signoff run signoff/qdac_core.toml``). DRC is clean in both the kit's KLayout deck and Magic's
 full rules, LVS matches, and the LVS fault below is caught, in that run, which ended SIGNOFF PASS.
 
-The core's own bench gives the figures below on the extraction (that run) and on the schematic
-(``signoff sim signoff/qdac_core.toml core_codes --schematic``). The error is largest at code 512.
+The core's own bench gives the figures below on the extraction, with both precharge schedules, and
+on the schematic (``signoff sim signoff/qdac_core.toml core_codes --schematic``, with precharge in
+both quarters). The rows with the single-quarter precharge come from the CI run of 16457d2, those
+with both quarters from the CI run of 26434d3.
 
-==================  ==========  ==========  ==========  ======
-core_settled_error  tt          ss_cold     ff_hot      Limit
-==================  ==========  ==========  ==========  ======
-Extracted (LSB)     0.2798      0.2529      0.3030      1.5
-Schematic (LSB)     0.0047      0.0015      0.0103      1.5
-==================  ==========  ==========  ==========  ======
+=======================================  ==========  ==========  ==========  ======
+core_settled_error                       tt          ss_cold     ff_hot      Limit
+=======================================  ==========  ==========  ==========  ======
+Extracted, second quarter alone (LSB)    0.0535      0.0456      0.0633      1.5
+Extracted, both quarters (LSB)           0.2798      0.2529      0.3030      1.5
+Schematic, both quarters (LSB)           0.0047      0.0015      0.0103      1.5
+=======================================  ==========  ==========  ==========  ======
 
-Most of the difference is the coupling between nodes. In trial runs at tt on an earlier extraction
+With both quarters most of the difference was the coupling between nodes. In trial runs at tt on an earlier extraction
 with 0.89 to 1.02 fF between consecutive nodes (0.47 LSB), taking every capacitor between two nodes
 out of the netlist gave 0.060 LSB, and taking out every capacitor on a node gave 0.011 LSB. Taking
 out the capacitance of the control lines instead left the error at 0.45 to 0.47 LSB.

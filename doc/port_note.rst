@@ -8,7 +8,7 @@ followed by a second-order switched-capacitor Bessel filter clocked at 2 MHz and
 do to its linearity. HEMQAD builds the same signal path on SKY130 at 1.8 V, fully differential,
 with MIM capacitors. This note lists what moved in the port and why. The thesis's figures are
 quoted from the sections named beside them, and HEMQAD's from the project's documents, netlists and
-the CI run of `.ci/run` on commit 26434d3.
+the CI run of `.ci/run` on commit 16457d2.
 
 What stayed
 -----------
@@ -66,7 +66,7 @@ What changed
    * - Array clock
      - Three non-overlapping phases of 200 ns at 1 MHz (Section 5.3)
      - Four quarters of 250 ns decoded from clk1 (1 MHz) and clk2 (2 MHz), gaps of 2 ns or more
-     - Each capacitor is precharged for two quarters and shares once with each neighbour, and
+     - Each capacitor idles for a quarter, is precharged in the next and shares once with each neighbour, and
        the filter's phases are pairs of the same quarters (fa = q0 or q2, fb = q1 or q3), so one
        clock generator serves the array, the filter and the hold.
    * - Filter clock
@@ -112,7 +112,7 @@ What changed
    * - Power
      - About 3 mW for the single-ended OPAMP and its bias at 3.3 V (Section 5.5.3, Single-ended
        OPAMP design)
-     - 1.35 mW in all at tt, three OTAs, bias, clocks and references (codes bench)
+     - 1.34 mW in all at tt, three OTAs, bias, clocks and references (codes bench)
      - The lower supply, and a budget of 300 uA for each OTA.
    * - Noise
      - kT/C noise power of the array about -162 dB, filter capacitors chosen for less than
@@ -123,10 +123,12 @@ What changed
    * - Linearity
      - Fully differential system with ideal capacitors: SFDR 87.33 dB and largest INL
        0.0616 LSB, from transistor simulations of a 10 kHz tone (Table 6.2)
-     - Settled-code error 0.28 LSB at tt on the extracted core (codes bench); SFDR and INL from
-       the real-number model against 70 dB and 1 LSB
+     - Settled-code error 0.027 LSB at tt on the extracted core (codes bench); model SFDR
+       77.1 dB at tt and 72.9 dB at ff_hot, INL 0.13 to 0.21 LSB, worst of 20 mismatch draws
      - The extracted core adds coupling between consecutive nodes that the thesis's schematic did
-       not have (see the Drawn core document).
+       not have, so each node precharges in one quarter when its neighbours cannot carry the kick
+       on (see the Design review, R20). At ff_hot the OTA's gain falls at full swing, which sets
+       the model's SFDR there.
 
 The reference swing
 -------------------

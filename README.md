@@ -26,40 +26,61 @@ The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 26434d3 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF OPEN for hemqad and SIGNOFF PASS for qdac_core, with exit 0. The last CI run, on a fresh clone of e1d4db9 with the `minutes` below, printed the same figures and ended the same way. The commits between the two change only `minutes`, signoff/pending, the staircase plot's title and documents, and those after e1d4db9 only documents. The chain rows (codes, stair, bow) simulate the extracted core with every other block as its schematic. The OTA, settling, bias, clock and switch rows are on the schematic. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 16457d2 with an empty HOME (`signoff run` on each configuration, called by `make test`), whose circuit and benches are those of the last commit, except the three OTA rows. That run ended SIGNOFF FAIL for hemqad (qdac_core SIGNOFF PASS): six of the nine ota_ac runs were cut off, and the model bench stopped on one noisy point of the faulty OTA's sweep in the cascode-bias fault. The cut-off runs had not converged in the operating point of quarter 3 once the filter's input was held at vcm, because benches/ota_ac.sp parked the share lines with ideal sources. The bench now parks them through 1 MOhm, and the OTA rows below come from `signoff sim signoff/hemqad.toml ota_ac` at each corner on the mended bench, not from CI. The CI runs of 6567a81 and 2e7b665 repeated every other figure where they finished, and both failed too (Run time below, and ota_ac in the run of 2e7b665). No CI run has passed on the last commit. The chain rows (codes, stair, bow, agree) simulate the extracted core with every other block as its schematic. The OTA, settling, bias, clock and switch rows are on the schematic, and the model rows on the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Settled-code error, codes 0, 511, 512, 1023 (LSB), extracted core | codes | 0.2775 | 0.2508 | 0.3050 | 1 at tt, 1.5 at every corner |
-| Settled-code error, three fixed-seed mismatch samples at tt (LSB), extracted core | codes | 0.2618 / 0.2983 / 0.3440 | | | 1 max |
-| Difference between the two holds at a steady code (LSB) | codes | 0.0448 | 0.0354 | 0.0513 | |
-| First integrator's input common mode while converting (V) | codes | 0.4489 | 0.4525 | 0.4457 | |
-| Power from the supply and both references (mW) | codes | 1.3500 | 0.8575 | 2.1898 | 3.5 max at tt |
+| Settled-code error, codes 0, 511, 512, 1023 (LSB), extracted core | codes | 0.0273 | 0.0198 | 0.0329 | 1 at tt, 1.5 at every corner |
+| Settled-code error, three fixed-seed mismatch samples at tt (LSB), extracted core | codes | 0.0708 / 0.0596 / 0.1144 | | | 1 max |
+| Difference between the two holds at a steady code (LSB) | codes | 0.0423 | 0.0351 | 0.0543 | |
+| First integrator's input common mode while converting (V) | codes | 0.4486 | 0.4519 | 0.4459 | |
+| Power from the supply and both references (mW) | codes | 1.3424 | 0.8513 | 2.1804 | 3.5 max at tt |
 | Time from the release of reset to settled code 1023 (us) | codes | 34.074 | 34.074 | 34.574 | 36 max |
 | Reads of s above a quarter of vdd while reset is held | codes | 0 | 0 | 0 | 0 max |
 | Reads of s between a quarter and three quarters of vdd | codes | 0 | 0 | 0 | 0 max |
-| Staircase, 16 codes, largest error from the endpoint line (LSB), extracted core | stair | 0.3391 | | | 1 max |
-| Codes 0, 256, 767 and 1023, largest error from the endpoint line (LSB), extracted core | bow | | | 0.1403 | 1 max at ff_hot |
-| Core alone, settled-code error (LSB), extracted | core_codes | 0.2798 | 0.2529 | 0.3030 | 1.5 max |
-| OTA DC gain, worst over -20 / 27 / 85 C (dB) | ota_ac | 64.4685 | 64.8619 | 62.4818 | 60 min |
-| Differential loop phase margin, worst over temperature (deg) | ota_ac | 67.2318 | 70.0312 | 65.2398 | 50 min |
-| Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 60.9960 | 60.0355 | 61.6665 | 50 min |
+| Staircase, 16 codes, largest error from the endpoint line (LSB), extracted core | stair | 0.1493 | | | 1 max |
+| Codes 0, 256, 767 and 1023, largest error from the endpoint line (LSB), extracted core | bow | | | 0.1885 | 1 max at ff_hot |
+| Core alone, settled-code error (LSB), extracted | core_codes | 0.0535 | 0.0456 | 0.0633 | 1.5 max |
+| SFDR, -1 dBFS tone in 2048 samples, worst of 20 mismatch draws (dB), model | model | 77.10 | 77.12 | 72.88 | 70 min (76 stretch) |
+| INL, worst of 20 mismatch draws, untrimmed (LSB), model | model | 0.1337 | 0.1336 | 0.2135 | 1 max |
+| DNL, worst of 20 mismatch draws (LSB), model | model | 0.2150 | 0.2142 | 0.2153 | |
+| Response at 20 kHz against the ideal Bessel (dB), model | model | 0.0252 | 0.0035 | 0.0484 | 0.2 max (stretch) |
+| Model against the chain, largest difference in settled-code error (LSB) | agree | 0.1201 | 0.0970 | 0.1229 | 0.5 max |
+| OTA DC gain, worst over -20 / 27 / 85 C (dB) | ota_ac | 64.469 | 64.819 | 63.338 | 60 min |
+| Differential loop phase margin, worst over temperature (deg) | ota_ac | 67.232 | 70.031 | 65.240 | 50 min |
+| Common-mode loop phase margin, worst over temperature (deg) | ota_ac | 60.996 | 60.035 | 61.666 | 50 min |
 | Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns) | ota_settle | 47.67 | 74.22 | 34.8 | 100 max |
 | Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66334 | 8.70272 | 8.63391 | 20 max |
-| Smallest gap between phases (ns) | clkgen_gap | 4.270 | 5.988 | 3.636 | 2 min |
-| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 4.942 | 5.621 | 4.120 | 2 min |
+| Smallest gap between phases (ns) | clkgen_gap | 4.296 | 5.785 | 3.706 | 2 min |
+| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 6.228 | 8.198 | 5.496 | 2 min |
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 | | | 0 max |
+| Failed checks of the sequencer's testbench around the model | seq_tb | 0 | | | 0 max |
+| Unknown bits of s after reset, Icarus | seq_reset | 0 | | | 0 max |
+| Routing violations, stock OpenROAD flow | seq_flow | 0 | | | 0 max |
+| Worst setup and hold slack, slow and fast corners, 5 % derate (ns) | seq_flow | 124.613 / 0.1966 | | | 0 min |
 
-report.json holds the worst of each row. The figures at each corner were read from the post-scripts' and commands' logs of that run (build/signoff/NAME/spec/BENCH/CORNER/), and the ripple, common-mode and ss_cold and ff_hot power figures are in those logs only, because they are no rows. The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner, and the OTA's worst loop is the first integrator in quarter 1 at every corner. The core's area is 103,446 um2 (qdac_core.area_um2 of that run), drawn as below (`$PYTHON_EXE layout/plot.py build/layout/qdac_core.gds doc/core.png` after `make layout`). The staircase plot (doc/stair.png, `make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt` on that run) shows the held output against code with the endpoint line and the error of each hold.
+report.json holds the worst of each row. The figures at each corner were read from the post-scripts' and commands' logs of that run (build/signoff/NAME/spec/BENCH/CORNER/), and the ripple, common-mode, DNL, ss_cold and ff_hot power and core figures are in those logs only, because they are no rows. The OTA, settling and start-up rows give the worst over -20, 27 and 85 C at each corner. The core's area is 103,450 um2 (qdac_core.area_um2 of that run), drawn as below (`$PYTHON_EXE layout/plot.py build/layout/qdac_core.gds doc/core.png` after `make layout`). The staircase plot (doc/stair.png, `make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt` on that run) shows the held output against code with the endpoint line and the error of each hold.
 
 ![Drawn core](doc/core.png)
 
 ![Staircase at tt, extracted core](doc/stair.png)
 
-On the extracted core the settled-code error is 0.25 to 0.34 LSB, against 0.028 and 0.029 LSB on the schematic core at tt and ff_hot (the schematic runs in the Start-up document). Most of it is coupling between consecutive nodes of a chain (0.46 to 0.65 fF, about 0.23 fF of it in the switches' own diffusions), because each node precharges while the next two share. The error is largest at code 512, and the core alone shows the same figure (design review R15).
+On the extracted core the settled-code error is now 0.02 to 0.03 LSB, as on the schematic core (0.028 and 0.029 LSB at tt and ff_hot, in the Start-up document). Consecutive nodes of a chain couple by 0.46 to 0.65 fF, and while each node precharged in both quarters of its bit, its step landed on the next pair while it shared, which cost 0.25 to 0.34 LSB. Each node now precharges in the second quarter alone, and the filter's input nodes, which float on the core's output lines between shares, are held at vcm outside q1 (R20 in doc/design_review.rst, and doc/failures.rst).
 
-The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing. Its cascode-bias diode is wider now, and the bow bench holds the fast corner in CI (R18 in doc/design_review.rst, and doc/failures.rst). The stair bench run once outside CI on the extracted core, at the circuit of 26434d3 (`signoff sim signoff/hemqad.toml stair --corner ss_cold,ff_hot -j 2 --samples 0`, four runs of 13 to 14 minutes for each corner), gave 0.3132 LSB at ss_cold and 0.3908 LSB at ff_hot. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
+The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing. Its cascode-bias diode is wider now, and the bow bench holds the fast corner in CI (R18). The model shows what is left of that gain compression at ff_hot, 63.3 dB at zero output against 56.5 dB at 0.6 V out (its own DC sweep), which sets its SFDR there, and the planted fault below shows the diode at its old width. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
+
+## Real-number model
+
+model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, each integrator is a charge balance on its summing node with the OTA's input error over the output swing and its incomplete settling, and the hold is ideal. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling from the integrator bench. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
+
+The agree bench (`python3 -m hemqad.agree`) runs the chain on the extracted core and the model on the same codes at the same corner: codes 0 and 511, and 1023 and 512, in two chain runs from power-up, each code held 30 to 34 words. Each code's settled level is fitted with the model's own step response, for the chain and the model alike, and diff_lsb is the largest difference between their settled-code errors. The model holds no coupling between nodes. A version that held every node-to-node capacitor of the extraction matched the core bench's share levels, but not the chain (doc/failures.rst).
+
+The planted fault tests/faults/ota_cascode_bias.patch draws the OTA's NMOS cascode-bias diode at its earlier 0.6 um. In the model bench's own DC sweep at ff_hot the OTA keeps 63.9 dB at zero output but falls to 43.7 dB at 0.6 V out, and the model's SFDR falls to 59.8 dB and its INL to 1.14 LSB (`signoff sim signoff/hemqad.toml model --corner ff_hot` on a patched copy of commit e6d0d8c).
+
+## Sequencer
+
+rtl/qdac_seq.sv runs in the chain as RTL through d_cosim. tb/seq_tb.sv drives 4,000 random words from a fixed seed through it into the model and checks every s[k] against the pipeline's windows, and every word that the model's array takes against the word loaded three periods before. tb/seq_reset.sv starts with every flip-flop unknown, asserts rst_n with unknown data and counts unknown bits of s while reset is held and after release. flow/seq_flow.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on the same RTL with flow/qdac_seq.sdc, the ss_100C_1v60 and ff_n40C_1v95 libraries and a 5 % derate, and prints the routing violations and the worst setup and hold slack of both corners. Its own `make lvs` fails as installed, so the routed block has no LVS, which stands in signoff/pending. The planted fault tests/faults/seq_quarter_edge.patch moves the second quarter stage of four lanes to the falling edge of clk2, and seq_tb counts its failures.
 
 ## Simulator options
 
@@ -71,23 +92,26 @@ Every transient chain deck includes benches/chain_options.inc: KLU, gear integra
 | ss_cold | 0.0212 | 0.0211 | +0.0001 | 28.5 to 28.7 min | 85.7 to 87.7 min |
 | ff_hot | 0.0294 | 0.0295 | -0.0001 | 29.8 to 30.6 min | 84.5 to 86.4 min |
 
-These come from the runs of `make options-check` on the circuit with the top-plate lag, before the OTA's wider cascode-bias diode and the extracted core, which the check has not been run on: the twelve reference runs and the four runs of the chain options at tt started at once, and those at ss_cold and ff_hot 24 minutes later, up to twenty runs of one thread on the machine's 8 cores, so the times show the sharing more than the options. The chain options agree with the reference within 0.001 LSB at every corner, and so does `xtrtol` 7 with trtol 1. Joined from one-code runs, err_lsb under the chain options is within 0.0004 LSB of the codes bench in CI (0.0289, 0.0213 and 0.0290). The stair bench has not been run under the reference options; on the earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
+These come from the runs of `make options-check` on the circuit with the top-plate lag, before the OTA's wider cascode-bias diode, the extracted core, the single-quarter precharge and the held filter input, which the check has not been run on: the twelve reference runs and the four runs of the chain options at tt started at once, and those at ss_cold and ff_hot 24 minutes later, up to twenty runs of one thread on the machine's 8 cores, so the times show the sharing more than the options. The chain options agree with the reference within 0.001 LSB at every corner, and so does `xtrtol` 7 with trtol 1. Joined from one-code runs, err_lsb under the chain options is within 0.0004 LSB of the codes bench in CI (0.0289, 0.0213 and 0.0290). The stair bench has not been run under the reference options; on the earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
 
 ## Run time
 
-The chain holds 685 MOSFET instances against a budget of 700, with the extracted core. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load: the same commit's CI took 25.6 minutes on one 8-core machine and 56 on another. `make rate` (a 20 us slice at code 512, ss_cold, one thread, on commit 26434d3 beside the CI run) took 46,594 iterations over 7,803 accepted and 2,574 rejected timepoints, 2,330 iterations and 390 accepted timepoints per simulated microsecond. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each), so the rate misses it by 2.3 times. Matrix load, the MOSFET model evaluations, took 72 % of the analysis time and factoring 12 %. Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns, so only fewer instances or fewer switching events would close the gap. The top-plate lag added 43 % to the timepoints.
+The chain holds 671 MOSFET instances against a budget of 700, with the extracted core. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load: the same commit's CI took 25.6 minutes on one 8-core machine and 56 on another. `make rate` (a 20 us slice at code 512, ss_cold, one thread) was last run on commit 26434d3, with 685 instances and the precharge in both quarters, and took 2,330 Newton iterations and 390 accepted timepoints per simulated microsecond. It has not been run on the current circuit. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns, so only fewer instances or fewer switching events would close the gap.
 
-| Bench | Runs in CI | Wall time in the CI run of 26434d3 | `minutes` |
+| Bench | Runs in CI | Wall time in the CI run of 16457d2 | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 31.9 to 36.0 min | 45 |
-| stair | four runs of 151 us at once, at tt | 26.9 min | 34 |
-| bow | two runs of 95 and 99 us at once, at ff_hot | 17.0 min | 22 |
-| clkgen_gap | tt, ss_cold, ff_hot | 3.0 to 4.1 min | 6 |
-| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 24 to 56 s | 2 |
-| core_codes | tt, ss_cold, ff_hot, extracted | 3.3 min for all three | |
-| seq_walk | tt | 2 s | 1 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 20.3 to 21.4 min | 45 |
+| stair | four runs of 151 us at once, at tt | 17.5 min | 34 |
+| bow | two runs of 95 and 99 us at once, at ff_hot | 10.5 min | 22 |
+| agree | two runs of 79 and 83 us at once with the model's block runs beside them, at each corner | 9.5 to 10.4 min | 20 |
+| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.6 to 5.5 min | 15 |
+| clkgen_gap | tt, ss_cold, ff_hot | 3.0 to 4.3 min | 8 |
+| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.7 to 4.0 min, six runs cut off at 4 | 15 |
+| core_codes | tt, ss_cold, ff_hot, extracted | not timed | |
+| seq_flow | once, two threads | 2.1 min | 4 |
+| seq_tb, seq_reset, seq_walk | once each | a few seconds | 1 |
 
-The CI run of `.ci/run` on a fresh clone of 26434d3 took 40.7 minutes of wall time and 282 minutes of processor time (user and system, of everything it ran) on 8 cores, against the aim of 30 minutes. The twelve chain runs of codes, stair and bow start together, because signoff counts the stair and bow benches as one core each, so they share the eight cores for 36 minutes. The rows are kept over the run time. Each `minutes` is the longest time of that run plus 25 %, rounded up. The last CI run, of e1d4db9 with these `minutes`, took 37.2 minutes of wall time and 262 processor minutes (codes 31.6 to 33.1 min, stair 27.3, bow 17.5, clkgen_gap 2.3 to 2.6).
+The CI run of `.ci/run` on a fresh clone of 16457d2 took 48.9 minutes of wall time and 275 minutes of processor time (user and system, of everything it ran) on 8 cores, against the aim of 30 minutes, which stands in signoff/pending. The chain runs of codes, stair, bow and agree take nearly all of it, and the agree runs took 9.5 to 10.4 minutes each on the loaded machine against the 8 minutes that the plan gave a run. signoff starts most benches together, up to some 40 ngspice runs of one thread on 8 cores, so a bench's time depends on what runs beside it: codes took 20 to 21 minutes in the CI run of 16457d2 (the same circuit and benches), and more than 27 minutes in the CI run of 6567a81, whose `minutes` were those times plus 25 % and which timed out. codes, stair and bow therefore have the longest time seen in CI (the run of 26434d3) plus 25 %, and the other benches about twice their time in the run of 16457d2 (ota_ac, whose runs were cut off there at 4 minutes, 15). The rows are kept over the run time.
 
 ## Use
 
@@ -100,11 +124,16 @@ The CI run of `.ci/run` on a fresh clone of 26434d3 took 40.7 minutes of wall ti
 | `make rate` | the timed 20 us slice at code 512, ss_cold, one thread; prints iterations and timepoints per simulated microsecond |
 | `make stair-plot STAIR_RUN=FOLDER` | doc/stair.png from the records of a stair run |
 | `make stimulus` | regenerates the data-bit sources of the codes, stair and core benches |
+| `make model-plots MODEL_RUN=FOLDER` | doc/transfer.png, doc/spectrum.png and doc/filter.png from the records of a model bench run |
+| `make seq-tb`, `make seq-reset` | the sequencer's testbench and reset test in Icarus |
+| `make seq-flow` | the stock OpenROAD flow of the sequencer, with its figures |
+| `make noise` | the .noise estimate of the output noise at tt (recorded, never in CI) |
+| `make glitch` | one chain run at tt for the glitch, settling, common-mode and power figures of the datasheet, then doc/glitch.png (recorded, never in CI) |
 
-All of these work on a fresh clone. `.ci/run` installs make and the Python packages (requirements.txt), checks that ngspice, Icarus, signoff and the sky130A kit are on the machine, and calls `make test`.
+All of these work on a fresh clone. `.ci/run` installs make and the Python packages (requirements.txt), checks that ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys, signoff, the sky130A kit and OpenROAD-flow-scripts are on the machine, and calls `make test`.
 
 The project needs `signoff`, its sign-off tool, on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of figures not yet met and parts not yet built.
 
 ## Layout of the repository
 
-blocks/ holds the subcircuits, rtl/ the sequencer, benches/ the ngspice decks and the configuration of the recorded runs (benches/recorded.toml, never run in CI), hemqad/ the Python measurements, bench post-scripts and the stair bench's command, tests/ the pytest tests and tests/faults/ the planted faults, signoff/ the configuration, the locked limits and the pending list, and doc/ the design review table, the failure notes and the staircase plot.
+blocks/ holds the subcircuits, rtl/ the sequencer, tb/ its testbench and reset test, flow/ its stock OpenROAD flow, model/ the real-number model, benches/ the ngspice decks and the configuration of the recorded runs (benches/recorded.toml, never run in CI), hemqad/ the Python measurements, bench post-scripts and the commands of the command benches, tests/ the pytest tests with tests/cases/ and tests/faults/ (the planted faults), signoff/ the configurations, the locked limits and the pending list, and doc/ the datasheet, the port note, the design review table, the failure notes and the plots.
