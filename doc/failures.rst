@@ -179,3 +179,18 @@ Precharge kick on the extracted core
    them. Both are kept, and the codes bench, with 50 words a code, then read 0.0273 LSB at tt. Most
    of the 0.2 LSB that the fit still showed came from its 20-word holds (Agreement from short
    holds), and with 30 to 34 words it reads about 0.1 LSB.
+
+Charge tolerance and the clock divider
+   To cut the chain's run time, chgtol was raised from ngspice's default of 1e-14 C, under which
+   the timed slice (``make rate``: 20 us at code 512, ss_cold, one thread) took 2,033 Newton
+   iterations and 371 accepted timepoints per simulated microsecond. At 1e-13, 3e-13 and 1e-12 C it
+   took 1,252 and 212, 962 and 165, and 744 and 128. The four codes' err_lsb, joined from one-code
+   runs, hardly moved (0.0250, 0.0206 and 0.0358 LSB at tt, ss_cold and ff_hot with 1e-13; 0.0233,
+   0.0183 and 0.0297 with 1e-12), but the clock generator's timing did. clkgen_gap at tt read
+   4.578 ns between phases under the reference options, 4.296 ns under the chain's, 3.977 ns with
+   1e-13 and 3.148 ns with 1e-12, and with 3e-13 codes 1023 and 511 at ff_hot came out at 0.02 V and
+   -0.21 V. In that run flip-flop A's master went high at a falling clk2 edge while clk1 was low,
+   so the quarters came out of order and the output moved once in several periods. The master's
+   nodes hold a few femtocoulombs, and a charge tolerance of 1e-13 C leaves their integration
+   through a clock edge without error control, so a run can pass or fail by chance. chgtol stays at
+   its default, and the chain keeps its run time.
