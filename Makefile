@@ -45,8 +45,8 @@ clean:
 	rm -rf build
 
 # the four codes of the codes bench as four one-code runs, under the chain's transient options and
-# under the reference options, at three corners; the reference runs took up to 88 minutes with up
-# to twenty runs sharing 8 cores, so this is run by hand and recorded, never in CI
+# under the reference options, at three corners; the reference runs took up to 108 minutes with up
+# to forty runs sharing 8 cores, so this is run by hand and recorded, never in CI
 OPTIONS_DIR ?= build/options
 OPTIONS_CORNERS ?= tt ss_cold ff_hot
 OPTIONS_JOBS ?= 6

@@ -84,15 +84,19 @@ rtl/qdac_seq.sv runs in the chain as RTL through d_cosim. tb/seq_tb.sv drives 4,
 
 ## Simulator options
 
-Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs the four codes of the codes bench (0, 511, 512 and 1023, 50 words each from power-up) under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot. Each code is its own run (benches/code_one.sp and benches/code_one_reference.sp), so that a reference corner takes the time of one code on four threads, and the four codes' held means are joined into one endpoint line, as the codes bench draws it. The check fails where err_lsb differs by more than 0.05 LSB.
+Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step, with ngspice's default charge tolerance (chgtol 1e-14 C). Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs the four codes of the codes bench (0, 511, 512 and 1023, 50 words each from power-up) under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot. Each code is its own run (benches/code_one.sp and benches/code_one_reference.sp), so that a reference corner takes the time of one code on four threads, and the four codes' held means are joined into one endpoint line, as the codes bench draws it. The check fails where err_lsb differs by more than 0.05 LSB.
 
 | Corner | err_lsb, chain options | err_lsb, reference | Difference | Run time, chain options | Run time, reference |
 |---|---|---|---|---|---|
-| tt | 0.0287 | 0.0278 | +0.0009 | 23.4 to 24.1 min | 86.8 to 87.3 min |
-| ss_cold | 0.0212 | 0.0211 | +0.0001 | 28.5 to 28.7 min | 85.7 to 87.7 min |
-| ff_hot | 0.0294 | 0.0295 | -0.0001 | 29.8 to 30.6 min | 84.5 to 86.4 min |
+| tt | 0.0237 | 0.0237 | -0.0000 | 47 to 48 min | 105 to 107 min |
+| ss_cold | 0.0209 | 0.0176 | +0.0032 | 44 to 45 min | 108 min |
+| ff_hot | 0.0332 | 0.0306 | +0.0026 | 47 to 48 min | 104 to 106 min |
 
-These come from the runs of `make options-check` on the circuit with the top-plate lag, before the OTA's wider cascode-bias diode, the extracted core, the single-quarter precharge and the held filter input, which the check has not been run on: the twelve reference runs and the four runs of the chain options at tt started at once, and those at ss_cold and ff_hot 24 minutes later, up to twenty runs of one thread on the machine's 8 cores, so the times show the sharing more than the options. The chain options agree with the reference within 0.001 LSB at every corner, and so does `xtrtol` 7 with trtol 1. Joined from one-code runs, err_lsb under the chain options is within 0.0004 LSB of the codes bench in CI (0.0289, 0.0213 and 0.0290). The stair bench has not been run under the reference options; on the earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
+These come from the runs of `make options-check` on the circuit of commit ab7f0de, the circuit of the last commit: the chain options' runs and the reference runs were made in two copies of the tree (the run targets of `make options-check`, and its comparison), with up to forty runs of one thread sharing the machine's 8 cores, among them the charge-tolerance trials below, so the times show the sharing more than the options. The chain options agree with the reference within 0.004 LSB at every corner. Joined from one-code runs, err_lsb under the chain options is within 0.004 LSB of the codes bench in the CI run of 16457d2 (0.0273, 0.0198 and 0.0329), the same circuit run as one deck. The stair bench has not been run under the reference options; on an earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
+
+The check judges err_lsb, and the clock generator's gap rows judge a time. `signoff sim benches/recorded.toml clkgen_gap --corner tt` on a copy whose clkgen_gap deck includes the reference options read 4.578 ns between phases and 6.616 ns from the qdac_drv lines to the next share lines, against 4.296 and 6.228 ns under the chain's options in the CI run of 16457d2: the chain's options read both gaps short, by 0.28 and 0.39 ns, on the safe side of their rows.
+
+A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it broke the clock generator (Run time below, and "Charge tolerance and the clock divider" in doc/failures.rst), so chgtol stays at its default.
 
 ## Run time
 
@@ -120,7 +124,7 @@ The CI run of `.ci/run` on a fresh clone of 16457d2 took 48.9 minutes of wall ti
 | `make` | compiles the sequencer RTL for Icarus (build/qdac_seq.vvp) |
 | `make test` | builds, runs pytest, runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make sim` | runs the codes bench at tt and its mismatch samples, printing its figures |
-| `make options-check` | the options check above, 24 runs of one thread; its reference runs took 87 minutes sharing 8 cores, so it is run by hand and recorded, never in CI |
+| `make options-check` | the options check above, 24 runs of one thread; its reference runs took up to 108 minutes sharing 8 cores, so it is run by hand and recorded, never in CI |
 | `make rate` | the timed 20 us slice at code 512, ss_cold, one thread; prints iterations and timepoints per simulated microsecond |
 | `make stair-plot STAIR_RUN=FOLDER` | doc/stair.png from the records of a stair run |
 | `make stimulus` | regenerates the data-bit sources of the codes, stair and core benches |
