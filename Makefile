@@ -23,14 +23,14 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# each configuration whole, all at once, since the end of one leaves cores idle; signoff's last
-# line is the verdict, and each output is kept beside its report, printed in turn, so that the
-# failures can be printed again after the pending list
+# each configuration whole; signoff's last line is the verdict, and its output is kept beside
+# the report so that the failures can be printed again after the pending list. They run one after
+# the other: run at once, the core's three chain runs shared the cores with the codes runs, which
+# set CI's time.
 signoff: all
-	@mkdir -p build; status=0; pids=; for config in $(CONFIGS); do \
-		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config > $$log 2>&1 || status=1; cat $$log; done; exit $$status
 
 # the pending list is printed whatever the verdict; a failure that is not on it is printed last
 test: all pytest

@@ -323,12 +323,96 @@ Each figure is the worst over -20, 27 and 85 C, and every row is met.
      - 44.09
      - 63.06
 
+On the extracted core, with the single-quarter precharge
+--------------------------------------------------------
+
+With the core drawn and extracted, each node's precharge in one quarter and the filter's input held
+at vcm between shares (see the Design review, R20), every bench above was run once more at the
+three crossings, on the circuit of commit ab7f0de, in a copy of the tree::
+
+    signoff sim benches/crossings.toml codes clkgen_gap ota_ac ota_settle bias_start switch_r --corner ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc --samples 0 -j 4 --out build/cross
+    signoff sim benches/crossings_core.toml core_codes --corner ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc --samples 0 -j 1 --out build/cross_core
+
+The codes and core runs simulate the extracted core, and the rest the schematic. The OTA, settling
+and start-up figures are the worst over -20, 27 and 85 C. Every row is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ff_hot_lowv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - Settled-code error (LSB), extracted core
+     - 0.0329
+     - 0.0288
+     - 0.0304
+   * - Difference between the two holds (LSB)
+     - 0.0441
+     - 0.0438
+     - 0.0442
+   * - Power from the supply and both references (mW)
+     - 1.6473
+     - 1.2997
+     - 1.4253
+   * - Time from reset to settled code 1023 (us)
+     - 34.574
+     - 34.574
+     - 34.074
+   * - Reads of s high in reset, and unknown reads
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Core alone, settled-code error (LSB), extracted
+     - 0.0639
+     - 0.0571
+     - 0.0508
+   * - OTA DC gain (dB)
+     - 62.387
+     - 64.150
+     - 63.174
+   * - Differential loop phase margin (deg)
+     - 66.304
+     - 65.056
+     - 69.110
+   * - Common-mode loop phase margin (deg)
+     - 61.543
+     - 61.865
+     - 59.742
+   * - Integrator settling (ns)
+     - 40.53
+     - 44.09
+     - 63.06
+   * - Bias start-up (us)
+     - 8.5328
+     - 8.6624
+     - 8.7089
+   * - Smallest gap between phases (ns)
+     - 5.442
+     - 5.787
+     - 3.565
+   * - Smallest gap from the qdac_drv lines (ns)
+     - 8.184
+     - 8.045
+     - 5.499
+   * - Missing or extra phase pulses
+     - 0
+     - 0
+     - 0
+   * - Worst filter-switch on-resistance (kOhm)
+     - 1.9556
+     - 4.8603
+     - 0.7806
+
+The codes runs took 53 to 54 minutes, clkgen_gap 6 to 10 minutes and the core runs 12 to 22
+minutes, beside the reference runs of the options check (the README's Simulator options) on the
+same 8 cores.
+
 What was not run
 ----------------
 
-The core_codes figures above are from ``--schematic``, since the core was not drawn when the
-crossings were run, and core_codes has not been run on the extracted core at the crossings. The
-chain benches and clkgen_gap were not run again at the crossings after the OTA change or with the
-extracted core. The start-up figures, the switch bench and the core's bench were not in the
-CI run that the ss_cold column comes from. The stair bench and the mismatch samples are not part of
-the crossings, since the specification holds them at tt alone.
+The stair, bow and agree benches and the mismatch samples are not part of the crossings, since the
+specification holds them at tt, or at the corner where they were worst, alone. The model bench was
+not run at the crossings. The ss_cold column of the first table is copied from a CI run, as said
+above.
