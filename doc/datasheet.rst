@@ -106,14 +106,11 @@ of signoff/hemqad.toml are the project's own. The chain rows simulate the drawn 
 extraction with every other block as its schematic ("extracted core" below). The OTA, settling
 and bias rows give the worst over -20, 27 and 85 C at each corner.
 
-Every figure except the OTA rows was printed by the CI run of `.ci/run` on a fresh clone of commit
-16457d2, whose circuit is that of the last commit, and read
+Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit bea60ce, and read
 from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). The
 model rows are the worst of 20 fixed-seed mismatch draws at each corner, and the agree row compares
 the model with the chain on the extracted core. A blank cell is a corner at which the row is not
-held. That run failed on ota_ac, whose operating point in quarter 3 did not converge with the
-share lines parked by ideal sources. The OTA rows come from ``signoff sim signoff/hemqad.toml ota_ac
---corner CORNER`` on the mended bench (Run column "ota_ac by hand"). sfdr_stretch is missed at ff_hot, where the OTA's gain falls from about 63 dB at zero output
+held. sfdr_stretch is missed at ff_hot, where the OTA's gain falls from about 63 dB at zero output
 to about 57 dB at 0.6 V out. A stretch row gates nothing.
 
 .. list-table::
@@ -134,7 +131,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
@@ -142,7 +139,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0.0198
      - 0.0329
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
@@ -150,7 +147,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
@@ -158,7 +155,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
@@ -166,7 +163,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
@@ -174,7 +171,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 64.819
      - 63.338
      - schematic
-     - ota_ac by hand
+     - CI bea60ce
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
@@ -182,7 +179,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 70.031
      - 65.240
      - schematic
-     - ota_ac by hand
+     - CI bea60ce
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
@@ -190,7 +187,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 60.035
      - 61.666
      - schematic
-     - ota_ac by hand
+     - CI bea60ce
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
@@ -198,7 +195,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 74.22
      - 34.8
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -206,7 +203,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 8.70272
      - 8.63391
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
@@ -214,7 +211,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 77.12
      - 72.88
      - model
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
@@ -222,7 +219,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0.1336
      - 0.2135
      - model
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
@@ -230,7 +227,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0.0970
      - 0.1229
      - model and extracted core
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
@@ -238,7 +235,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 77.12
      - 72.88 (missed)
      - model
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
@@ -246,7 +243,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0.0035
      - 0.0484
      - model
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
@@ -254,7 +251,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
@@ -262,7 +259,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
@@ -270,7 +267,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
@@ -278,7 +275,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
@@ -286,7 +283,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 16457d2
+     - CI bea60ce
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
@@ -294,7 +291,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0.0456
      - 0.0633
      - extracted layout
-     - CI 16457d2
+     - CI bea60ce
      - specification (qdac_core)
    * - staircase_bow (bow.err_lsb)
      - max 1.0 LSB, ff_hot
@@ -302,7 +299,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      - 0.1885
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - chain_start (codes.start_us)
      - max 36 us
@@ -310,7 +307,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 34.074
      - 34.574
      - extracted core
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
@@ -318,7 +315,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0
      - 0
      - extracted core, RTL
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
@@ -326,7 +323,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0
      - 0
      - extracted core, RTL
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -334,7 +331,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - RTL through d_cosim
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
@@ -342,7 +339,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 5.785
      - 3.706
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -350,7 +347,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0
      - 0
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
@@ -358,7 +355,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 8.198
      - 5.496
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
@@ -366,7 +363,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 9.1852
      - 4.9430
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
@@ -374,7 +371,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 13.3951
      - 2.2628
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -382,7 +379,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 4.8603
      - 0.7806
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -390,7 +387,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 1.4896
      - 0.2598
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
@@ -398,7 +395,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 1.3020
      - 0.6916
      - schematic
-     - CI 16457d2
+     - CI bea60ce
      - project
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
@@ -414,7 +411,7 @@ Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point,
 A few more figures are printed by the same runs without being rows. The codes bench's power was
 0.8513 mW at ss_cold and 2.1804 mW at ff_hot, and the two holds differed by 0.0423, 0.0351 and
 0.0543 LSB at a steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was
-0.2150, 0.2142 and 0.2153 LSB (CI 16457d2). The stair bench has not been run at ss_cold and ff_hot
+0.2150, 0.2142 and 0.2153 LSB (CI bea60ce). The stair bench has not been run at ss_cold and ff_hot
 on the current circuit. Before the precharge moved to a single quarter it gave 0.3132 and
 0.3908 LSB there, against 0.3391 LSB at tt, where it now gives 0.1493 LSB.
 
@@ -517,7 +514,7 @@ of the fourth period after the word is loaded) to the first read after which eve
 settled mean, the mean of its last ten periods. The reads are 500 ns apart, so that is the
 resolution. The filter's small overshoot decays slowly, which sets most of the time. refn takes in
 a little power, because on average its current flows into the source. The total matches the
-codes bench's 1.3424 mW in the CI run of 16457d2. The measured LSB is 1.5 % larger than the ideal
+codes bench's 1.3424 mW in the CI run of bea60ce. The measured LSB is 1.5 % larger than the ideal
 1.1719 mV, which is the chain's gain from the references to the output.
 
 Noise

@@ -26,7 +26,7 @@ The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 16457d2 with an empty HOME (`signoff run` on each configuration, called by `make test`), whose circuit and benches are those of the last commit, except the three OTA rows. That run ended SIGNOFF FAIL for hemqad (qdac_core SIGNOFF PASS): six of the nine ota_ac runs were cut off, and the model bench stopped on one noisy point of the faulty OTA's sweep in the cascode-bias fault. The cut-off runs had not converged in the operating point of quarter 3 once the filter's input was held at vcm, because benches/ota_ac.sp parked the share lines with ideal sources. The bench now parks them through 1 MOhm, and the OTA rows below come from `signoff sim signoff/hemqad.toml ota_ac` at each corner on the mended bench, not from CI. The CI runs of 6567a81 and 2e7b665 repeated every other figure where they finished, and both failed too (Run time below, and ota_ac in the run of 2e7b665). No CI run has passed on the last commit. The chain rows (codes, stair, bow, agree) simulate the extracted core with every other block as its schematic. The OTA, settling, bias, clock and switch rows are on the schematic, and the model rows on the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit bea60ce with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for hemqad and for qdac_core. The CI run of cb41657, the same circuit and benches, printed the same figures and failed only because one mismatch sample of codes ran past its 45 minutes (Run time below). The chain rows (codes, stair, bow, agree) simulate the extracted core with every other block as its schematic. The OTA, settling, bias, clock and switch rows are on the schematic, and the model rows on the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -92,30 +92,37 @@ Every transient chain deck includes benches/chain_options.inc: KLU, gear integra
 | ss_cold | 0.0209 | 0.0176 | +0.0032 | 44 to 45 min | 108 min |
 | ff_hot | 0.0332 | 0.0306 | +0.0026 | 47 to 48 min | 104 to 106 min |
 
-These come from the runs of `make options-check` on the circuit of commit ab7f0de, the circuit of the last commit: the chain options' runs and the reference runs were made in two copies of the tree (the run targets of `make options-check`, and its comparison), with up to forty runs of one thread sharing the machine's 8 cores, among them the charge-tolerance trials below, so the times show the sharing more than the options. The chain options agree with the reference within 0.004 LSB at every corner. Joined from one-code runs, err_lsb under the chain options is within 0.004 LSB of the codes bench in the CI run of 16457d2 (0.0273, 0.0198 and 0.0329), the same circuit run as one deck. The stair bench has not been run under the reference options; on an earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
+These come from the runs of `make options-check` on the circuit of commit ab7f0de, the circuit of the last commit: the chain options' runs and the reference runs were made in two copies of the tree (the run targets of `make options-check`, and its comparison), with up to forty runs of one thread sharing the machine's 8 cores, among them the charge-tolerance trials below, so the times show the sharing more than the options. The chain options agree with the reference within 0.004 LSB at every corner. Joined from one-code runs, err_lsb under the chain options is within 0.004 LSB of the codes bench in the CI run of bea60ce (0.0273, 0.0198 and 0.0329), the same circuit run as one deck. The stair bench has not been run under the reference options; on an earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
 
-The check judges err_lsb, and the clock generator's gap rows judge a time. `signoff sim benches/recorded.toml clkgen_gap --corner tt` on a copy whose clkgen_gap deck includes the reference options read 4.578 ns between phases and 6.616 ns from the qdac_drv lines to the next share lines, against 4.296 and 6.228 ns under the chain's options in the CI run of 16457d2: the chain's options read both gaps short, by 0.28 and 0.39 ns, on the safe side of their rows.
+The check judges err_lsb, and the clock generator's gap rows judge a time. `signoff sim benches/recorded.toml clkgen_gap --corner tt` on a copy whose clkgen_gap deck includes the reference options read 4.578 ns between phases and 6.616 ns from the qdac_drv lines to the next share lines, against 4.296 and 6.228 ns under the chain's options in the CI run of bea60ce: the chain's options read both gaps short, by 0.28 and 0.39 ns, on the safe side of their rows.
 
 A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it broke the clock generator (Run time below, and "Charge tolerance and the clock divider" in doc/failures.rst), so chgtol stays at its default.
 
 ## Run time
 
-The chain holds 671 MOSFET instances against a budget of 700, with the extracted core. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load: the same commit's CI took 25.6 minutes on one 8-core machine and 56 on another. `make rate` (a 20 us slice at code 512, ss_cold, one thread) was last run on commit 26434d3, with 685 instances and the precharge in both quarters, and took 2,330 Newton iterations and 390 accepted timepoints per simulated microsecond. It has not been run on the current circuit. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns, so only fewer instances or fewer switching events would close the gap.
+The chain holds 671 MOSFET instances against a budget of 700, with the extracted core. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load: the same circuit and decks took 20 to 22 minutes a codes run in the CI run of 16457d2 and 40 to 44 minutes in that of cb41657, with the same 91,493 timepoints at tt. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the circuit of ab7f0de, the current circuit, took 2,033 Newton iterations, 371 accepted and 121 rejected timepoints per simulated microsecond, 6.3 s per microsecond with four other slices beside it on the 8 cores. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
 
-| Bench | Runs in CI | Wall time in the CI run of 16457d2 | `minutes` |
+| Bench | Runs in CI | Wall time in the CI run of cb41657 | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 20.3 to 21.4 min | 45 |
-| stair | four runs of 151 us at once, at tt | 17.5 min | 34 |
-| bow | two runs of 95 and 99 us at once, at ff_hot | 10.5 min | 22 |
-| agree | two runs of 79 and 83 us at once with the model's block runs beside them, at each corner | 9.5 to 10.4 min | 20 |
-| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.6 to 5.5 min | 15 |
-| clkgen_gap | tt, ss_cold, ff_hot | 3.0 to 4.3 min | 8 |
-| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.7 to 4.0 min, six runs cut off at 4 | 15 |
-| core_codes | tt, ss_cold, ff_hot, extracted | not timed | |
-| seq_flow | once, two threads | 2.1 min | 4 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 40.5 to 44.3 min, one sample cut off at 45 | 60 |
+| stair | four runs of 151 us at once, at tt | 32.1 min | 41 |
+| bow | two runs of 95 and 99 us at once, at ff_hot | 9.1 min | 22 |
+| agree | two runs of 79 and 83 us at once with the model's block runs beside them, at each corner | 9.2 to 14.4 min | 20 |
+| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.5 to 6.0 min | 15 |
+| clkgen_gap | tt, ss_cold, ff_hot | 2.8 to 3.3 min | 8 |
+| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.6 to 2.7 min | 15 |
+| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration | 10.0 to 10.5 min | |
+| seq_flow | once, two threads | 2.0 min | 4 |
 | seq_tb, seq_reset, seq_walk | once each | a few seconds | 1 |
 
-The CI run of `.ci/run` on a fresh clone of 16457d2 took 48.9 minutes of wall time and 275 minutes of processor time (user and system, of everything it ran) on 8 cores, against the aim of 30 minutes, which stands in signoff/pending. The chain runs of codes, stair, bow and agree take nearly all of it, and the agree runs took 9.5 to 10.4 minutes each on the loaded machine against the 8 minutes that the plan gave a run. signoff starts most benches together, up to some 40 ngspice runs of one thread on 8 cores, so a bench's time depends on what runs beside it: codes took 20 to 21 minutes in the CI run of 16457d2 (the same circuit and benches), and more than 27 minutes in the CI run of 6567a81, whose `minutes` were those times plus 25 % and which timed out. codes, stair and bow therefore have the longest time seen in CI (the run of 26434d3) plus 25 %, and the other benches about twice their time in the run of 16457d2 (ota_ac, whose runs were cut off there at 4 minutes, 15). The rows are kept over the run time.
+The wall times come from the times of each run's files. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (bow, agree) ngspice, so the six codes runs share the cores with stair and one other bench for most of the run, and agree, bow and the rest start when codes ends. The CI run of cb41657 took 57.0 minutes of wall time and 405 minutes of processor time (user and system, of everything it ran) on 8 cores; the CI run of 16457d2 took 48.9 and 275, and the landing CI run of ab7f0de passed in 60.4 minutes. The CI run of bea60ce took 63.8 minutes of wall time and 442 minutes of processor time. Its codes runs took 43.5 to 48.9 minutes, against their 60. Its processor time alone, spread over 8 cores, is 34 to 51 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
+
+1. `xtrtol` 7 against the trtol of 1 that the sequencer's bridges force: it halved the chain's timepoints and agrees with the reference options (Simulator options above). Kept.
+2. Fewer instances: the sequencer as RTL through d_cosim, one device a side in the line drivers, and the precharge in one quarter, 671 instances against 2,171 in the first chain. Kept.
+3. A larger charge tolerance: chgtol 1e-13, 3e-13 and 1e-12 C took the timed slice to 1,252 and 212, 962 and 165, and 744 and 128 iterations and accepted timepoints per microsecond (3.4, 2.7 and 1.9 s per microsecond, five slices at once), but read the clock gap up to 1.4 ns short of the reference and stopped the clock divider at ff_hot at 3e-13 C (doc/failures.rst, "Charge tolerance and the clock divider"). Not kept.
+4. Both configurations at once in `make signoff` (CI run of cb41657): the core's three chain runs then shared the cores with the codes runs, which set CI's time, so the configurations run one after the other again.
+
+`minutes` is the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), bow from that of 26434d3, and the others about twice their time in the run of 16457d2. The rows are kept over the run time.
 
 ## Use
 
