@@ -102,27 +102,27 @@ A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it 
 
 The chain holds 671 MOSFET instances against a budget of 700, with the extracted core. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load: the same circuit and decks took 20 to 22 minutes a codes run in the CI run of 16457d2 and 40 to 44 minutes in that of cb41657, with the same 91,493 timepoints at tt. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the circuit of ab7f0de, the current circuit, took 2,033 Newton iterations, 371 accepted and 121 rejected timepoints per simulated microsecond, 6.3 s per microsecond with four other slices beside it on the 8 cores. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
 
-| Bench | Runs in CI | Wall time in the CI run of cb41657 | `minutes` |
+| Bench | Runs in CI | Wall time in the CI run of bea60ce | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 40.5 to 44.3 min, one sample cut off at 45 | 60 |
-| stair | four runs of 151 us at once, at tt | 32.1 min | 41 |
-| bow | two runs of 95 and 99 us at once, at ff_hot | 9.1 min | 22 |
-| agree | two runs of 79 and 83 us at once with the model's block runs beside them, at each corner | 9.2 to 14.4 min | 20 |
-| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.5 to 6.0 min | 15 |
-| clkgen_gap | tt, ss_cold, ff_hot | 2.8 to 3.3 min | 8 |
-| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.6 to 2.7 min | 15 |
-| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration | 10.0 to 10.5 min | |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 43.5 to 48.9 min | 60 |
+| stair | four runs of 151 us at once, at tt | 34.1 min | 41 |
+| bow | two runs of 95 and 99 us at once, at ff_hot | 9.4 min | 22 |
+| agree | two runs of 79 and 83 us at once with the model's block runs beside them, at each corner | 9.9 to 18.4 min | 20 |
+| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 5.1 to 6.6 min | 15 |
+| clkgen_gap | tt, ss_cold, ff_hot | 2.4 to 3.0 min | 8 |
+| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.4 to 2.0 min | 15 |
+| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad | 2.3 to 2.5 min (10.0 to 10.5 beside the codes runs in the CI run of cb41657) | |
 | seq_flow | once, two threads | 2.0 min | 4 |
 | seq_tb, seq_reset, seq_walk | once each | a few seconds | 1 |
 
-The wall times come from the times of each run's files. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (bow, agree) ngspice, so the six codes runs share the cores with stair and one other bench for most of the run, and agree, bow and the rest start when codes ends. The CI run of cb41657 took 57.0 minutes of wall time and 405 minutes of processor time (user and system, of everything it ran) on 8 cores; the CI run of 16457d2 took 48.9 and 275, and the landing CI run of ab7f0de passed in 60.4 minutes. The CI run of bea60ce took 63.8 minutes of wall time and 442 minutes of processor time. Its codes runs took 43.5 to 48.9 minutes, against their 60. Its processor time alone, spread over 8 cores, is 34 to 51 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
+The wall times come from the times of each run's files. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (bow, agree) ngspice, so the six codes runs share the cores with stair and one other bench for most of the run, and agree, bow and the rest start when codes ends. The CI run of cb41657 took 57.0 minutes of wall time and 405 minutes of processor time (user and system, of everything it ran) on 8 cores; the CI run of 16457d2 took 48.9 and 275, and the landing CI run of ab7f0de passed in 60.4 minutes. The CI run of bea60ce took 63.8 minutes of wall time and 442 minutes of processor time. Its codes runs took 43.5 to 48.9 minutes, against their 60. Its processor time alone, spread over 8 cores, is 34 to 55 minutes in these three runs, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
 
 1. `xtrtol` 7 against the trtol of 1 that the sequencer's bridges force: it halved the chain's timepoints and agrees with the reference options (Simulator options above). Kept.
 2. Fewer instances: the sequencer as RTL through d_cosim, one device a side in the line drivers, and the precharge in one quarter, 671 instances against 2,171 in the first chain. Kept.
 3. A larger charge tolerance: chgtol 1e-13, 3e-13 and 1e-12 C took the timed slice to 1,252 and 212, 962 and 165, and 744 and 128 iterations and accepted timepoints per microsecond (3.4, 2.7 and 1.9 s per microsecond, five slices at once), but read the clock gap up to 1.4 ns short of the reference and stopped the clock divider at ff_hot at 3e-13 C (doc/failures.rst, "Charge tolerance and the clock divider"). Not kept.
 4. Both configurations at once in `make signoff` (CI run of cb41657): the core's three chain runs then shared the cores with the codes runs, which set CI's time, so the configurations run one after the other again.
 
-`minutes` is the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), bow from that of 26434d3, and the others about twice their time in the run of 16457d2. The rows are kept over the run time.
+`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), bow from that of 26434d3, and the others about twice their time in the run of 16457d2. In the slower run of bea60ce, codes, stair and agree took 82 %, 83 % and 92 % of their `minutes`, so a slower machine may cut them off. The rows are kept over the run time.
 
 ## Use
 
