@@ -87,11 +87,11 @@ rate: all
 # drawn core: Magic draws it from the kit's generators, signoff extracts it
 .PHONY: layout extract
 
-layout: build/layout/qdac_core.gds
+layout: build/layout/qdac_core.gds build/layout/ota.gds
 
-build/layout/qdac_core.gds: layout/qdac_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qdac_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl > build/layout_$*.log 2>&1 || { tail -20 build/layout_$*.log; exit 1; }
 
 extract: layout
 	signoff extract signoff/qdac_core.toml qdac_core

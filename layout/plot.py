@@ -1,4 +1,4 @@
-"""Draws build/layout/qdac_core.gds into doc/core.png."""
+"""Draws a drawn block's GDS into a PNG, 1600 pixels wide: plot.py build/layout/qdac_core.gds doc/core.png."""
 import sys
 
 import klayout.db as db
@@ -35,7 +35,8 @@ def main(gds, png):
     view.zoom_fit()
     if layout.top_cell() is None:
         sys.exit(f"{gds}: no top cell")
-    view.save_image(png, 1600, 520)
+    box = layout.top_cell().dbbox()
+    view.save_image(png, 1600, max(200, round(1600 * box.height() / box.width())))
 
 
 if __name__ == "__main__":
