@@ -114,6 +114,16 @@ set gap 0.8
 # stubs(channel): {x y net} metal3 stubs that end on the channel's track of net
 array set stubs {a {} b {} c {}}
 
+# a metal2 bar at y over the contacts at xs, out to a stub in the column; returns the next column
+proc bar {net xs y column channel} {
+    global stubs pitch_stub
+    foreach x $xs { via1 $x $y }
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.16}] [expr {$column + 0.185}] [expr {$y + 0.16}]
+    via2 $column $y
+    lappend stubs($channel) [list $column $y $net]
+    return [expr {$column + $pitch_stub}]
+}
+
 # one device with its ring bottom on base, its slot starting at left; returns the slot's right edge
 proc device {entry left base channel bulk} {
     global stubs pitch_stub
@@ -161,20 +171,15 @@ proc device {entry left base channel bulk} {
             lappend stubs($channel) [list $x [expr {$y + 0.5}] $net]
         }
     } else {
-        # each strip net on a bar of its own height, out to the column
+        # each strip net on a bar of its own height
         set level 0
         foreach net [lsort -unique $strips] {
             set y [expr {$bottom + 0.2 + $level * 0.5}]
-            set first {}
+            set xs {}
             foreach x $strip_x strip $strips {
-                if {$strip != $net} continue
-                via1 $x $y
-                if {$first == {}} { set first $x }
+                if {$strip == $net} { lappend xs $x }
             }
-            rect metal2 [expr {$first - 0.16}] [expr {$y - 0.16}] [expr {$column + 0.185}] [expr {$y + 0.16}]
-            via2 $column $y
-            lappend stubs($channel) [list $column $y $net]
-            set column [expr {$column + $pitch_stub}]
+            set column [bar $net $xs $y $column $channel]
             incr level
         }
     }
@@ -183,18 +188,14 @@ proc device {entry left base channel bulk} {
     set level 0
     foreach net [lsort -unique $gates] {
         set y [expr {$tap_top + 0.45 + $level * 0.6}]
-        set first {}
+        set xs {}
         for {set k 0} {$k < $fingers} {incr k} {
             if {[lindex $gates $k] != $net} continue
             set x [expr {$cx - $half + 0.145 + ($k + 0.5) * $pitch}]
             rect metal1 [expr {$x - 0.16}] $pad_low [expr {$x + 0.16}] $y
-            via1 $x $y
-            if {$first == {}} { set first $x }
+            lappend xs $x
         }
-        rect metal2 [expr {$first - 0.16}] [expr {$y - 0.16}] [expr {$column + 0.185}] [expr {$y + 0.16}]
-        via2 $column $y
-        lappend stubs($channel) [list $column $y $net]
-        set column [expr {$column + $pitch_stub}]
+        set column [bar $net $xs $y $column $channel]
         incr level
     }
     return [list [expr {$column - $pitch_stub + 0.5}] [expr {$tap_top + 0.45 + $level * 0.6}] [expr {$tap_top + 0.18}]]
