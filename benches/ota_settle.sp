@@ -15,14 +15,27 @@ xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.5
 xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * phases through 50 Ohm, 1 ns edges, 2 ns gaps
-vq1 q1_s 0 pulse(0 {vdd} 251n 1n 1n 246n 1u)
-vq2 q2_s 0 pulse(0 {vdd} 501n 1n 1n 246n 1u)
-vq1b q1b_s 0 pulse({vdd} 0 251n 1n 1n 246n 1u)
-vq2b q2b_s 0 pulse({vdd} 0 501n 1n 1n 246n 1u)
-vfa fa_s 0 pulse(0 {vdd} 1n 1n 1n 246n 500n)
-vfb fb_s 0 pulse(0 {vdd} 251n 1n 1n 246n 500n)
-vfab fab_s 0 pulse({vdd} 0 1n 1n 1n 246n 500n)
-vfbb fbb_s 0 pulse({vdd} 0 251n 1n 1n 246n 500n)
+vq1 q1_p 0 pulse(0 {vdd} 251n 1n 1n 246n 1u)
+vq2 q2_p 0 pulse(0 {vdd} 501n 1n 1n 246n 1u)
+vq1b q1b_p 0 pulse({vdd} 0 251n 1n 1n 246n 1u)
+vq2b q2b_p 0 pulse({vdd} 0 501n 1n 1n 246n 1u)
+vfa fa_p 0 pulse(0 {vdd} 1n 1n 1n 246n 500n)
+vfb fb_p 0 pulse(0 {vdd} 251n 1n 1n 246n 500n)
+vfab fab_p 0 pulse({vdd} 0 1n 1n 1n 246n 500n)
+vfbb fbb_p 0 pulse({vdd} 0 251n 1n 1n 246n 500n)
+
+* Each step's dump in q2 is stretched by 2 us, so that its settled level is read in the same
+* switch state. A later quarter moves the output by up to 0.2 mV through its own charge
+* injection and the integrator's finite-gain loss. The switch-over falls inside q2.
+vlong long 0 pwl(0 0 12.6u 0 12.601u 1 14.6u 1 14.601u 0 16.6u 0 16.601u 1)
+bq1 q1_s 0 v = v(long) > 0.5 ? 0 : v(q1_p)
+bq2 q2_s 0 v = v(long) > 0.5 ? {vdd} : v(q2_p)
+bq1b q1b_s 0 v = v(long) > 0.5 ? {vdd} : v(q1b_p)
+bq2b q2b_s 0 v = v(long) > 0.5 ? 0 : v(q2b_p)
+bfa fa_s 0 v = v(long) > 0.5 ? {vdd} : v(fa_p)
+bfb fb_s 0 v = v(long) > 0.5 ? 0 : v(fb_p)
+bfab fab_s 0 v = v(long) > 0.5 ? 0 : v(fab_p)
+bfbb fbb_s 0 v = v(long) > 0.5 ? {vdd} : v(fbb_p)
 rq1 q1_s q1 50
 rq2 q2_s q2 50
 rq1b q1b_s q1b 50
@@ -36,10 +49,10 @@ rq2h q2_s q2h 50
 rfah fa_s fah 50
 rfbh fb_s fbh 50
 
-* step source, 0.842 V differential in q1 of periods 12 (up) and 14 (down)
+* step source, 0.842 V differential in q1 of periods 12 (up) and 16 (down)
 * The summing nodes only reach vcmi about 10 us after start-up, so the steps come late.
-vstp stp_s 0 pwl(0 0.9 12.1u 0.9 12.101u 1.321 12.6u 1.321 12.601u 0.9 14.1u 0.9 14.101u 0.479 14.6u 0.479 14.601u 0.9)
-vstn stn_s 0 pwl(0 0.9 12.1u 0.9 12.101u 0.479 12.6u 0.479 12.601u 0.9 14.1u 0.9 14.101u 1.321 14.6u 1.321 14.601u 0.9)
+vstp stp_s 0 pwl(0 0.9 12.1u 0.9 12.101u 1.321 12.6u 1.321 12.601u 0.9 16.1u 0.9 16.101u 0.479 16.6u 0.479 16.601u 0.9)
+vstn stn_s 0 pwl(0 0.9 12.1u 0.9 12.101u 0.479 12.6u 0.479 12.601u 0.9 16.1u 0.9 16.101u 1.321 16.6u 1.321 16.601u 0.9)
 rstp stp_s stp 50
 rstn stn_s stn 50
 
@@ -135,32 +148,50 @@ cw_fwd_bot_p fwd_bot_p 0 5f
 cw_fwd_bot_n fwd_bot_n 0 5f
 
 .save v(v1p) v(v1n) v(sum1p) v(sum1n)
-.tran 0.1n 15u 0 0.5n
+.tran 0.1n 18.5u 0 0.5n
 
+* Settling is the last exit from 0.1 % of the step around the settled level within the phase's
+* 246 ns. An output still outside the band at the phase's end counts as the whole phase.
 .control
 run
 let vd = v(v1p) - v(v1n)
 
 * rising step, dumped in q2 of period 12
 meas tran up0 find vd at=12.5u
-meas tran up1 find vd at=12.747u
-let uperr = abs(vd - up1)
-let upband = 0.001 * abs(up1 - up0)
+meas tran upend find vd at=12.731u
+meas tran upheld avg vd from=14.4u to=14.45u
+let uperr = abs(vd - upheld)
+let upband = 0.001 * abs(upheld - up0)
 meas tran uplast when uperr=$&upband cross=last from=12.501u to=12.747u
+meas tran upout find uperr at=12.747u
 let up_ns = (uplast - 12.501u) * 1e9
+if upout > upband
+  let up_ns = 246
+end
 
-* falling step, dumped in q2 of period 14
-meas tran dn0 find vd at=14.5u
-meas tran dn1 find vd at=14.747u
-let dnerr = abs(vd - dn1)
-let dnband = 0.001 * abs(dn1 - dn0)
-meas tran dnlast when dnerr=$&dnband cross=last from=14.501u to=14.747u
-let dn_ns = (dnlast - 14.501u) * 1e9
+* falling step, dumped in q2 of period 16
+meas tran dn0 find vd at=16.5u
+meas tran dnend find vd at=16.731u
+meas tran dnheld avg vd from=18.4u to=18.45u
+let dnerr = abs(vd - dnheld)
+let dnband = 0.001 * abs(dnheld - dn0)
+meas tran dnlast when dnerr=$&dnband cross=last from=16.501u to=16.747u
+meas tran dnout find dnerr at=16.747u
+let dn_ns = (dnlast - 16.501u) * 1e9
+if dnout > dnband
+  let dn_ns = 246
+end
 
-let step_up = up1 - up0
-let step_dn = dn1 - dn0
-echo "rising step $&step_up V settles in $&up_ns ns, falling step $&step_dn V in $&dn_ns ns"
+* leftover 230 ns into the phase, the shortest phase that clkgen gives
+let step_up = upheld - up0
+let step_dn = dnheld - dn0
+let up_ppm = 1e6 * abs(upend - upheld) / abs(step_up)
+let dn_ppm = 1e6 * abs(dnend - dnheld) / abs(step_dn)
+echo "rising step $&step_up V settles in $&up_ns ns and leaves $&up_ppm ppm after 230 ns"
+echo "falling step $&step_dn V settles in $&dn_ns ns and leaves $&dn_ppm ppm after 230 ns"
 let settle = (up_ns + dn_ns + abs(up_ns - dn_ns)) / 2
+let leftover = (up_ppm + dn_ppm + abs(up_ppm - dn_ppm)) / 2
 echo "settle_ns = $&settle"
+echo "leftover_ppm = $&leftover"
 .endc
 .end
