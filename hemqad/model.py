@@ -21,6 +21,7 @@ from .waveform import read_named, read_wrdata, sample
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "hemqad_model.sv", ROOT / "model" / "hemqad_model_tb.sv")
 FILTER = ROOT / "blocks" / "biquad.spice"
+HOLD = ROOT / "blocks" / "shbuf.spice"
 CORE_BODY = ROOT / "benches" / "core_codes_body.inc"
 CORE_TITLE = "HEMQAD model: the core with clkgen and qdac_drv, a few words of each code shared onto the filter's input"
 OPTIONS = ROOT / "benches" / "chain_options.inc"
@@ -28,6 +29,7 @@ OTA_DC = ROOT / "benches" / "model_ota_dc.sp"
 OTA_SETTLE = ROOT / "benches" / "ota_settle.sp"
 LEAVES = ("ota", "bias", "clkgen", "qdac_drv", "qdac_core")
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
+MOSFET = re.compile(r"(?i)sky130_fd_pr__[np]fet_\w+$")
 INCLUDE = re.compile(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""")
 
 # references and common mode of every bench
@@ -45,6 +47,8 @@ TABLE_POINTS = 181              # the model's table is evenly spaced in output, 
 
 # Every phase is high for at least 230 ns, and the OTA settles over that time.
 PHASE_NS = 230.0
+# The settling run's steps fall in a phase of 246 ns.
+SETTLE_WINDOW_NS = 246.0
 
 # capacitor mismatch: the kit's coefficient, the drawn unit and the fixed seeds of the draws
 MISMATCH = 4.7e-3
@@ -91,9 +95,8 @@ def corner_mim(header):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def filter_capacitors(ca, dw, path=FILTER):
-    """Capacitance that c9 meets in the core's bench, and the filter's capacitors on the P side at the
-    corner (F): MIM units by instance, wire loads by name. Switch junctions are left out."""
+def block_capacitors(path, ca, dw):
+    """MIM units by instance and wire loads by name of a block's netlist, at the corner (F)."""
     mim, wires = {}, {}
     for line in path.read_text().split("\n"):
         words = line.split()
@@ -102,6 +105,13 @@ def filter_capacitors(ca, dw, path=FILTER):
             mim[words[0].lower()] = mim_capacitance(float(size["w"]), float(size["l"]), ca, dw)
         elif len(words) == 4 and words[0].lower().startswith("cw_"):
             wires[words[0].lower()] = float(words[3].rstrip("f")) * 1e-15
+    return mim, wires
+
+
+def filter_capacitors(ca, dw, path=FILTER):
+    """Capacitance that c9 meets in the core's bench, and the filter's capacitors on the P side at the
+    corner (F): MIM units by instance, wire loads by name. Switch junctions are left out."""
+    mim, wires = block_capacitors(path, ca, dw)
     try:
         # The core's own bench loads c9 with the input halves alone, without the input line.
         bench_input = mim["xca_p"] + mim["xcb_p"] + wires["cw_a_top_p"] + wires["cw_b_top_p"]
@@ -115,6 +125,56 @@ def filter_capacitors(ca, dw, path=FILTER):
         }
     except KeyError as missing:
         raise BenchError(f"{path}: no {missing}") from None
+
+
+def hold_capacitors(ca, dw, path=HOLD):
+    """Hold capacitor, its bottom-plate wire and the summing node's wire on the P side at the
+    corner (F). Both pairs must be alike, since the model has one."""
+    mim, wires = block_capacitors(path, ca, dw)
+    try:
+        pairs = [(mim[f"xch{pair}_p"], wires[f"cw_h{pair}_bot_p"]) for pair in (1, 2)]
+        summing = wires["cw_sump"]
+    except KeyError as missing:
+        raise BenchError(f"{path}: no {missing}") from None
+    if pairs[0] != pairs[1]:
+        raise BenchError(f"{path}: the two pairs differ ({pairs})")
+    return {"hold_cap": pairs[0][0], "hold_plate": pairs[0][1], "hold_node": summing}
+
+
+def input_devices(netlist_text):
+    """(instance, model) of each MOSFET of the OTA whose gate is inp or inn, by input."""
+    try:
+        body = subckt_text(netlist_text, "ota")
+    except NetlistError as error:
+        raise BenchError(f"OTA netlist: {error}") from None
+    devices = {"inp": [], "inn": []}
+    for line in body.split("\n")[1:]:
+        words = line.split()
+        if len(words) >= 6 and words[0].lower().startswith("x") and MOSFET.search(words[5]):
+            gate = words[2].lower()
+            if gate in devices:
+                devices[gate].append((words[0].lower(), words[5].lower()))
+    if not devices["inp"] or not devices["inn"]:
+        raise BenchError("the OTA netlist has no MOSFET on inp or on inn")
+    return devices
+
+
+def input_capacitance(text, devices):
+    """The OTA's gate capacitance on each input (F), from the lines that the sweep deck echoes."""
+    found = {}
+    for side, name, value in re.findall(r"(?m)^ota_input (inp|inn) (\S+) ([-+0-9.eE]+)\s*$", text):
+        if (side, name) in found:
+            raise BenchError(f"the OTA sweep printed the capacitance of {name} twice")
+        found[side, name] = float(value)
+    totals = {}
+    for side, listed in devices.items():
+        missing = [name for name, _ in listed if (side, name) not in found]
+        if missing:
+            raise BenchError(f"the OTA sweep printed no capacitance for {' '.join(missing)}")
+        totals[side] = sum(found[side, name] for name, _ in listed)
+        if not 1e-15 < totals[side] < 10e-12:
+            raise BenchError(f"an input capacitance of {totals[side]:.3g} F on {side} is no figure")
+    return totals
 
 
 # decks
@@ -159,7 +219,14 @@ def ota_dc_deck(folder, header, netlist):
     lines = start_deck(folder, "ota_dc", title, header, netlist) + body
     start, stop, step = SWEEP
     lines += [".control", f"dc vtarget {start} {stop} {step}", "set wr_singlescale", "set wr_vecnames",
-              "wrdata ota_dc.dat v(outp) v(outn) v(inp) v(inn)", ".endc", ".end"]
+              "wrdata ota_dc.dat v(outp) v(outn) v(inp) v(inn)", "op"]
+
+    # gate capacitance of the input devices at zero output
+    for side, listed in input_devices(Path(netlist).read_text()).items():
+        for index, (name, device) in enumerate(listed):
+            vector = f"cin_{side}_{index}"
+            lines += [f"let {vector} = @m.xamp.{name}.m{device}[cgg]", f'echo "ota_input {side} {name} $&{vector}"']
+    lines += [".endc", ".end"]
     (folder / "ota_dc.sp").write_text("\n".join(lines) + "\n")
     return "ota_dc.sp", "ota_dc.dat"
 
@@ -269,14 +336,20 @@ def gains(output, error):
     return {at: float(1 / slope) for at, slope in zip(GAIN_AT, local_slopes(output, error, GAIN_AT))}
 
 
-def settle_figure(text):
-    found = re.findall(r"(?m)^settle_ns\s*=\s*([-+0-9.eE]+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError("the settling run printed no settle_ns")
-    value = float(found[0])
-    if not 0 < value < PHASE_NS:
-        raise BenchError(f"settling of {value} ns is no figure within a phase")
-    return value
+def settle_figures(text):
+    """settle_ns and leftover_ppm of the settling run, each printed once."""
+    values = []
+    for name in ("settle_ns", "leftover_ppm"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"the settling run printed {len(found)} values of {name}")
+        values.append(float(found[0]))
+    settle_ns, leftover_ppm = values
+    if not 0 < settle_ns <= SETTLE_WINDOW_NS:
+        raise BenchError(f"settling of {settle_ns} ns is no figure within a phase")
+    if not 0 <= leftover_ppm < 1e6:
+        raise BenchError(f"a leftover of {leftover_ppm} ppm of the step is no figure")
+    return settle_ns, leftover_ppm
 
 
 def mismatch_draws(ca, dw):
@@ -309,6 +382,7 @@ def ideal_parameters():
             "charge_p0": 0.0, "charge_p1": 0.0, "charge_n0": 0.0, "charge_n1": 0.0,
             "integrator1": 0.245e-12 / 0.0943303, "summing1": 0.0, "loop": 0.245e-12,
             "forward": damping, "damping": damping, "integrator2": 1.99e-12, "summing2": 0.0,
+            "hold_cap": 0.98e-12, "hold_plate": 0.0, "hold_node": 0.0, "hold_ota": 1,
             "residual": 0.0, "ota_points": 2, "ota_out": np.array([-1.0, 1.0]), "ota_in": np.zeros(2),
             "draws": 0, "mismatch_p": np.zeros(0), "mismatch_n": np.zeros(0)}
 
@@ -326,6 +400,8 @@ def collect(folder, header, netlist, jobs=JOBS):
     except NetlistError as error:
         raise BenchError(f"{netlist}: {error}") from None
     bench_input, capacitors = filter_capacitors(ca, dw)
+    hold = hold_capacitors(ca, dw)
+    devices = input_devices(Path(netlist).read_text())
 
     # simulations
     decks = {"core": core_deck, "ota_dc": ota_dc_deck, "settle": settle_deck}
@@ -343,13 +419,21 @@ def collect(folder, header, netlist, jobs=JOBS):
     gain = gains(output, error)
     grid = np.linspace(output[0], output[-1], TABLE_POINTS)
     output, error = grid, np.interp(grid, output, error)
-    settle_ns = settle_figure(outcomes["settle"][0])
-    tau_ns = settle_ns / math.log(1000)
-    residual = math.exp(-PHASE_NS / tau_ns)
+    gate = input_capacitance(outcomes["ota_dc"][0], devices)
+    ota_input = (gate["inp"] + gate["inn"]) / 2
+    wires = {name: capacitors[name] for name in ("summing1", "summing2")}
+    capacitors["summing1"] += ota_input
+    capacitors["summing2"] += ota_input
+    hold_wire = hold["hold_node"]
+    hold["hold_node"] += ota_input
+    settle_ns, leftover_ppm = settle_figures(outcomes["settle"][0])
+    residual = leftover_ppm * 1e-6
     draws, sigma = mismatch_draws(ca, dw)
 
     values = {"refp": REFP, "refn": REFN, "vcm": VCM, "node_p": totals["p"], "node_n": totals["n"]}
     values.update(capacitors)
+    values.update(hold)
+    values["hold_ota"] = 1
     values.update({"charge_p0": charges["p"][0], "charge_p1": charges["p"][1],
                    "charge_n0": charges["n"][0], "charge_n1": charges["n"][1],
                    "residual": residual, "ota_points": len(output), "ota_out": output, "ota_in": error,
@@ -363,14 +447,20 @@ def collect(folder, header, netlist, jobs=JOBS):
         *(f"node totals {side.upper()} (fF, {' '.join(CHAINS[side])}): "
           + " ".join(f"{value * 1e15:.2f}" for value in totals[side]) for side in "pn"),
         "filter (fF): " + " ".join(f"{name} {value * 1e15:.2f}" for name, value in capacitors.items()),
+        f"OTA gate capacitance at zero output (fF): inp {gate['inp'] * 1e15:.1f}, inn {gate['inn'] * 1e15:.1f}, "
+        f"added to the summing wires ({' '.join(f'{name} {value * 1e15:.1f}' for name, value in wires.items())}, "
+        f"hold {hold_wire * 1e15:.1f})",
+        f"hold (fF): capacitor {hold['hold_cap'] * 1e15:.2f}, bottom-plate wire {hold['hold_plate'] * 1e15:.2f}, "
+        f"summing node {hold['hold_node'] * 1e15:.2f}, feedback factor "
+        f"{hold['hold_cap'] / (hold['hold_cap'] + hold['hold_plate'] + hold['hold_node']):.4f}",
         "core run, share levels (mV from vcm), codes " + " ".join(map(str, CORE_CODES)) + ": "
         + " / ".join(" ".join(f"{1e3 * (value - VCM):+.3f}" for value in row) for row in shared),
         *(f"share charge {side.upper()}: {charges[side][0] * 1e15:+.4f} fC at vcm, "
           f"{charges[side][1] * 1e15:+.4f} fC/V of c9's level" for side in "pn"),
         "OTA gain (V/V, incremental) at " + ", ".join(f"{at:+.1f} V: {value:.0f} ({20 * math.log10(value):.1f} dB)"
                                                       for at, value in gain.items()),
-        f"OTA settling {settle_ns:.2f} ns to 0.1 %, time constant {tau_ns:.2f} ns, "
-        f"residual {residual:.3g} after {PHASE_NS:.0f} ns",
+        f"OTA settling {settle_ns:.2f} ns to 0.1 %, leftover {leftover_ppm:.1f} ppm of the step "
+        f"after {PHASE_NS:.0f} ns, taken as each integrator's settling error",
         f"mismatch: sigma(C)/C {100 * sigma:.4f} %, {len(draws)} draws, seeds {SEEDS[0]} to {SEEDS[-1]}",
         "block run times (s): " + " ".join(f"{name} {seconds:.0f}" for name, (_, _, seconds) in outcomes.items()),
     ]
@@ -514,6 +604,18 @@ def step_response(parameters, folder):
     return frequency[1:], 20 * np.log10(magnitude[1:] / magnitude[0])
 
 
+def ideal_hold(parameters, folder):
+    """A copy of a parameter file whose hold takes no error from the OTA."""
+    text = Path(parameters).read_text()
+    changed, count = re.subn(r"(?m)^hold_ota 0 1$", "hold_ota 0 0", text)
+    if count != 1:
+        raise BenchError(f"{parameters}: no hold_ota line to change")
+    path = Path(folder) / "parameters_ideal_hold.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(changed)
+    return path
+
+
 def in_parallel(function, items, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(function, items))
@@ -526,6 +628,7 @@ def measure(parameters, folder, jobs=JOBS):
 
     # SFDR, nominal and over the draws
     nominal_sfdr, nominal_spur, _ = sfdr_run(parameters, folder / "sfdr_nominal", None)
+    held_sfdr, held_spur, _ = sfdr_run(ideal_hold(parameters, folder), folder / "sfdr_ideal_hold", None)
     spectra = in_parallel(lambda draw: sfdr_run(parameters, folder / f"sfdr_{draw}", draw), draws, jobs)
     worst_sfdr_draw, worst_sfdr = worst([value for value, _, _ in spectra], lowest=True)
 
@@ -556,6 +659,7 @@ def measure(parameters, folder, jobs=JOBS):
 
     return {
         "sfdr": (worst_sfdr, worst_sfdr_draw + 1, nominal_sfdr, nominal_spur, spectra[worst_sfdr_draw][1]),
+        "ideal_hold": (held_sfdr, held_spur),
         "inl": (worst_inl, worst_inl_draw + 1, nominal_inl),
         "dnl": (worst_dnl, nominal_dnl),
         "response": (difference, measured, ideal),
@@ -584,9 +688,11 @@ def main():
     worst_inl, inl_draw, nominal_inl = figures["inl"]
     worst_dnl, nominal_dnl = figures["dnl"]
     difference, measured, ideal = figures["response"]
+    held_sfdr, held_spur = figures["ideal_hold"]
     tone_bin = coherent_cycles(SFDR_TONE, RATE, SFDR_SAMPLES)
     print(f"* SFDR: worst of {DRAWS} draws is draw {sfdr_draw} (largest spur in bin {spur}, tone in bin {tone_bin}); "
-          f"nominal {nominal_sfdr:.2f} dB (spur in bin {nominal_spur})")
+          f"nominal {nominal_sfdr:.2f} dB (spur in bin {nominal_spur}), "
+          f"nominal with the hold free of OTA error {held_sfdr:.2f} dB (spur in bin {held_spur})")
     print(f"* INL: worst of {DRAWS} draws is draw {inl_draw}, untrimmed, endpoint line over 1024 codes; "
           f"nominal {nominal_inl:.4f} LSB, DNL nominal {nominal_dnl:.4f} LSB")
     print(f"* response at {RESPONSE_TONES[1] / 1e3:g} kHz against {RESPONSE_TONES[0] / 1e3:g} kHz, "

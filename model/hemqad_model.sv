@@ -1,7 +1,8 @@
 // Real-number model of the HEMQAD signal path. Each side's chain bisects charge over its eleven
 // node totals as the pipeline table orders it, c9 shares with the biquad's split input in q1, and
 // each integrator is a charge balance on its summing node with the OTA's input error and its
-// incomplete settling. The hold is ideal and changes on the falling clk2 edges that start q1 and q3.
+// incomplete settling. The hold is a flip-around charge balance with the same OTA's input error,
+// and it changes on the falling clk2 edges that start q1 and q3.
 module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
                      output real out, output logic [9:0] word, output logic word_valid);
 
@@ -21,6 +22,8 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
   real integrator1 = 0.245e-12 / 0.0943303, summing1 = 0.0, loop_cap = 0.245e-12;
   real integrator2 = 1.99e-12, summing2 = 0.0;
   real forward = 0.246443 * 1.99e-12, damping = 0.246443 * 1.99e-12;
+  real hold_cap = 0.98e-12, hold_plate = 0.0, hold_node = 0.0;
+  logic hold_ota = 1'b1;
   real residual = 0.0;
   int points = 0, draws = 0, draw = 0;
   real ota_out[0:MaxPoints-1], ota_in[0:MaxPoints-1];
@@ -38,11 +41,11 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
   real share_diff = 0.0;
   real v1 = 0.0, v1_seen = 0.0, y = 0.0, y_seen = 0.0;
   real forward_sample = 0.0, damping_sample = 0.0, loop_sample = 0.0;
-  real hold_next = 0.0;
+  real hold_next = 0.0, hold_error = 0.0;
   logic started = 1'b0;
 
   // parameter file, where any entry given twice stops the model
-  logic [19:0] seen_scalar = '0;
+  logic [23:0] seen_scalar = '0;
   bit given_p[0:Last], given_n[0:Last], given_out[0:MaxPoints-1], given_in[0:MaxPoints-1];
   bit given_mp[0:MaxDraws*(Last+1)-1], given_mn[0:MaxDraws*(Last+1)-1];
 
@@ -114,6 +117,13 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
         else if (name == "residual") begin residual = value; if (seen_scalar[17]) twice(file, name, index); seen_scalar[17] = 1'b1; end
         else if (name == "ota_points") begin points = int'(value); if (seen_scalar[18]) twice(file, name, index); seen_scalar[18] = 1'b1; end
         else if (name == "draws") begin draws = int'(value); if (seen_scalar[19]) twice(file, name, index); seen_scalar[19] = 1'b1; end
+        else if (name == "hold_cap") begin hold_cap = value; if (seen_scalar[20]) twice(file, name, index); seen_scalar[20] = 1'b1; end
+        else if (name == "hold_plate") begin hold_plate = value; if (seen_scalar[21]) twice(file, name, index); seen_scalar[21] = 1'b1; end
+        else if (name == "hold_node") begin hold_node = value; if (seen_scalar[22]) twice(file, name, index); seen_scalar[22] = 1'b1; end
+        else if (name == "hold_ota") begin
+          if (value != 0.0 && value != 1.0) $fatal(1, "hemqad_model: %s: hold_ota %g", file, value);
+          hold_ota = (value == 1.0); if (seen_scalar[23]) twice(file, name, index); seen_scalar[23] = 1'b1;
+        end
         else $fatal(1, "hemqad_model: %s: unknown parameter %s", file, name);
       end
     end
@@ -133,6 +143,8 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
     if (draws < 0 || draws > MaxDraws || seen_mp != draws * (Last + 1) || seen_mn != draws * (Last + 1))
       $fatal(1, "hemqad_model: %s: %0d draws with %0d and %0d mismatch entries", file, draws, seen_mp, seen_mn);
     if (residual < 0.0 || residual >= 1.0) $fatal(1, "hemqad_model: %s: residual %g", file, residual);
+    if (hold_cap <= 0.0 || hold_plate < 0.0 || hold_node < 0.0)
+      $fatal(1, "hemqad_model: %s: hold capacitors %g %g %g", file, hold_cap, hold_plate, hold_node);
   endtask
 
   // OTA input error against its differential output, on a uniform grid, linear between its points
@@ -156,6 +168,18 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
     right = c_int * v_old + (c_int + c_sum) * input_error(v_old) + charge_in;
     v = right / c_int;
     for (int n = 0; n < 3; n++) v = (right - (c_int + c_sum + c_in) * input_error(v)) / c_int;
+    return v;
+  endfunction
+
+  // Flip-around hold: the pair's sampled charge meets the summing node, which keeps its own
+  // charge (wire and OTA gate) from the other pair's hold, while the pair's bottom-plate wire
+  // comes from vcmi. The summing node sits at -g(v) as in an integrator.
+  function automatic real hold_output(input real sampled);
+    real right, v;
+    if (!hold_ota) return sampled;
+    right = hold_cap * sampled + hold_node * hold_error;
+    v = sampled;
+    for (int n = 0; n < 4; n++) v = (right - (hold_cap + hold_plate + hold_node) * input_error(v)) / hold_cap;
     return v;
   endfunction
 
@@ -271,7 +295,10 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
 
   // Every action of a quarter is taken at its middle, clear of the clock and s edges.
   always @(clk2) begin
-    if (clk2 === 1'b0) out = hold_next;
+    if (clk2 === 1'b0) begin
+      out = hold_output(hold_next);
+      hold_error = input_error(out);
+    end
     #(Quarter / 2);
     if (started)
       case ({clk1, clk2})

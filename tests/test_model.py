@@ -123,14 +123,68 @@ def finite_gain_level(code, gain):
     return half * share / (loop + (half + loop) * ratio / gain)
 
 
+def held_level(level, gain, capacitor, plate):
+    """Settled output of the hold for a settled filter output: the summing node's own charge
+    returns unchanged from hold to hold, so only the pair's capacitors count."""
+    return level / (1 + (capacitor + plate) / (capacitor * gain))
+
+
+def linear_ota(gain):
+    return {"ota_out": np.array([-1.0, 1.0]), "ota_in": np.array([-1.0, 1.0]) / gain}
+
+
 def test_finite_gain_lowers_the_output_by_the_charge_balance(tmp_path):
     gain = 500.0
-    parameters = write(tmp_path, ota_out=np.array([-1.0, 1.0]), ota_in=np.array([-1.0, 1.0]) / gain)
+    parameters = write(tmp_path, **linear_ota(gain), hold_ota=0)
     reads = settled(parameters, [1023, 0], tmp_path, words=60)
     assert reads[0, 0] == pytest.approx(finite_gain_level(1023, gain), abs=1e-3 * LSB)
     assert reads[1, 0] == pytest.approx(finite_gain_level(0, gain), abs=1e-3 * LSB)
     # about three times the summing node's error, so a gain of 500 costs 0.6 %
     assert reads[0, 0] / ideal_level(1023) == pytest.approx(1 - 3 / gain, abs=2e-4)
+
+
+def test_the_hold_loses_its_own_share_of_the_gain(tmp_path):
+    gain, capacitor = 200.0, 1e-12
+    # a plate as large as the capacitor doubles the loss, and the summing node's own charge cancels
+    parameters = write(tmp_path, **linear_ota(gain), hold_cap=capacitor, hold_plate=capacitor, hold_node=0.5e-12)
+    reads = settled(parameters, [1023, 0], tmp_path, words=60)
+    for row, code in enumerate((1023, 0)):
+        expected = held_level(finite_gain_level(code, gain), gain, capacitor, capacitor)
+        assert reads[row] == pytest.approx([expected] * 2, abs=1e-3 * LSB)
+    assert reads[0, 0] / finite_gain_level(1023, gain) == pytest.approx(1 - 2 / gain, abs=2e-4)
+
+
+def test_the_hold_follows_its_charge_balance_from_hold_to_hold(tmp_path):
+    gain, capacitor, plate, node = 1000.0, 1e-12, 0.1e-12, 0.4e-12
+    ota = linear_ota(gain)
+    words = np.concatenate((np.zeros(30, dtype=int), np.full(30, 1023), np.full(30, 300)))
+    ideal = model.checked_run(write(tmp_path, "ideal.txt", **ota, hold_ota=0), words, tmp_path / "i")
+    held = model.checked_run(write(tmp_path, "held.txt", **ota, hold_cap=capacitor, hold_plate=plate, hold_node=node),
+                             words, tmp_path / "h")
+
+    # the reads are the holds in turn; each starts from the summing node the previous one left
+    expected, previous = [], 0.0
+    for level in ideal.reshape(-1):
+        previous = (level + node * previous / (capacitor * gain)) / (1 + (capacitor + plate + node) / (capacitor * gain))
+        expected.append(previous)
+    assert held.reshape(-1) == pytest.approx(np.array(expected), abs=1e-6 * LSB)
+    assert np.max(np.abs(held - ideal)) > 0.5 * LSB
+
+
+def test_an_unknown_hold_switch_stops_the_model(tmp_path):
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("hold_ota 0 1", "hold_ota 0 0.5"))
+    with pytest.raises(MeasurementError):
+        model.run(path, [0, 1, 2, 3, 4], tmp_path)
+
+
+def test_an_ideal_hold_copy_changes_only_the_switch(tmp_path):
+    path = write(tmp_path)
+    copy = model.ideal_hold(path, tmp_path / "copy")
+    assert copy.read_text() == path.read_text().replace("hold_ota 0 1", "hold_ota 0 0")
+    copy.write_text(copy.read_text().replace("hold_ota 0 0\n", ""))
+    with pytest.raises(MeasurementError):
+        model.ideal_hold(copy, tmp_path / "again")
 
 
 def test_gain_that_falls_at_full_swing_bows_the_transfer(tmp_path):
@@ -258,11 +312,77 @@ def test_a_falling_sweep_has_no_gain():
         model.gains(output, -output / 2000)
 
 
-def test_settle_figure_is_read_once():
-    assert model.settle_figure("rising ...\nsettle_ns = 47.67\n") == pytest.approx(47.67)
-    for text in ("nothing\n", "settle_ns = 47\nsettle_ns = 48\n", "settle_ns = -3\n"):
+def test_settle_figures_are_read_once():
+    text = "rising ...\nsettle_ns = 47.67\nleftover_ppm = 2.486E-05\n"
+    assert model.settle_figures(text) == pytest.approx((47.67, 2.486e-5))
+    assert model.settle_figures("leftover_ppm = 310\nsettle_ns = 246\n") == pytest.approx((246, 310))
+    for text in ("nothing\n", "settle_ns = 47\n", "leftover_ppm = 3\n",
+                 "settle_ns = 47\nsettle_ns = 48\nleftover_ppm = 3\n", "settle_ns = -3\nleftover_ppm = 3\n",
+                 "settle_ns = 47\nleftover_ppm = -1\n", "settle_ns = 47\nleftover_ppm = x\n"):
         with pytest.raises(MeasurementError):
-            model.settle_figure(text)
+            model.settle_figures(text)
+
+
+# hold and OTA input
+
+def test_hold_capacitors_from_the_netlist(tmp_path):
+    hold = model.hold_capacitors(2e-15, 0.15)
+    assert hold["hold_cap"] == pytest.approx(2e-15 * 22.15 ** 2)
+    assert hold["hold_plate"] == pytest.approx(5e-15)
+    assert hold["hold_node"] == pytest.approx(10e-15)
+    text = model.HOLD.read_text()
+    unequal = tmp_path / "unequal.spice"
+    unequal.write_text(text.replace("xch2_p h2_top_p h2_bot_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+                                    "xch2_p h2_top_p h2_bot_p sky130_fd_pr__cap_mim_m3_1 w=22 l=23"))
+    with pytest.raises(MeasurementError):
+        model.hold_capacitors(2e-15, 0.15, unequal)
+    missing = tmp_path / "missing.spice"
+    missing.write_text(text.replace("cw_sump sump vss 10f", ""))
+    with pytest.raises(MeasurementError):
+        model.hold_capacitors(2e-15, 0.15, missing)
+
+
+OTA_TEXT = """.subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
+xmi1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=0.75
+xmi1b fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=50 l=0.75
+xmi2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75
+xcc1 inp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2
+.ends ota
+"""
+
+
+def test_input_devices_are_the_mosfets_on_the_inputs():
+    devices = model.input_devices(".subckt other a b\nxmi9 a inp b b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends other\n" + OTA_TEXT)
+    assert devices == {"inp": [("xmi1", "sky130_fd_pr__pfet_01v8_lvt"), ("xmi1b", "sky130_fd_pr__pfet_01v8_lvt")],
+                       "inn": [("xmi2", "sky130_fd_pr__pfet_01v8_lvt")]}
+    with pytest.raises(MeasurementError):
+        model.input_devices(OTA_TEXT.replace("xmi2 fold2 inn", "xmi2 fold2 inx"))
+    with pytest.raises(MeasurementError):
+        model.input_devices(OTA_TEXT.replace(".subckt ota", ".subckt ota2").replace(".ends ota", ".ends ota2"))
+
+
+def test_input_capacitance_adds_the_devices_of_each_input():
+    devices = model.input_devices(OTA_TEXT)
+    log = "ota_input inp xmi1 1.2E-13\nota_input inp xmi1b 1.3e-13\nnoise\nota_input inn xmi2 2.6e-13\n"
+    assert model.input_capacitance(log, devices) == pytest.approx({"inp": 2.5e-13, "inn": 2.6e-13})
+    for broken in (log.replace("ota_input inp xmi1b 1.3e-13\n", ""),
+                   log + "ota_input inn xmi2 2.6e-13\n",
+                   log.replace("2.6e-13", "nan"),
+                   log.replace("2.6e-13", "-2.6e-13"),
+                   log.replace("2.6e-13", "2.6e-9")):
+        with pytest.raises(MeasurementError):
+            model.input_capacitance(broken, devices)
+
+
+def test_the_sweep_deck_asks_for_each_input_device(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(OTA_TEXT)
+    deck, record = model.ota_dc_deck(tmp_path, tmp_path / "header.spice", cells)
+    text = (tmp_path / deck).read_text()
+    for name in ("xmi1", "xmi1b", "xmi2"):
+        assert f"@m.xamp.{name}.msky130_fd_pr__pfet_01v8_lvt[cgg]" in text
+    assert record == "ota_dc.dat" and "xmt" not in text.split(".control")[1]
 
 
 def test_mismatch_draws_use_the_kit_sigma_and_fixed_seeds():
