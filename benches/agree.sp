@@ -7,6 +7,7 @@ HEMQAD agree: the chain from power-up on the agree bench's codes, its data sourc
 
 .control
 run
+rusage all
 wrdata agree.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.sum1p) v(xdut.xfilter.sum1n)
 .endc
 .end

@@ -1,12 +1,0 @@
-HEMQAD bow: one run of two codes from power-up, its data sources and stop time added by hemqad.bow
-
-.include $ROOT/benches/chain.inc
-.include $ROOT/benches/chain_options.inc
-
-.tran 2n {stop_time} 0 {tran_step}
-
-.control
-run
-wrdata bow.dat v(outp) v(outn) v(vdd) i(vsup) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xfilter.sum1p) v(xdut.xfilter.sum1n)
-.endc
-.end
