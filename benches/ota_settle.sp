@@ -25,8 +25,8 @@ vfab fab_p 0 pulse({vdd} 0 1n 1n 1n 246n 500n)
 vfbb fbb_p 0 pulse({vdd} 0 251n 1n 1n 246n 500n)
 
 * Each step's dump in q2 is stretched by 2 us, so that its settled level is read in the same
-* switch state. A later quarter moves the output by up to 0.2 mV through its own charge
-* injection and the integrator's finite-gain loss. The switch-over falls inside q2.
+* switch state. At tt the output moved by 73 uV at the change to q3 alone, which would read as
+* 180 ppm of leftover. The switch-over falls inside q2, where the clock lines are flat.
 vlong long 0 pwl(0 0 12.6u 0 12.601u 1 14.6u 1 14.601u 0 16.6u 0 16.601u 1)
 bq1 q1_s 0 v = v(long) > 0.5 ? 0 : v(q1_p)
 bq2 q2_s 0 v = v(long) > 0.5 ? {vdd} : v(q2_p)
