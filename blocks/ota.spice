@@ -1,5 +1,5 @@
 * Fully differential folded-cascode OTA, PMOS input, switched-capacitor CMFB
-* Fingers as drawn are given beside each device (fingers x finger width); 48 in all.
+* Fingers as drawn are given beside each device (fingers x finger width); 49 in all.
 .subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
 
 * bias from ib
@@ -23,19 +23,19 @@ xmb5 pcas ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmb6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair
-* 12 units, 120 uA; 8 x 48 um
-xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=2 ad=111.4 as=111.4 pd=768.6 ps=768.6
+* 14 units, 140 uA; 9 x 49.8 um
+xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=448 l=2 ad=129.9 as=129.9 pd=896.6 ps=896.6
 * 1 um halves the drain conductance on the fold nodes against 0.75 um; 2 x 50 um each, common centroid
 xmi1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 xmi2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
-* folding sinks, 85 uA a side
-* 4.25 units fixed; 1 x 34 um each
-xms1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xms2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
-* 4.25 units under cmfb; 1 x 34 um each
-xmc1 fold1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xmc2 fold2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=34 l=2 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* folding sinks, 95 uA a side
+* 4.75 units fixed; 1 x 38 um each
+xms1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xms2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
+* 4.75 units under cmfb; 1 x 38 um each
+xmc1 fold1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xmc2 fold2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
 * cascodes and loads, 25 uA
 * The load current sets the slew rate of each output, so it is not cut further for gain.
