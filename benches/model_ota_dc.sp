@@ -27,3 +27,7 @@ vtarget target 0 0
 binp inp 0 v = v(vcmi) + 0.5 * (v(target) - v(outp) + v(outn))
 binn inn 0 v = v(vcmi) - 0.5 * (v(target) - v(outp) + v(outn))
 bctrl xamp.vctrl 0 v = v(ib1) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+
+* At reltol 1e-4 the output is resolved to about 0.1 mV, as large as the input error at 70 dB,
+* and single points of the sweep came out off the curve.
+.option reltol=1e-5

@@ -1,5 +1,6 @@
 * Fully differential folded-cascode OTA, PMOS input, switched-capacitor CMFB
-* Fingers as drawn are given beside each device (fingers x finger width); 49 in all.
+* Fingers as drawn are given beside each device (fingers x finger width); 54 in all, with
+* the input pair's two dummies.
 .subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
 
 * bias from ib
@@ -23,17 +24,17 @@ xmb5 pcas ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmb6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair
-* 14 units, 140 uA; 9 x 49.8 um
+* 14 units, 140 uA; 8 x 56 um
 xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=448 l=2 ad=129.9 as=129.9 pd=896.6 ps=896.6
 * 1 um halves the drain conductance on the fold nodes against 0.75 um; 2 x 50 um each, common centroid
 xmi1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 xmi2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * folding sinks, 95 uA a side
-* 4.75 units fixed; 1 x 38 um each
+* 4.75 units fixed; 2 x 19 um each, common centroid with the cmfb pair
 xms1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xms2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
-* 4.75 units under cmfb; 1 x 38 um each
+* 4.75 units under cmfb; 2 x 19 um each
 xmc1 fold1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xmc2 fold2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 

@@ -59,15 +59,16 @@ snap internal
 # Devices, one diffusion each, drawn by the kit's generator: name, model, finger width, length,
 # the gate net of every finger and the net of every strip between and beside the fingers.
 # Pairs that share a source share a diffusion in common centroid: the four folding sinks, the
-# two loads and the input pair, whose end fingers are dummies tied to the tail.
+# two loads and the input pair. The input pair's end fingers are dummies with gate and both
+# sides on the drain beside them, so they are off and drop out of LVS as shorted devices.
 set devices(nmos) {
-    {sinks nfet_01v8 20 2 {ib ib vctrl vctrl vctrl vctrl ib ib} {fold1 vss fold2 vss fold1 vss fold2 vss fold1}}
-    {ncas1 nfet_01v8 8 2 {ncas ncas} {outn fold1 outn}}
-    {ncas2 nfet_01v8 8 2 {ncas ncas} {outp fold2 outp}}
+    {sinks nfet_01v8 19 2 {ib ib vctrl vctrl vctrl vctrl ib ib} {fold1 vss fold2 vss fold1 vss fold2 vss fold1}}
+    {ncas1 nfet_01v8 48 1 {ncas} {outn fold1}}
+    {ncas2 nfet_01v8 48 1 {ncas} {outp fold2}}
     {mb0 nfet_01v8 8 2 {ib} {ib vss}}
     {mb1 nfet_01v8 8 2 {ib} {pbias vss}}
     {mb5 nfet_01v8 8 2 {ib} {pcas vss}}
-    {mb4 nfet_01v8 1 2 {ncas} {ncas vss}}
+    {mb4 nfet_01v8 1.2 2 {ncas} {ncas vss}}
     {mk nfet_01v8 0.42 4 {vss} {vctrl ib}}
     {s1n nfet_01v8_lvt 1 0.15 {fa} {sl1 vcm}}
     {s5n nfet_01v8_lvt 1 0.15 {fa} {sl2 vcm}}
@@ -79,28 +80,24 @@ set devices(nmos) {
     {s8n nfet_01v8_lvt 1 0.15 {fb} {sr2 vctrl}}
 }
 set devices(pair) {
-    {inputs pfet_01v8_lvt 25 0.75 {tail inp inp inn inn inn inn inp inp tail} {tail tail fold1 tail fold2 tail fold2 tail fold1 tail tail}}
+    {inputs pfet_01v8_lvt 50 1 {fold1 inp inn inn inp fold1} {fold1 fold1 tail fold2 tail fold1 fold1}}
 }
 set devices(pmos) {
-    {tail pfet_01v8 32 2 {pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias} {tail vdd tail vdd tail vdd tail vdd tail vdd tail vdd tail}}
-    {loads pfet_01v8 32 2 {pbias pbias pbias pbias pbias pbias pbias pbias} {top1 vdd top2 vdd top1 vdd top2 vdd top1}}
-    {pcas1 pfet_01v8_lvt 36 1.5 {pcas pcas} {outn top1 outn}}
-    {pcas2 pfet_01v8_lvt 36 1.5 {pcas pcas} {outp top2 outp}}
+    {tail pfet_01v8 56 2 {pbias pbias pbias pbias pbias pbias pbias pbias} {tail vdd tail vdd tail vdd tail vdd tail}}
+    {loads pfet_01v8 40 2 {pbias pbias pbias pbias} {top1 vdd top2 vdd top1}}
+    {pcas1 pfet_01v8_lvt 42 1 {pcas pcas pcas} {outn top1 outn top1}}
+    {pcas2 pfet_01v8_lvt 42 1 {pcas pcas pcas} {outp top2 outp top2}}
     {mb23 pfet_01v8 32 2 {pbias pbias} {pbias vdd ncas}}
-    {mb6 pfet_01v8_lvt 2 1 {pcas} {pcas vdd}}
+    {mb6 pfet_01v8_lvt 3 1 {pcas} {pcas vdd}}
     {s1p pfet_01v8_lvt 2 0.35 {fab} {sl1 vcm}}
     {s5p pfet_01v8_lvt 2 0.35 {fab} {sl2 vcm}}
-    {s2p pfet_01v8_lvt 2 0.35 {fab} {sr1 ib}}
-    {s6p pfet_01v8_lvt 2 0.35 {fab} {sr2 ib}}
     {s3p pfet_01v8_lvt 2 0.35 {fbb} {sl1 outp}}
     {s7p pfet_01v8_lvt 2 0.35 {fbb} {sl2 outn}}
-    {s4p pfet_01v8_lvt 2 0.35 {fbb} {sr1 vctrl}}
-    {s8p pfet_01v8_lvt 2 0.35 {fbb} {sr2 vctrl}}
 }
 # capacitors: name, side, top plate, bottom plate; the compensation, sense and refresh pairs sit side by side
 set capacitors {
-    {cp 15.6 outp vss}
-    {cn 15.6 outn vss}
+    {cp 11 outp vss}
+    {cn 11 outn vss}
     {cc1 10 vctrl outp}
     {cc2 10 vctrl outn}
     {cs1 7 sr1 sl1}
@@ -225,11 +222,22 @@ foreach entry $capacitors {
 set right $x
 
 # channels and rows from the capacitors up
+# Tracks run up each channel in this order, so that the clocks stay next to the devices and the
+# input tracks run at the top beside vdd, away from the clocks and the outputs.
+set track_order {fa fb fab fbb sl1 sl2 sr1 sr2 vcm ib vctrl pcas pbias ncas top1 top2 fold1 fold2 outn outp vss tail vdd inp inn}
+
 proc channel_nets {channel} {
-    global stubs
+    global stubs track_order
     set nets {}
     foreach stub $stubs($channel) { lappend nets [lindex $stub 2] }
-    return [lsort -unique $nets]
+    foreach net $nets {
+        if {$net ni $track_order} { error "net $net has no place in track_order" }
+    }
+    set ordered {}
+    foreach net $track_order {
+        if {$net in $nets} { lappend ordered $net }
+    }
+    return $ordered
 }
 
 set track_base(a) [expr {$cap_top + 2.5}]
