@@ -24,10 +24,12 @@ xamp vdd 0 inp inn outp outn vcm ib1 fa fb fab fbb ota
 * frozen quarter, so vctrl is set where its refresh capacitors hold it in steady state
 * (vctrl - ib = output common mode - vcm).
 vtarget target 0 0
-binp inp 0 v = v(vcmi) + 0.5 * (v(target) - v(outp) + v(outn))
-binn inn 0 v = v(vcmi) - 0.5 * (v(target) - v(outp) + v(outn))
-bctrl xamp.vctrl 0 v = v(ib1) + 0.5 * (v(outp) + v(outn)) - v(vcm)
-
-* At reltol 1e-4 the output is resolved to about 0.1 mV, as large as the input error at 70 dB,
-* and single points of the sweep came out off the curve.
-.option reltol=1e-5
+* The servos reach their nodes through resistors, as in the ota_swing bench, and vctrl is held
+* within 0.1 V of ib. Unbounded, the sweep of the drawn OTA at ff_hot fell at some steps into a
+* second operating point with both outputs below 0.45 V.
+binp inp_s 0 v = v(vcmi) + 0.5 * (v(target) - v(outp) + v(outn))
+binn inn_s 0 v = v(vcmi) - 0.5 * (v(target) - v(outp) + v(outn))
+bctrl ctrl_s 0 v = v(ib1) + max(-0.1, min(0.1, 0.5 * (v(outp) + v(outn)) - v(vcm)))
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+rctrl ctrl_s xamp.vctrl 10k

@@ -27,11 +27,12 @@ xamp vdd_ota 0 inp inn outp outn vcm ib1 fa fb fab fbb ota
 * dc servos
 * The inputs follow the target minus the output, so the output sits at the target and the input
 * difference is the OTA's own error. vctrl has no dc path in a frozen quarter, so it is held where
-* the refresh capacitors hold it in steady state (vctrl - ib = output common mode - vcm).
+* the refresh capacitors hold it in steady state (vctrl - ib = output common mode - vcm), within
+* 0.1 V of ib so that the sweep cannot fall into a second state with both outputs low.
 vtarget target 0 0
 binp inp_s 0 v = v(vcmi) + 0.5 * (v(target) - v(outp) + v(outn))
 binn inn_s 0 v = v(vcmi) - 0.5 * (v(target) - v(outp) + v(outn))
-bctrl ctrl_s 0 v = v(ib1) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+bctrl ctrl_s 0 v = v(ib1) + max(-0.1, min(0.1, 0.5 * (v(outp) + v(outn)) - v(vcm)))
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 rctrl ctrl_s xamp.vctrl 10k

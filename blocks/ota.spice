@@ -1,5 +1,5 @@
 * Fully differential folded-cascode OTA, PMOS input, switched-capacitor CMFB
-* Fingers as drawn are given beside each device (fingers x finger width); 54 in all, with
+* Fingers as drawn are given beside each device (fingers x finger width); 44 in all, with
 * the input pair's two dummies.
 .subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
 
@@ -24,17 +24,17 @@ xmb5 pcas ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 xmb6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair
-* 14 units, 140 uA; 8 x 56 um
+* 14 units, 140 uA; 4 x 112 um
 xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=448 l=2 ad=129.9 as=129.9 pd=896.6 ps=896.6
 * 1 um halves the drain conductance on the fold nodes against 0.75 um; 2 x 50 um each, common centroid
 xmi1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 xmi2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * folding sinks, 95 uA a side
-* 4.75 units fixed; 2 x 19 um each, common centroid with the cmfb pair
+* 4.75 units fixed; 1 x 38 um each, between the cmfb pair
 xms1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xms2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
-* 4.75 units under cmfb; 2 x 19 um each
+* 4.75 units under cmfb; 1 x 38 um each
 xmc1 fold1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xmc2 fold2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
@@ -43,7 +43,7 @@ xmc2 fold2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=7
 * wide for low vdsat at 0.6 V out; 1 x 48 um each
 xmn1 outn ncas fold1 vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmn2 outp ncas fold2 vss sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* low vdsat at 1.2 V out and 1.62 V; 3 x 42 um each
+* low vdsat at 1.2 V out and 1.62 V; 2 x 63 um each
 xmp1 outn pcas top1 vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 ad=36.54 as=36.54 pd=252.6 ps=252.6
 xmp2 outp pcas top2 vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 ad=36.54 as=36.54 pd=252.6 ps=252.6
 * 2.5 units; 2 x 40 um each

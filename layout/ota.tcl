@@ -58,11 +58,11 @@ snap internal
 
 # Devices, one diffusion each, drawn by the kit's generator: name, model, finger width, length,
 # the gate net of every finger and the net of every strip between and beside the fingers.
-# Pairs that share a source share a diffusion in common centroid: the four folding sinks, the
-# two loads and the input pair. The input pair's end fingers are dummies with gate and both
+# Pairs that share a source share a diffusion: the loads and the input pair in common centroid,
+# the four folding sinks mirrored about their centre. The input pair's end fingers are dummies with gate and both
 # sides on the drain beside them, so they are off and drop out of LVS as shorted devices.
 set devices(nmos) {
-    {sinks nfet_01v8 19 2 {ib ib vctrl vctrl vctrl vctrl ib ib} {fold1 vss fold2 vss fold1 vss fold2 vss fold1}}
+    {sinks nfet_01v8 38 2 {vctrl ib ib vctrl} {vss fold1 vss fold2 vss}}
     {ncas1 nfet_01v8 48 1 {ncas} {outn fold1}}
     {ncas2 nfet_01v8 48 1 {ncas} {outp fold2}}
     {mb0 nfet_01v8 8 2 {ib} {ib vss}}
@@ -83,10 +83,10 @@ set devices(pair) {
     {inputs pfet_01v8_lvt 50 1 {fold1 inp inn inn inp fold1} {fold1 fold1 tail fold2 tail fold1 fold1}}
 }
 set devices(pmos) {
-    {tail pfet_01v8 56 2 {pbias pbias pbias pbias pbias pbias pbias pbias} {tail vdd tail vdd tail vdd tail vdd tail}}
+    {tail pfet_01v8 112 2 {pbias pbias pbias pbias} {tail vdd tail vdd tail}}
     {loads pfet_01v8 40 2 {pbias pbias pbias pbias} {top1 vdd top2 vdd top1}}
-    {pcas1 pfet_01v8_lvt 42 1 {pcas pcas pcas} {outn top1 outn top1}}
-    {pcas2 pfet_01v8_lvt 42 1 {pcas pcas pcas} {outp top2 outp top2}}
+    {pcas1 pfet_01v8_lvt 63 1 {pcas pcas} {outn top1 outn}}
+    {pcas2 pfet_01v8_lvt 63 1 {pcas pcas} {outp top2 outp}}
     {mb23 pfet_01v8 32 2 {pbias pbias} {pbias vdd ncas}}
     {mb6 pfet_01v8_lvt 3 1 {pcas} {pcas vdd}}
     {s1p pfet_01v8_lvt 2 0.35 {fab} {sl1 vcm}}
@@ -207,8 +207,8 @@ foreach entry $capacitors {
     set cy [expr {$side / 2.0 + 0.2}]
     place sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] $cx $cy
     set plate_top [expr {$cy + $side / 2.0 + 0.2}]
-    # bottom plate up on metal3 from its left end
-    set xb [expr {$cx - $side / 2.0 - 0.5}]
+    # bottom plate up on metal3 from its right end, clear of the top plate's via
+    set xb [expr {$cx + $side / 2.0 + 0.63}]
     lappend stubs(a) [list $xb $plate_top $bottom_net]
     # top plate up on metal4, down to metal3 above the capacitor
     set xt [expr {$cx - 0.73}]

@@ -1,4 +1,4 @@
-"""Draws a drawn block's GDS into a PNG, 1600 pixels wide: plot.py build/layout/qdac_core.gds doc/core.png."""
+"""Draws a drawn block's GDS into a PNG, 1600 pixels wide unless given: plot.py GDS PNG [WIDTH]."""
 import sys
 
 import klayout.db as db
@@ -18,7 +18,8 @@ LAYERS = [
 ]
 
 
-def main(gds, png):
+def main(gds, png, width=1600):
+    width = int(width)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -36,8 +37,8 @@ def main(gds, png):
     if layout.top_cell() is None:
         sys.exit(f"{gds}: no top cell")
     box = layout.top_cell().dbbox()
-    view.save_image(png, 1600, max(200, round(1600 * box.height() / box.width())))
+    view.save_image(png, width, max(200, round(width * box.height() / box.width())))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])
