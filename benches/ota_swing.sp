@@ -1,6 +1,8 @@
 HEMQAD ota_swing: OTA differential DC gain over the output swing, with the bias block
 
 * supply, references, bias
+* bias block, a plain include where the configuration does not list it
+.include $ROOT/blocks/bias.spice
 vsup vdd 0 {vdd}
 vrefp refp_s 0 1.2
 vrefn refn_s 0 0.6
