@@ -2,15 +2,17 @@ Design review
 =============
 
 The plan was read against the specification before any circuit was drawn, and each fault below was
-shown on a concrete case by reading and hand arithmetic. The table keeps the failing case, how bad it
-was, what changed, and the run that now covers it. A case marked "not covered yet" has no run behind
-it today and stands in ``signoff/pending`` until its part is built. R11 to R14 come from a second
-reading, of the change that moved the sequencer into d_cosim and set the chain's run-time budget,
-against the specification and the landed netlists. R15 to R19 come from a third reading, of the
-drawn core, the chain benches and their runs, with the extracted core in the chain and one-code
-runs between the codes that the benches read. R20 and R21 come from the model and agree benches. C1 was met on the first clock generator, and C2 on
-the first staircase. The crossings of the specification's ranges beyond the three corners were run
-once by hand (see Corner crossings).
+shown on a concrete case by reading and hand arithmetic. The table keeps the failing case, how bad
+it was, what changed, and the run that now covers it. A case marked "not covered yet" has no run
+behind it today and stands in ``signoff/pending`` until its part is built. R11 to R14 come from a
+second reading, of the change that moved the sequencer into d_cosim and set the chain's run-time
+budget, against the specification and the landed netlists. R15 to R19 come from a third reading, of
+the drawn core, the chain benches and their runs, with the extracted core in the chain and one-code
+runs between the codes that the benches read. R20 and R21 come from the model and agree benches. R22
+to R25 come from a fourth reading, of the model, the agree bench, the measurements, the sequencer's
+flow and the documents, once the specification stood. C1 was met on the first clock generator, and
+C2 on the first staircase. The crossings of the specification's ranges beyond the three corners were
+run once by hand (see Corner crossings).
 
 .. list-table::
    :header-rows: 1
@@ -248,5 +250,51 @@ once by hand (see Corner crossings).
      - ``agree`` runs two chains from power-up at once (codes 0 and 511, and 1023 and 512, 30 to 34
        words each) and fits each code's settled level with the model's own step response, for the
        chain and the model alike. Each run is 79 or 83 us of chain time, more than the 8 minutes
-       the plan gave one run on a loaded machine (see Run time in the README).
+       the plan gave one run on a loaded machine (see Run time in the README). R22 replaced this
+       fit with the specification's reading of each code.
      - ``agree`` at every corner (row ``model_agreement``).
+   * - R22
+     - The model's output share is fitted on codes 0, 511, 512 and 1023, and ``agree`` compared the
+       model with the chain on those same codes. The end codes are zero against the endpoint line
+       by construction and an odd bow is near zero at 511 and 512, so a model with a wrong OTA
+       table would still have agreed within about 0.12 LSB. The step-response fit of each level
+       had no limit on its residual.
+     - serious
+     - ``agree`` runs the chain (extracted core and OTA) and the model on codes 0, 128, 256 and
+       1023, 896, 767, in two runs from power-up, one code in each quarter of the range and none
+       at mid-scale. Each code is held 50 words and read as the mean of the last 10 in both holds,
+       as the codes bench reads its codes, against the endpoint line through 0 and 1023 of the
+       same runs. The fit is gone. The chain's own largest error over the six codes is printed
+       as ``chain_err_lsb`` and holds the row ``staircase_bow`` at every corner, so the bow bench
+       was retired.
+     - ``agree`` at every corner (rows ``model_agreement`` and ``staircase_bow``).
+   * - R23
+     - The model's hold buffer was ideal, while the hold is a flip-around stage with the same OTA
+       at full swing, whose input error reaches the output uncancelled. At ff_hot the model's SFDR
+       was 72.88 dB against the 70 dB row.
+     - serious
+     - The model's hold is a charge balance on its summing node with the corner's OTA table and
+       its own feedback factor, from the hold's capacitors and the OTA's input capacitance, which
+       the model bench reads from the OTA sweep's operating point (0.74 to 0.84). The same input
+       capacitance is added to both integrators' summing nodes.
+     - ``model`` at every corner (rows ``sfdr``, ``sfdr_stretch`` and ``inl_mismatch``).
+   * - R24
+     - The model's settling residual was exp(-phase / tau), 1e-20 to 5e-10, and ``ota_settle``
+       read settling against its own output 247 ns after the step, so a tail still moving at the
+       end of the phase, or slewing, could not change any figure.
+     - minor
+     - ``ota_settle`` holds each dump phase 2 us longer and reads ``settle_ns`` against that
+       settled level. It also prints ``leftover_ppm``, the output's distance from that level
+       230 ns into the phase as a part of the step, slewing included, which the model takes as
+       its settling error.
+     - ``ota_settle`` at every corner and temperature (row ``ota_settling``), and ``model``.
+   * - R25
+     - The port note and the datasheet quoted the OTA's gain at zero output only, 63.3 dB at
+       ff_hot, while the model's own sweep gave 56.5 dB at 0.6 V differential output, and the
+       port note named the CI run of 16457d2 for figures of another run.
+     - minor
+     - The OTA was redesigned for gain at full swing (Design failures, "OTA gain at full swing"),
+       the ``ota_swing`` bench prints the gain at zero output and at +-0.6 V, and the datasheet
+       and port note give both with the run that made every figure.
+     - ``ota_swing`` at every corner and temperature (rows ``ota_swing_gain`` on the chain's
+       configuration and ``ota_swing_gain_drawn`` on the drawn OTA's).

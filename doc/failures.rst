@@ -9,9 +9,9 @@ OTA gain short of target
    66 to 68 dB.
 
 OTA gain at ff_hot and 85 C
-   Still open against the 66 dB target (63.9 dB, the limit is 60 dB). The constant-gm current rises to
-   14.8 uA there and the output resistance falls. A longer input pair or a bias with less drift would
-   mend it, at the cost of input and fold-node capacitance.
+   The first OTA kept 63.3 to 63.9 dB there against the 66 dB target (the limit is 60 dB). The
+   constant-gm current rises to 14.8 uA there and the output resistance falls. The redesign for
+   gain at full swing (below) mended it: 71.9 dB at zero output at ff_hot and 85 C.
 
 Bias core stuck at ss_cold
    The core stayed at 0.26 uA because a standard pfet_01v8 needs more than 1.07 V of gate drive at
@@ -194,3 +194,65 @@ Charge tolerance and the clock divider
    nodes hold a few femtocoulombs, and a charge tolerance of 1e-13 C leaves their integration
    through a clock edge without error control, so a run can pass or fail by chance. chgtol stays at
    its default, and the chain keeps its run time.
+
+OTA gain at full swing
+   The target was 70 dB of differential gain at every corner and temperature, both at zero output
+   and at +-0.6 V differential out, where the first OTA fell to about 56.5 dB at ff_hot. Three
+   attempts were made, each checked with the ota_swing, ota_ac and ota_settle benches at the three
+   corners and three temperatures:
+
+   1. Wider, shorter output cascodes (NMOS 48/1, lvt PMOS 126/1), the input pair at 1 um, and the
+      cascode branches cut from 40 to 25 uA. This gave most of the gain. Cutting the branches to
+      15 uA as well gave more, but the integrator then slewed for 92 ns at ss_cold, so 25 uA was
+      kept.
+   2. The tail raised to 14 units (140 uA) and the sinks to 95 uA a side, the cascode-bias diodes
+      at 1.2/2 (NMOS) and 3/1 (lvt PMOS), and the compensation capacitors cut to 11 um. Kept.
+   3. A lower current density in the PMOS mirror, other PMOS cascode lengths and other bias-diode
+      widths, for the PMOS side at ss_cold. At most 0.6 dB more, and the lower density costs two
+      more tail fingers. Not kept.
+
+   The gain at zero output is now 71.5 to 72.6 dB everywhere, and at full swing 67.8 to 71.7 dB.
+   The 70 dB target is missed at ss_cold at 27 and 85 C and at ff_hot at 85 C, because at 1.62 V
+   and 1.2 V out only 0.42 V is left for the PMOS load and cascode, and the load's saturation
+   voltage is set by the current density of the PMOS mirror that the tail shares. The row
+   ota_swing_gain (66 dB) is met, and the miss stands in signoff/pending with its best figure.
+
+Settled level read after the dump
+   The first change to ota_settle read the settled level late in the next quarter. It gave 164 to
+   188 ppm on the rising step and 0.02 ppm on the falling one at tt, but the output was flat from
+   100 ns to the end of the dump and then stepped by 73 uV when the switches changed at the next
+   quarter, so the figure measured the change of phase, not a settling tail. A read one period
+   later carries the finite-gain loss of the following dumps instead. Each dump phase is now held
+   2 us longer, and the settled level is read in the same switch state.
+
+A second operating point of the OTA sweep
+   With the OTA drawn, the DC sweep of the model bench at ff_hot jumped at one step to a state with
+   both outputs near 0.2 and 0.4 V, and the bench stopped because its output did not rise with the
+   target. At most steps ngspice needed gmin stepping, which started from a state far from the last
+   point. The servo that holds vctrl where the refresh capacitors would hold it had no bound, so
+   that state held itself. The servos now reach their nodes through resistors, and vctrl is held
+   within 0.1 V of ib, which leaves the sweep unchanged where the outputs' common mode is within
+   0.1 V of vcm, as it is at every point of a normal sweep. The ota_swing bench has the same servo.
+
+Compensation fault no longer caught
+   The planted fault ota_small_compensation draws the OTA's output compensation capacitors at
+   1.1 um instead of 11 um in the schematic, and used to fail the common-mode loop's 50 degrees.
+   The redesigned OTA keeps 53.0 degrees in the common-mode loop and 56.6 degrees in the
+   differential loop without them (ota_ac on the schematic), and the chain simulates the drawn OTA,
+   which the patch of the schematic does not reach. The generator's smallest MIM capacitor is 2 um,
+   and drawn at that size the extracted OTA keeps 65.8 and 61.2 degrees at ss_cold, -20 C. The capacitors
+   now serve the design's 60 degree target, not the specification's 50. The fault stays in as a
+   listed miss in signoff/pending.
+
+First drawn OTA
+   The first draw of the redesigned OTA ran every track across the whole block to a label at its
+   left end and every riser up its right side, and its input pair was dummy, A, B, B, A, dummy,
+   whose dummies sat on the drain of A beside them. The extraction put 215 fF of wiring on each
+   output and 149 fF on fold1 against 119 fF on fold2, with the dummies' gates and junctions on
+   fold1 alone. ota_settle at ss_cold and -20 C read 94.03 ns against 73.44 ns on the schematic,
+   and the integrator's held output was 3.8 mV off zero before the step. The input pair is now
+   A, A, B, B, B, B, A, A between dummies on the tail, each track runs from its first stub to its
+   last, a net in two channels rises at the nearer side, the devices of the outputs sit together
+   and the signal tracks are mirrored about vss. The same bench then read 60.09 ns, 99 and 104 fF
+   on the fold nodes, 175 and 182 fF on the outputs, and 1.2 mV before the step.
+

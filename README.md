@@ -19,7 +19,7 @@ The biquad is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pse
 | qdac_core | blocks/qdac_core.spice, layout/qdac_core.tcl | 22 unit MIM capacitors and their switches, drawn in Magic and simulated from its extraction | 136 |
 | biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input held at vcm between shares | 146 |
 | shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold (one OTA) | 73 |
-| ota | blocks/ota.spice | PMOS-input folded cascode with switched-capacitor CMFB | 37 |
+| ota | blocks/ota.spice, layout/ota.tcl | PMOS-input folded cascode with switched-capacitor CMFB, drawn in Magic and simulated from its extraction | 33 in the schematic, 44 drawn |
 | bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers | 10 |
 
 The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. Every mid-rail switch is a plain lvt transmission gate, because the switch_r bench shows each switch class inside its on-resistance budget at every corner (see the Switches document in doc/). The clock boosters and the thick-oxide switch class are therefore not built, and each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The core is drawn, clean in DRC and LVS, and the chain benches simulate its extraction (signoff/qdac_core.toml and the layout key in signoff/hemqad.toml, see the Drawn core document in doc/). Every control line of the drawn core runs between vss shields, so no line couples more than 0.93 % of its capacitance into another. Consecutive nodes of a chain still couple by 0.46 to 0.65 fF, so each node precharges in the second of the two quarters in which its bit is held, when the next node idles, and the filter's input nodes are held at vcm between shares (R20 in doc/design_review.rst).
@@ -68,19 +68,27 @@ report.json holds the worst of each row. The figures at each corner were read fr
 
 On the extracted core the settled-code error is now 0.02 to 0.03 LSB, as on the schematic core (0.028 and 0.029 LSB at tt and ff_hot, in the Start-up document). Consecutive nodes of a chain couple by 0.46 to 0.65 fF, and while each node precharged in both quarters of its bit, its step landed on the next pair while it shared, which cost 0.25 to 0.34 LSB. Each node now precharges in the second quarter alone, and the filter's input nodes, which float on the core's output lines between shares, are held at vcm outside q1 (R20 in doc/design_review.rst, and doc/failures.rst).
 
-The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing. Its cascode-bias diode is wider now, and the bow bench holds the fast corner in CI (R18). The model shows what is left of that gain compression at ff_hot, 63.3 dB at zero output against 56.5 dB at 0.6 V out (its own DC sweep), which sets its SFDR there, and the planted fault below shows the diode at its old width. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
+The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing (R18). The OTA has since been redesigned for gain at full swing (The OTA, below), and the agree bench now holds the bow at every corner on codes 128, 256, 767 and 896 (row staircase_bow on agree.chain_err_lsb), in place of the bow bench, which read codes 256 and 767 at ff_hot alone. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
+
+## The OTA
+
+The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at three of the nine corner and temperature points, because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst).
+
+layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the sides joining the channels. The input pair is one diffusion in common centroid (dummy, A, A, B, B, B, B, A, A, dummy, fingers of 25 um) in an n-well of its own tied to the tail, and it ends in the tail on both sides, so its dummies lie wholly on the tail and load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. Each track runs from its first stub to its last, a net in two channels rises at the nearer side, and the two halves of the signal path lie mirrored about a vss track, with the input tracks at the top beside vdd, away from the clocks and the outputs. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`.
+
+![Drawn OTA](doc/ota.png)
 
 ## Real-number model
 
-model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, each integrator is a charge balance on its summing node with the OTA's input error over the output swing and its incomplete settling, and the hold is ideal. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling from the integrator bench. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
+model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, and each integrator and the hold buffer is a charge balance on its summing node with the OTA's input error over the output swing. The hold's feedback factor comes from its capacitors and the OTA's input capacitance, which the model bench reads at the OTA sweep's operating point, and each integrator keeps the leftover of its settling that ota_settle measures 230 ns into the dump phase. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling from the integrator bench. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
 
-The agree bench (`python3 -m hemqad.agree`) runs the chain on the extracted core and the model on the same codes at the same corner: codes 0 and 511, and 1023 and 512, in two chain runs from power-up, each code held 30 to 34 words. Each code's settled level is fitted with the model's own step response, for the chain and the model alike, and diff_lsb is the largest difference between their settled-code errors. The model holds no coupling between nodes. A version that held every node-to-node capacitor of the extraction matched the core bench's share levels, but not the chain (doc/failures.rst).
+The agree bench (`python3 -m hemqad.agree`) runs the chain on the extracted core and OTA and the model on the same codes at the same corner: codes 0, 128 and 256, and 1023, 896 and 767, in two chain runs from power-up, one code in each quarter of the range and none at mid-scale, where the model's share charge is fitted. Each code is held 50 words and read as the codes bench reads its codes, the mean of the last 10 reads in each hold, against the endpoint line through 0 and 1023 of the same runs, for the chain and the model alike. diff_lsb is the largest difference between their errors, and chain_err_lsb the chain's own largest error. The model holds no coupling between nodes. A version that held every node-to-node capacitor of the extraction matched the core bench's share levels, but not the chain (doc/failures.rst).
 
-The planted fault tests/faults/ota_cascode_bias.patch draws the OTA's NMOS cascode-bias diode at its earlier 0.6 um. In the model bench's own DC sweep at ff_hot the OTA keeps 63.9 dB at zero output but falls to 43.7 dB at 0.6 V out, and the model's SFDR falls to 59.8 dB and its INL to 1.14 LSB (`signoff sim signoff/hemqad.toml model --corner ff_hot` on a patched copy of commit e6d0d8c).
+The planted fault tests/faults/ota_cascode_bias.patch draws the OTA's NMOS cascode-bias diode at its earlier 0.6 um, in the schematic and in the drawn OTA. The gain at zero output still meets its row, but the output cascode drops into triode at full swing at ff_hot, and the model's SFDR falls to 58.59 dB and its INL to 1.86 LSB (`signoff sim signoff/hemqad.toml model --corner ff_hot` on a patched copy of commit 7c8a65a after `make layout`). The planted fault tests/faults/ota_small_compensation.patch, which draws the compensation capacitors at 1.1 um in the schematic, is no longer caught: the redesigned OTA keeps the specification's 50 degrees without them, and it stands as a listed miss in signoff/pending (doc/failures.rst).
 
 ## Sequencer
 
-rtl/qdac_seq.sv runs in the chain as RTL through d_cosim. tb/seq_tb.sv drives 4,000 random words from a fixed seed through it into the model and checks every s[k] against the pipeline's windows, and every word that the model's array takes against the word loaded three periods before. tb/seq_reset.sv starts with every flip-flop unknown, asserts rst_n with unknown data and counts unknown bits of s while reset is held and after release. flow/seq_flow.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on the same RTL with flow/qdac_seq.sdc, the ss_100C_1v60 and ff_n40C_1v95 libraries and a 5 % derate, and prints the routing violations and the worst setup and hold slack of both corners. Its own `make lvs` fails as installed, so the routed block has no LVS, which stands in signoff/pending. The planted fault tests/faults/seq_quarter_edge.patch moves the second quarter stage of four lanes to the falling edge of clk2, and seq_tb counts its failures.
+rtl/qdac_seq.sv runs in the chain as RTL through d_cosim. tb/seq_tb.sv drives 4,000 random words from a fixed seed through it into the model and checks every s[k] against the pipeline's windows, and every word that the model's array takes against the word loaded three periods before. tb/seq_reset.sv starts with every flip-flop unknown, asserts rst_n with unknown data and counts unknown bits of s while reset is held and after release. flow/seq_flow.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on the same RTL with flow/qdac_seq.sdc, the ss_100C_1v60 and ff_n40C_1v95 libraries and a 5 % derate, and prints the routing violations and the worst setup and hold slack of both corners. Its own `make lvs` fails as installed, which stands in signoff/pending as a tool failure. In its place, the same bench writes the final netlist with power pins from the flow's final database (OpenROAD), extracts the final GDS with Magic and compares the two in netgen with the kit's setup, and prints lvs_mismatches (row sequencer_lvs, 0 max). Fill and tap cells hold no transistors and drop out of the comparison, while the power pins of every logic cell still check the rails and well ties. On a copy of a finished run, one changed net of the netlist and one cut wire of the layout each gave 2 mismatches, and deleting the tap cells gave 13. The planted fault tests/faults/seq_quarter_edge.patch moves the second quarter stage of four lanes to the falling edge of clk2, and seq_tb counts its failures.
 
 ## Simulator options
 
