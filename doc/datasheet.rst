@@ -102,16 +102,18 @@ Specification
 
 Every row of the specification is below, with its limit and the figure at each corner. The rows
 of signoff/hemqad.limits.toml and signoff/qdac_core.limits.toml are the specification's, and those
-of signoff/hemqad.toml are the project's own. The chain rows simulate the drawn core from its
-extraction with every other block as its schematic ("extracted core" below). The OTA, settling
-and bias rows give the worst over -20, 27 and 85 C at each corner.
+of signoff/hemqad.toml and signoff/ota.toml are the project's own. The chain rows simulate the drawn
+core and the drawn OTA from their extractions with every other block as its schematic ("extracted
+core and OTA" below), and the OTA and settling rows simulate the drawn OTA with the bias block as
+its schematic. The OTA, settling and bias rows give the worst over -20, 27 and 85 C at each corner.
 
-Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit bea60ce, and read
-from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). The
-model rows are the worst of 20 fixed-seed mismatch draws at each corner, and the agree row compares
-the model with the chain on the extracted core. A blank cell is a corner at which the row is not
-held. sfdr_stretch is missed at ff_hot, where the OTA's gain falls from about 63 dB at zero output
-to about 57 dB at 0.6 V out. A stretch row gates nothing.
+Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit 7c8a65a, and read
+from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). That run
+ended SIGNOFF PASS for ota and qdac_core, and SIGNOFF OPEN for hemqad, whose one open item is the
+planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending).
+The model rows are the worst of 20 fixed-seed mismatch draws at each corner, and the agree row
+compares the model with the chain on codes 128, 256, 767 and 896. A blank cell is a corner at which
+the row is not held. A stretch row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -127,75 +129,75 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - Part of
    * - settled_error_typical (codes.err_lsb)
      - max 1.0 LSB, tt
-     - 0.0273
+     - 0.0476
      -
      -
-     - extracted core
-     - CI bea60ce
+     - extracted core and OTA
+     - CI 7c8a65a
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
-     - 0.0273
-     - 0.0198
-     - 0.0329
-     - extracted core
-     - CI bea60ce
+     - 0.0476
+     - 0.0779
+     - 0.0446
+     - extracted core and OTA
+     - CI 7c8a65a
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
-     - 0.0708, 0.0596, 0.1144
+     - 0.0893, 0.0843, 0.1221
      -
      -
-     - extracted core
-     - CI bea60ce
+     - extracted core and OTA
+     - CI 7c8a65a
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
-     - 0.1493
+     - 0.7395
      -
      -
-     - extracted core
-     - CI bea60ce
+     - extracted core and OTA
+     - CI 7c8a65a
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
-     - 1.3424
+     - 1.3046
      -
      -
-     - extracted core
-     - CI bea60ce
+     - extracted core and OTA
+     - CI 7c8a65a
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
-     - 64.469
-     - 64.819
-     - 63.338
-     - schematic
-     - CI bea60ce
+     - 72.0777
+     - 71.5286
+     - 71.8548
+     - extracted OTA
+     - CI 7c8a65a
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
-     - 67.232
-     - 70.031
-     - 65.240
-     - schematic
-     - CI bea60ce
+     - 65.2755
+     - 64.6754
+     - 64.7402
+     - extracted OTA
+     - CI 7c8a65a
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
-     - 60.996
-     - 60.035
-     - 61.666
-     - schematic
-     - CI bea60ce
+     - 70.9455
+     - 69.3522
+     - 72.9892
+     - extracted OTA
+     - CI 7c8a65a
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
-     - 47.67
-     - 74.22
-     - 34.8
-     - schematic
-     - CI bea60ce
+     - 73.76
+     - 94.03
+     - 55.8
+     - extracted OTA
+     - CI 7c8a65a
      - specification
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -203,47 +205,47 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 8.70272
      - 8.63391
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
-     - 77.10
-     - 77.12
-     - 72.88
+     - 78.51
+     - 78.33
+     - 77.74
      - model
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
-     - 0.1337
-     - 0.1336
-     - 0.2135
+     - 0.1213
+     - 0.1226
+     - 0.1293
      - model
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
-     - 0.1201
-     - 0.0970
-     - 0.1229
-     - model and extracted core
-     - CI bea60ce
+     - 0.1000
+     - 0.1197
+     - 0.0842
+     - model, extracted core and OTA
+     - CI 7c8a65a
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
-     - 77.10
-     - 77.12
-     - 72.88 (missed)
+     - 78.51
+     - 78.33
+     - 77.74
      - model
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
-     - 0.0252
-     - 0.0035
-     - 0.0484
+     - 0.0240
+     - 0.0024
+     - 0.0466
      - model
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
@@ -251,7 +253,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
@@ -259,7 +261,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
@@ -267,15 +269,15 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
-     - 124.613
+     - 124.6130
      -
      -
      - stock OpenROAD flow
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
@@ -283,7 +285,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI bea60ce
+     - CI 7c8a65a
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
@@ -291,39 +293,63 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0.0456
      - 0.0633
      - extracted layout
-     - CI bea60ce
+     - CI 7c8a65a
      - specification (qdac_core)
-   * - staircase_bow (bow.err_lsb)
-     - max 1.0 LSB, ff_hot
+   * - staircase_bow (agree.chain_err_lsb)
+     - max 1.0 LSB
+     - 0.1028
+     - 0.1287
+     - 0.1050
+     - extracted core and OTA
+     - CI 7c8a65a
+     - project
+   * - ota_swing_gain (ota_swing.gain_db)
+     - min 66 dB
+     - 69.9741
+     - 67.6813
+     - 68.9386
+     - extracted OTA
+     - CI 7c8a65a
+     - project
+   * - ota_swing_gain_drawn (ota_swing.gain_db)
+     - min 66 dB
+     - 69.9741
+     - 67.6813
+     - 68.9386
+     - extracted layout
+     - CI 7c8a65a
+     - project (ota)
+   * - sequencer_lvs (seq_flow.lvs_mismatches)
+     - max 0, tt
+     - 0
      -
      -
-     - 0.1885
-     - extracted core
-     - CI bea60ce
+     - Magic and netgen on the flow's GDS
+     - CI 7c8a65a
      - project
    * - chain_start (codes.start_us)
      - max 36 us
      - 34.074
      - 34.074
      - 34.574
-     - extracted core
-     - CI bea60ce
+     - extracted core and OTA
+     - CI 7c8a65a
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
      - 0
      - 0
      - 0
-     - extracted core, RTL
-     - CI bea60ce
+     - extracted core and OTA, RTL
+     - CI 7c8a65a
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
      - 0
      - 0
      - 0
-     - extracted core, RTL
-     - CI bea60ce
+     - extracted core and OTA, RTL
+     - CI 7c8a65a
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -331,15 +357,15 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      -
      -
      - RTL through d_cosim
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
-     - 4.296
-     - 5.785
-     - 3.706
+     - 4.359
+     - 5.928
+     - 3.691
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -347,15 +373,15 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 0
      - 0
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
-     - 6.228
-     - 8.198
-     - 5.496
+     - 6.480
+     - 8.252
+     - 5.390
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
@@ -363,7 +389,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 9.1852
      - 4.9430
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
@@ -371,7 +397,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 13.3951
      - 2.2628
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -379,7 +405,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 4.8603
      - 0.7806
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -387,7 +413,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 1.4896
      - 0.2598
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
@@ -395,7 +421,7 @@ to about 57 dB at 0.6 V out. A stretch row gates nothing.
      - 1.3020
      - 0.6916
      - schematic
-     - CI bea60ce
+     - CI 7c8a65a
      - project
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
@@ -409,11 +435,11 @@ Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point,
 1.30 dB down.
 
 A few more figures are printed by the same runs without being rows. The codes bench's power was
-0.8513 mW at ss_cold and 2.1804 mW at ff_hot, and the two holds differed by 0.0423, 0.0351 and
-0.0543 LSB at a steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was
-0.2150, 0.2142 and 0.2153 LSB (CI bea60ce). The stair bench has not been run at ss_cold and ff_hot
-on the current circuit. Before the precharge moved to a single quarter it gave 0.3132 and
-0.3908 LSB there, against 0.3391 LSB at tt, where it now gives 0.1493 LSB.
+0.8295 mW at ss_cold and 2.1144 mW at ff_hot, and the two holds differed by 0.0460, 0.0352 and 0.0633 LSB at a
+steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was 0.2150, 0.2143 and 0.2157 LSB. The OTA's
+gain at zero output in the ota_swing bench was 72.08, 71.53 and 71.85 dB, worst over temperature, and its own supply
+current at tt and 27 C 218.6 uA (CI 7c8a65a). The stair bench has not been run at ss_cold and
+ff_hot on the current circuit, and the agree bench now holds the bow at every corner.
 
 Dynamic figures
 ---------------
@@ -421,7 +447,7 @@ Dynamic figures
 The figures below come from one chain run at tt on the extracted core, the glitch bench of
 benches/recorded.toml, run as
 ``make glitch`` (``signoff sim benches/recorded.toml glitch --corner tt --samples 0 --out build/glitch``,
-then the plot) on the circuit of the last commit. It holds code 0 from power-up for 24 words, then 1023 for 50 words, then
+then the plot) on the circuit with the first OTA, before its redesign, and not run again since. It holds code 0 from power-up for 24 words, then 1023 for 50 words, then
 767, 512 and 256 for 24 words each, and keeps the time step at 1 ns or less around both swaps of
 the last two periods of each code. It took 26.8 minutes on one thread beside a CI run (430,537
 iterations, 81,095 accepted and 23,933 rejected timepoints over 161 us).
@@ -514,7 +540,7 @@ of the fourth period after the word is loaded) to the first read after which eve
 settled mean, the mean of its last ten periods. The reads are 500 ns apart, so that is the
 resolution. The filter's small overshoot decays slowly, which sets most of the time. refn takes in
 a little power, because on average its current flows into the source. The total matches the
-codes bench's 1.3424 mW in the CI run of bea60ce. The measured LSB is 1.5 % larger than the ideal
+codes bench's 1.3424 mW in the CI run of bea60ce, on that circuit. The measured LSB is 1.5 % larger than the ideal
 1.1719 mV, which is the chain's gain from the references to the output.
 
 Noise
@@ -529,8 +555,9 @@ output and pair 1 samples the filter's output, so one operating point gives the 
 The OTAs' and resistors' noise is integrated from 10 Hz to 500 kHz at each output. The kT/C noise
 of every switched capacitor is then added, referred to the output through a difference-equation
 model of the biquad whose capacitor ratios reproduce the denominator of its H(z) to 0.001. The figures below
-are from ``make noise`` on the circuit of the last commit, which gave the same figures as the circuit
-before its filter input was held at vcm.
+are from ``make noise`` on the circuit with the first OTA, before its redesign, which gave the same
+figures as the circuit before its filter input was held at vcm. The bench was not run again on the
+redesigned OTA.
 
 .. list-table::
    :header-rows: 1
@@ -580,12 +607,17 @@ Plots
 
 The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
 hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
-bench's records of the CI run of 16457d2.
+bench's records of the CI run of 7c8a65a.
 
 .. image:: core.png
 
 The drawn core, made with ``$PYTHON_EXE layout/plot.py build/layout/qdac_core.gds doc/core.png``
 after ``make layout``.
+
+.. image:: ota.png
+
+The drawn OTA, made with ``$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700`` after
+``make layout``.
 
 .. image:: transfer.png
 
@@ -598,4 +630,4 @@ worst of the 20 draws, its output spectrum for the -1 dBFS tone of the SFDR rows
 samples, 10.2539 kHz, because 10.254 kHz is 21.0002 cycles and not coherent), and its filter's
 response against the ideal Bessel above, all at tt. They were made with
 ``make model-plots MODEL_RUN=build/signoff/hemqad/spec/model/tt`` from the model bench's records of
-the CI run of 16457d2.
+the CI run of 7c8a65a.

@@ -211,7 +211,8 @@ OTA gain at full swing
       widths, for the PMOS side at ss_cold. At most 0.6 dB more, and the lower density costs two
       more tail fingers. Not kept.
 
-   The gain at zero output is now 71.5 to 72.6 dB everywhere, and at full swing 67.8 to 71.7 dB.
+   The gain at zero output is now 71.5 to 72.5 dB everywhere, and at full swing 67.7 to 71.7 dB
+   (ota_swing on the extracted OTA in the CI run of 7c8a65a).
    The 70 dB target is missed at ss_cold at 27 and 85 C and at ff_hot at 85 C, because at 1.62 V
    and 1.2 V out only 0.42 V is left for the PMOS load and cascode, and the load's saturation
    voltage is set by the current density of the PMOS mirror that the tail shares. The row
@@ -240,19 +241,20 @@ Compensation fault no longer caught
    The redesigned OTA keeps 53.0 degrees in the common-mode loop and 56.6 degrees in the
    differential loop without them (ota_ac on the schematic), and the chain simulates the drawn OTA,
    which the patch of the schematic does not reach. The generator's smallest MIM capacitor is 2 um,
-   and drawn at that size the extracted OTA keeps 65.8 and 61.2 degrees at ss_cold, -20 C. The capacitors
+   and drawn at that size the extracted OTA keeps 63.4 and 57.7 degrees at ss_cold, -20 C. The capacitors
    now serve the design's 60 degree target, not the specification's 50. The fault stays in as a
    listed miss in signoff/pending.
 
-First drawn OTA
-   The first draw of the redesigned OTA ran every track across the whole block to a label at its
-   left end and every riser up its right side, and its input pair was dummy, A, B, B, A, dummy,
-   whose dummies sat on the drain of A beside them. The extraction put 215 fF of wiring on each
-   output and 149 fF on fold1 against 119 fF on fold2, with the dummies' gates and junctions on
-   fold1 alone. ota_settle at ss_cold and -20 C read 94.03 ns against 73.44 ns on the schematic,
-   and the integrator's held output was 3.8 mV off zero before the step. The input pair is now
-   A, A, B, B, B, B, A, A between dummies on the tail, each track runs from its first stub to its
-   last, a net in two channels rises at the nearer side, the devices of the outputs sit together
-   and the signal tracks are mirrored about vss. The same bench then read 60.09 ns, 99 and 104 fF
-   on the fold nodes, 175 and 182 fF on the outputs, and 1.2 mV before the step.
-
+Drawn OTA's wiring and dummies (open)
+   The drawn OTA runs every track across the whole block to a label at its left end and every
+   riser up its right side, and its input pair is dummy, A, B, B, A, dummy, whose dummies sit on the
+   drain of A beside them. The extraction puts 215 fF of wiring on each output and 149 fF on fold1
+   against 119 fF on fold2, with the dummies' gates and junctions on fold1 alone. ota_settle at
+   ss_cold and -20 C reads 94.03 ns against 73.44 ns on the schematic, and the integrator's held
+   output is 3.8 mV off zero before the step. A redraw (input pair A, A, B, B, B, B, A, A between
+   dummies on the tail, each track from its first stub to its last, risers at the nearer side,
+   the outputs' devices together and the signal tracks mirrored about vss) read 60.09 ns there,
+   99 and 104 fF on the fold nodes, 175 and 182 fF on the outputs and 1.2 mV before the step, and
+   0.1115 LSB on the staircase at tt. In its CI run the loop bench ota_ac found no operating point
+   in quarter 2 at ff_hot and -20 C, even with the common-mode servo bounded as in the sweeps
+   (which had mended quarter 1 at tt), so the redraw was taken back and the first draw stays.

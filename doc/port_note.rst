@@ -8,7 +8,7 @@ followed by a second-order switched-capacitor Bessel filter clocked at 2 MHz and
 do to its linearity. HEMQAD builds the same signal path on SKY130 at 1.8 V, fully differential,
 with MIM capacitors. This note lists what moved in the port and why. The thesis's figures are
 quoted from the sections named beside them, and HEMQAD's from the project's documents, netlists and
-the CI run of `.ci/run` on commit 16457d2.
+the CI run of `.ci/run` on commit 7c8a65a.
 
 What stayed
 -----------
@@ -96,12 +96,15 @@ What changed
      - Loop gain above 60 dB in every configuration, worst loop phase margin 53 deg, common-mode
        loop 55 dB, 24 MHz and 64 deg, 0.1 % settling in 22 ns, 4.2 V differential swing
        (Section 5.5.3, Fully differential OPAMP design)
-     - PMOS-input folded cascode with switched-capacitor common-mode feedback; worst over
-       temperature at tt 64.5 dB, 67.2 deg differential and 61.0 deg common-mode margin, 47.7 ns
-       to 0.1 % of a 0.4 V step
+     - PMOS-input folded cascode with switched-capacitor common-mode feedback, drawn and simulated
+       from its extraction; worst over temperature at tt 72.08 dB at zero output and
+       69.97 dB at +-0.6 V differential output (67.68 dB worst over every corner),
+       65.3 deg differential and 70.9 deg common-mode margin, 73.8 ns to 0.1 % of
+       a 0.4 V step
      - The thesis's gain and bandwidth requirement (60 dB, more than 12 MHz, Section 5.5.2) is
-       kept as the specification's 60 dB, with 100 ns settling in the integrator. One OTA design
-       serves all three places, with its inputs at vcmi (0.45 V) and its outputs at vcm
+       kept as the specification's 60 dB at zero output, with 100 ns settling in the integrator,
+       and the project holds 66 dB at full swing, where the gain sets the model's distortion. One
+       OTA design serves all three places, with its inputs at vcmi (0.45 V) and its outputs at vcm
        (0.9 V).
    * - Output buffer
      - Samples the filter's charge onto CH1 and resets its output in the same phase
@@ -112,7 +115,7 @@ What changed
    * - Power
      - About 3 mW for the single-ended OPAMP and its bias at 3.3 V (Section 5.5.3, Single-ended
        OPAMP design)
-     - 1.34 mW in all at tt, three OTAs, bias, clocks and references (codes bench)
+     - 1.30 mW in all at tt, three OTAs, bias, clocks and references (codes bench)
      - The lower supply, and a budget of 300 uA for each OTA.
    * - Noise
      - kT/C noise power of the array about -162 dB, filter capacitors chosen for less than
@@ -123,12 +126,13 @@ What changed
    * - Linearity
      - Fully differential system with ideal capacitors: SFDR 87.33 dB and largest INL
        0.0616 LSB, from transistor simulations of a 10 kHz tone (Table 6.2)
-     - Settled-code error 0.027 LSB at tt on the extracted core (codes bench); model SFDR
-       77.1 dB at tt and 72.9 dB at ff_hot, INL 0.13 to 0.21 LSB, worst of 20 mismatch draws
+     - Settled-code error 0.048 LSB at tt on the extracted core and OTA (codes bench); model SFDR
+       78.51 dB at tt and 77.74 dB at ff_hot, INL 0.12 to 0.13 LSB, worst of 20 mismatch draws
      - The extracted core adds coupling between consecutive nodes that the thesis's schematic did
        not have, so each node precharges in one quarter when its neighbours cannot carry the kick
-       on (see the Design review, R20). At ff_hot the OTA's gain falls at full swing, which sets
-       the model's SFDR there.
+       on (see the Design review, R20). The OTA was redesigned for gain at full swing, which had
+       set the model's SFDR at ff_hot (R25), and the model's hold now carries the OTA's error
+       (R23).
 
 The reference swing
 -------------------
