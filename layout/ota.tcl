@@ -59,8 +59,9 @@ snap internal
 # Devices, one diffusion each, drawn by the kit's generator: name, model, finger width, length,
 # the gate net of every finger and the net of every strip between and beside the fingers.
 # Pairs that share a source share a diffusion: the loads and the input pair in common centroid,
-# the four folding sinks mirrored about their centre. The input pair's end fingers are dummies with gate and both
-# sides on the drain beside them, so they are off and drop out of LVS as shorted devices.
+# the four folding sinks mirrored about their centre. The input pair's end fingers are dummies
+# with gate and both sides on the drain beside them, so they are off and drop out of LVS as
+# shorted devices.
 set devices(nmos) {
     {sinks nfet_01v8 38 2 {vctrl ib ib vctrl} {vss fold1 vss fold2 vss}}
     {ncas1 nfet_01v8 48 1 {ncas} {outn fold1}}
