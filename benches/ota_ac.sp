@@ -39,14 +39,19 @@ iinjn 0 drvn dc 0 ac 0
 * dc servos
 * The summing nodes and vctrl have no dc path in a frozen quarter, so 1 TH inductors set their
 * operating point: inputs at vcmi with the outputs balanced, and vctrl where the refresh
-* capacitors hold it in steady state (vctrl - ib = output common mode - vcm). They are open at
-* the analysis frequencies. vcmi is tied in from the bench's top level.
+* capacitors hold it in steady state (vctrl - ib = output common mode - vcm), within 0.1 V of ib.
+* They are open at the analysis frequencies. vcmi is tied in from the bench's top level.
 bsrvp srvp 0 v = v(vcmi) - 0.5 * (v(drvp) - v(drvn))
 bsrvn srvn 0 v = v(vcmi) + 0.5 * (v(drvp) - v(drvn))
 lsrvp srvp ginp 1t
 lsrvn srvn ginn 1t
-bsrvc srvc 0 v = v(ib) + 0.5 * (v(drvp) + v(drvn)) - v(vcm)
+bsrvc srvc 0 v = v(ib) + 0.1 * tanh(10 * (0.5 * (v(drvp) + v(drvn)) - v(vcm)))
 lsrvc srvc xcore.vctrl 1t
+
+* Newton starts at the servos' targets. Without this the drawn OTA's operating point failed in
+* one quarter at tt or at ff_hot, whichever way the vctrl servo was bounded, because gmin and
+* source stepping start far from it.
+.nodeset v(drvp)=0.9 v(drvn)=0.9 v(ginp)=0.45 v(ginn)=0.45
 
 * vctrl held at ac ground for the common-mode loop, open otherwise
 * Holding vctrl also grounds the far plates of the sense capacitors, which adds well under 0.1 pF

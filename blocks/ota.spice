@@ -1,5 +1,5 @@
 * Fully differential folded-cascode OTA, PMOS input, switched-capacitor CMFB
-* Fingers as drawn are given beside each device (fingers x finger width); 44 in all, with
+* Fingers as drawn are given beside each device (fingers x finger width); 48 in all, with
 * the input pair's two dummies.
 .subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
 
@@ -26,7 +26,7 @@ xmb6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.
 * input pair
 * 14 units, 140 uA; 4 x 112 um
 xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=448 l=2 ad=129.9 as=129.9 pd=896.6 ps=896.6
-* 1 um halves the drain conductance on the fold nodes against 0.75 um; 2 x 50 um each, common centroid
+* 1 um halves the drain conductance on the fold nodes against 0.75 um; 4 x 25 um each, common centroid
 xmi1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 xmi2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 

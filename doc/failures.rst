@@ -239,22 +239,32 @@ Compensation fault no longer caught
    The planted fault ota_small_compensation draws the OTA's output compensation capacitors at
    1.1 um instead of 11 um in the schematic, and used to fail the common-mode loop's 50 degrees.
    The redesigned OTA keeps 53.0 degrees in the common-mode loop and 56.6 degrees in the
-   differential loop without them (ota_ac on the schematic), and the chain simulates the drawn OTA,
-   which the patch of the schematic does not reach. The generator's smallest MIM capacitor is 2 um,
-   and drawn at that size the extracted OTA keeps 63.4 and 57.7 degrees at ss_cold, -20 C. The capacitors
+   differential loop with them at 1.1 um (ota_ac on the schematic), and the chain simulates the
+   drawn OTA, which the patch of the schematic does not reach. The generator's smallest MIM
+   capacitor is 2 um, and drawn at that size the extracted OTA keeps 63.4 and 57.7 degrees at
+   ss_cold, -20 C on the first draw, and 65.8 and 61.2 degrees on the redrawn one. The capacitors
    now serve the design's 60 degree target, not the specification's 50. The fault stays in as a
    listed miss in signoff/pending.
 
-Drawn OTA's wiring and dummies (open)
-   The drawn OTA runs every track across the whole block to a label at its left end and every
-   riser up its right side, and its input pair is dummy, A, B, B, A, dummy, whose dummies sit on the
-   drain of A beside them. The extraction puts 215 fF of wiring on each output and 149 fF on fold1
-   against 119 fF on fold2, with the dummies' gates and junctions on fold1 alone. ota_settle at
-   ss_cold and -20 C reads 94.03 ns against 73.44 ns on the schematic, and the integrator's held
-   output is 3.8 mV off zero before the step. A redraw (input pair A, A, B, B, B, B, A, A between
-   dummies on the tail, each track from its first stub to its last, risers at the nearer side,
-   the outputs' devices together and the signal tracks mirrored about vss) read 60.09 ns there,
-   99 and 104 fF on the fold nodes, 175 and 182 fF on the outputs and 1.2 mV before the step, and
-   0.1115 LSB on the staircase at tt. In its CI run the loop bench ota_ac found no operating point
-   in quarter 2 at ff_hot and -20 C, even with the common-mode servo bounded as in the sweeps
-   (which had mended quarter 1 at tt), so the redraw was taken back and the first draw stays.
+Drawn OTA's wiring and dummies
+   The first drawn OTA ran every track across the whole block to a label at its left end and every
+   riser up its right side, and its input pair was dummy, A, B, B, A, dummy, whose dummies sat on
+   the drain of A beside them. The extraction put 215 fF of wiring on each output and 149 fF on
+   fold1 against 119 fF on fold2, with the dummies' gates and junctions on fold1 alone. ota_settle
+   at ss_cold and -20 C read 94.03 ns against 73.44 ns on the schematic, and the integrator's held
+   output was 3.8 mV off zero before the step. The staircase read 0.74 LSB at code 68 (CI run of
+   7c8a65a). The OTA is now redrawn: the input pair is A, A, B, B, B, B, A, A between dummies wholly
+   on the tail, each track runs from its first stub to its last, risers sit at the nearer side of
+   the block, the outputs' devices sit together and the signal tracks are mirrored about vss. This
+   gives 99 and 104 fF on the fold nodes, 175 and 182 fF on the outputs, 60.09 ns at ss_cold and
+   -20 C and 1.2 mV before the step, and 0.1115 LSB on the staircase at tt.
+
+Loop bench without an operating point
+   With the redrawn OTA, the loop bench ota_ac found no operating point in quarter 1 at tt and
+   27 C, and with the vctrl servo bounded by max and min, in quarter 2 at ff_hot and -20 C instead.
+   A smooth bound (tanh) mended that quarter and broke the first one again, and a larger gmin or
+   more stepping moved the failure elsewhere. Under signoff's ngspice settings the deck passed or
+   failed on small changes, because gmin and source stepping start far from the state that the
+   servos hold. The probe wrapper now sets nodesets at the servos' targets (outputs at 0.9 V,
+   inputs at 0.45 V), and every quarter of all nine corner and temperature runs converges in the
+   first Newton solve, to the same outputs within 0.1 mV.

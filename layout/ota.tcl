@@ -1,5 +1,5 @@
 # ota layout: an NMOS row and a PMOS row of kit devices above a row of MIM capacitors, each row
-# with its own channel of metal2 tracks, joined by metal3 risers at the right
+# with its own channel of metal2 tracks, joined by metal3 risers at either side
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -58,42 +58,42 @@ snap internal
 
 # Devices, one diffusion each, drawn by the kit's generator: name, model, finger width, length,
 # the gate net of every finger and the net of every strip between and beside the fingers.
-# Pairs that share a source share a diffusion: the loads and the input pair in common centroid,
-# the four folding sinks mirrored about their centre. The input pair's end fingers are dummies
-# with gate and both sides on the drain beside them, so they are off and drop out of LVS as
-# shorted devices.
+# Matched pairs sit side by side and share a diffusion where they share a source: the loads and
+# the input pair in common centroid, the four folding sinks mirrored about their centre. The input
+# pair ends in the tail on both sides, so its end fingers are dummies wholly on the tail, which
+# load neither drain and drop out of LVS as shorted devices.
 set devices(nmos) {
     {sinks nfet_01v8 38 2 {vctrl ib ib vctrl} {vss fold1 vss fold2 vss}}
     {ncas1 nfet_01v8 48 1 {ncas} {outn fold1}}
     {ncas2 nfet_01v8 48 1 {ncas} {outp fold2}}
+    {s3n nfet_01v8_lvt 1 0.15 {fb} {sl1 outp}}
+    {s7n nfet_01v8_lvt 1 0.15 {fb} {sl2 outn}}
+    {s4n nfet_01v8_lvt 1 0.15 {fb} {sr1 vctrl}}
+    {s8n nfet_01v8_lvt 1 0.15 {fb} {sr2 vctrl}}
+    {s1n nfet_01v8_lvt 1 0.15 {fa} {sl1 vcm}}
+    {s5n nfet_01v8_lvt 1 0.15 {fa} {sl2 vcm}}
+    {s2n nfet_01v8_lvt 1 0.15 {fa} {sr1 ib}}
+    {s6n nfet_01v8_lvt 1 0.15 {fa} {sr2 ib}}
     {mb0 nfet_01v8 8 2 {ib} {ib vss}}
     {mb1 nfet_01v8 8 2 {ib} {pbias vss}}
     {mb5 nfet_01v8 8 2 {ib} {pcas vss}}
     {mb4 nfet_01v8 1.2 2 {ncas} {ncas vss}}
     {mk nfet_01v8 0.42 4 {vss} {vctrl ib}}
-    {s1n nfet_01v8_lvt 1 0.15 {fa} {sl1 vcm}}
-    {s5n nfet_01v8_lvt 1 0.15 {fa} {sl2 vcm}}
-    {s2n nfet_01v8_lvt 1 0.15 {fa} {sr1 ib}}
-    {s6n nfet_01v8_lvt 1 0.15 {fa} {sr2 ib}}
-    {s3n nfet_01v8_lvt 1 0.15 {fb} {sl1 outp}}
-    {s7n nfet_01v8_lvt 1 0.15 {fb} {sl2 outn}}
-    {s4n nfet_01v8_lvt 1 0.15 {fb} {sr1 vctrl}}
-    {s8n nfet_01v8_lvt 1 0.15 {fb} {sr2 vctrl}}
 }
 set devices(pair) {
-    {inputs pfet_01v8_lvt 50 1 {fold1 inp inn inn inp fold1} {fold1 fold1 tail fold2 tail fold1 fold1}}
+    {inputs pfet_01v8_lvt 25 1 {tail inp inp inn inn inn inn inp inp tail} {tail tail fold1 tail fold2 tail fold2 tail fold1 tail tail}}
 }
 set devices(pmos) {
     {tail pfet_01v8 112 2 {pbias pbias pbias pbias} {tail vdd tail vdd tail}}
-    {loads pfet_01v8 40 2 {pbias pbias pbias pbias} {top1 vdd top2 vdd top1}}
     {pcas1 pfet_01v8_lvt 63 1 {pcas pcas} {outn top1 outn}}
     {pcas2 pfet_01v8_lvt 63 1 {pcas pcas} {outp top2 outp}}
-    {mb23 pfet_01v8 32 2 {pbias pbias} {pbias vdd ncas}}
-    {mb6 pfet_01v8_lvt 3 1 {pcas} {pcas vdd}}
-    {s1p pfet_01v8_lvt 2 0.35 {fab} {sl1 vcm}}
-    {s5p pfet_01v8_lvt 2 0.35 {fab} {sl2 vcm}}
+    {loads pfet_01v8 40 2 {pbias pbias pbias pbias} {top1 vdd top2 vdd top1}}
     {s3p pfet_01v8_lvt 2 0.35 {fbb} {sl1 outp}}
     {s7p pfet_01v8_lvt 2 0.35 {fbb} {sl2 outn}}
+    {s1p pfet_01v8_lvt 2 0.35 {fab} {sl1 vcm}}
+    {s5p pfet_01v8_lvt 2 0.35 {fab} {sl2 vcm}}
+    {mb23 pfet_01v8 32 2 {pbias pbias} {pbias vdd ncas}}
+    {mb6 pfet_01v8_lvt 3 1 {pcas} {pcas vdd}}
 }
 # capacitors: name, side, top plate, bottom plate; the compensation, sense and refresh pairs sit side by side
 set capacitors {
@@ -223,9 +223,10 @@ foreach entry $capacitors {
 set right $x
 
 # channels and rows from the capacitors up
-# Tracks run up each channel in this order, so that the clocks stay next to the devices and the
-# input tracks run at the top beside vdd, away from the clocks and the outputs.
-set track_order {fa fb fab fbb sl1 sl2 sr1 sr2 vcm ib vctrl pcas pbias ncas top1 top2 fold1 fold2 outn outp vss tail vdd inp inn}
+# Tracks run up each channel in this order, so that the clocks stay next to the devices, the input
+# tracks run at the top beside vdd, away from the clocks and the outputs, and the two halves of the
+# signal path lie mirrored about a vss track.
+set track_order {fa fb fab fbb sr1 sr2 vcm ib pcas pbias ncas vctrl sl1 outp top2 fold2 vss fold1 top1 outn sl2 tail vdd inp inn}
 
 proc channel_nets {channel} {
     global stubs track_order
@@ -273,9 +274,8 @@ rect nwell $well_left [expr {$row_base(pmos) - 0.3}] [expr {$x - $gap + 0.2}] $w
 set right [expr {max($right, $x)}]
 set track_base(c) [expr {$row_top(pmos) + 1.0}]
 
-# tracks: a net's stubs in a channel end on its track; nets in two channels or more get a riser
-set riser_x [expr {$right + 1.0}]
-set label_x -2.0
+# tracks: a net's stubs in a channel end on its track, which runs from its first stub to its
+# last; a net in two channels or more gets a riser at the nearer side of the block
 foreach channel {a b c} {
     set index 0
     foreach net [channel_nets $channel] {
@@ -285,30 +285,42 @@ foreach channel {a b c} {
 }
 set all_nets {}
 foreach channel {a b c} { set all_nets [concat $all_nets [channel_nets $channel]] }
-set riser_nets {}
+set riser_left -1.0
+set riser_right [expr {$right + 1.0}]
 foreach net [lsort -unique $all_nets] {
-    if {[llength [lsearch -all $all_nets $net]] > 1} {
-        set riser($net) $riser_x
-        set riser_x [expr {$riser_x + $pitch_stub}]
+    if {[llength [lsearch -all $all_nets $net]] < 2} continue
+    set xs {}
+    foreach channel {a b c} {
+        foreach stub $stubs($channel) {
+            if {[lindex $stub 2] == $net} { lappend xs [lindex $stub 0] }
+        }
+    }
+    if {[tcl::mathop::+ {*}$xs] / [llength $xs] < $right / 2.0} {
+        set riser($net) $riser_left
+        set riser_left [expr {$riser_left - $pitch_stub}]
+    } else {
+        set riser($net) $riser_right
+        set riser_right [expr {$riser_right + $pitch_stub}]
     }
 }
 
 foreach channel {a b c} {
     foreach net [channel_nets $channel] {
         set y $track($channel,$net)
-        set low $label_x
-        set high $label_x
+        set xs {}
         foreach stub $stubs($channel) {
             lassign $stub x from stub_net
             if {$stub_net != $net} continue
-            set high [expr {max($high, $x)}]
+            lappend xs $x
             rect metal3 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $y
             via2 $x $y
         }
         if {[info exists riser($net)]} {
-            set high $riser($net)
-            via2 $high $y
+            lappend xs $riser($net)
+            via2 $riser($net) $y
         }
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
         rect metal2 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
         set labelled($net) [list $low $y]
     }

@@ -80,7 +80,7 @@ The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the 
 
 The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at three of the nine corner and temperature points, because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst).
 
-layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the right joining the channels. The input pair is one diffusion in common centroid (dummy, A, B, B, A, dummy, fingers of 50 um) in an n-well of its own tied to the tail, and its dummies have gate and both sides on the drain of A beside them. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs. The drawn OTA has 44 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its wiring is long and its dummies load one drain, which slows the integrator's settling at ss_cold from 73.44 ns on the schematic to 94.03 ns and leaves 3.8 mV on the integrator's output before the step. A redraw that mended both did not pass the loop bench in CI and was taken back ("Drawn OTA's wiring and dummies" in doc/failures.rst).
+layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold from 73.44 ns on the schematic to 94.03 ns ("Drawn OTA's wiring and dummies" in doc/failures.rst).
 
 ![Drawn OTA](doc/ota.png)
 
@@ -114,7 +114,7 @@ A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it 
 
 ## Run time
 
-The chain holds 659 MOSFET instances in its schematic and 692 with the drawn OTA's 44 fingers in each of its three OTAs, against a budget of 700. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the chain with the first OTA, drawn in 54 fingers, took 2,011 Newton iterations, 368 accepted and 115 rejected timepoints per simulated microsecond and 5.8 s per microsecond, against 2,033, 371, 121 and 5.3 s for the circuit of dbd7fdb run beside it on the same loaded machine, so the drawn OTA costs about a tenth more per timepoint. The slice was not timed again on the 44-finger OTA on a quiet machine (a run beside fourteen others gave 7.3 against 6.1 s). The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
+The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA's 48 fingers in each of its three OTAs, 4 over the budget of 700. The input pair's eight fingers of 25 um, which keep its common centroid and its dummies off the drains, cost four instances more in each OTA than the first draw's four fingers of 50 um. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the chain with the first OTA, drawn in 54 fingers, took 2,011 Newton iterations, 368 accepted and 115 rejected timepoints per simulated microsecond and 5.8 s per microsecond, against 2,033, 371, 121 and 5.3 s for the circuit of dbd7fdb run beside it on the same loaded machine, so the drawn OTA costs about a tenth more per timepoint. The slice was not timed again on the 44-finger OTA on a quiet machine (a run beside fourteen others gave 7.3 against 6.1 s). The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
 
 | Bench | Runs in CI | Wall time in the CI run of 7c8a65a | `minutes` |
 |---|---|---|---|
