@@ -409,10 +409,82 @@ The codes runs took 53 to 54 minutes, clkgen_gap 6 to 10 minutes and the core ru
 minutes, beside the reference runs of the options check (the README's Simulator options) on the
 same 8 cores.
 
+The redesigned and drawn OTA
+----------------------------
+
+After the OTA's redesign for gain at full swing and its redraw, the three OTA benches were run
+again at the three crossings on the circuit of commit b428890, on the extracted OTA with the bias
+block as its schematic, one thread each::
+
+    signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/signoff/cross/BENCH.CROSSING
+
+Each figure is the worst over -20, 27 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ff_hot_lowv
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - Limit
+   * - OTA DC gain at zero output (dB)
+     - 71.276
+     - 72.226
+     - 71.515
+     - 60 min
+   * - OTA DC gain at +-0.6 V differential output (dB)
+     - 62.834
+     - 63.357
+     - 70.26
+     - 66 min
+   * - Differential loop phase margin (deg)
+     - 69.507
+     - 66.493
+     - 68.254
+     - 50 min
+   * - Common-mode loop phase margin (deg)
+     - 72.137
+     - 72.851
+     - 68.292
+     - 50 min
+   * - Integrator settling (ns)
+     - 43.02
+     - 40.79
+     - 68.14
+     - 100 max
+   * - OTA supply current, largest (uA)
+     - 299.21
+     - 317.5
+     - 210.48
+     -
+
+The gain at full swing misses the row ota_swing_gain at both crossings at 1.62 V, at 85 C alone:
+62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, against 67.63 and 68.45 dB at 27 C and 69.62
+and 70.39 dB at -20 C. At ss_cold_lowrc the low-value resistors raise the OTA's supply current at
+85 C to 317.5 uA, against 202.7 uA at ss_cold, and ff_hot_lowv is ff_hot's current (299.2 against
+324.1 uA) at 1.62 V instead of 1.98 V. Either way the load and cascodes need more saturation voltage
+than 1.62 V leaves them at 1.2 V out. The miss stands in signoff/pending, and in the Design failures
+("OTA gain at full swing at two crossings").
+
+The model bench was then run at the two low-supply crossings, where it takes the crossing's own
+temperature::
+
+    signoff sim benches/crossings.toml model --corner CROSSING --samples 0 -j 1 --out build/signoff/cross/model.CROSSING
+
+At ss_cold_lowrc (-20 C) it gave SFDR 78.29 dB, INL 0.1243 LSB, DNL 0.2157 LSB and 0.0465 dB at
+20 kHz. At ff_hot_lowv (85 C) it stopped: the core run's table repeats its time at 18 points near
+20.126 us, where ngspice took steps shorter than the table's printed precision, and the reader
+refuses a time that does not increase. The repeated rows hold the same values. So the effect of the
+62.83 dB on SFDR was not measured, and this also stands in signoff/pending.
+
 What was not run
 ----------------
 
 The stair, bow and agree benches and the mismatch samples are not part of the crossings, since the
 specification holds them at tt, or at the corner where they were worst, alone. The model bench was
-not run at the crossings. The ss_cold column of the first table is copied from a CI run, as said
+not run at the crossings before the OTA's redesign, and afterwards only at the two low-supply
+crossings, as above. The codes, clkgen_gap, bias_start, switch_r and core_codes benches were not
+run again at the crossings with the redesigned and drawn OTA. The ss_cold column of the first table is copied from a CI run, as said
 above.

@@ -107,7 +107,7 @@ core and the drawn OTA from their extractions with every other block as its sche
 core and OTA" below), and the OTA and settling rows simulate the drawn OTA with the bias block as
 its schematic. The OTA, settling and bias rows give the worst over -20, 27 and 85 C at each corner.
 
-Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit 7c8a65a, and read
+Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit b428890, and read
 from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). That run
 ended SIGNOFF PASS for ota and qdac_core, and SIGNOFF OPEN for hemqad, whose one open item is the
 planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending).
@@ -129,75 +129,75 @@ the row is not held. A stretch row gates nothing.
      - Part of
    * - settled_error_typical (codes.err_lsb)
      - max 1.0 LSB, tt
-     - 0.0476
+     - 0.0428
      -
      -
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
-     - 0.0476
-     - 0.0779
-     - 0.0446
+     - 0.0428
+     - 0.0359
+     - 0.0326
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
-     - 0.0893, 0.0843, 0.1221
+     - 0.0946, 0.0676, 0.1443
      -
      -
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
-     - 0.7395
+     - 0.1115
      -
      -
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
-     - 1.3046
+     - 1.3037
      -
      -
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
-     - 72.0777
-     - 71.5286
-     - 71.8548
+     - 72.0781
+     - 71.5277
+     - 71.8568
      - extracted OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
-     - 65.2755
-     - 64.6754
-     - 64.7402
+     - 68.4527
+     - 68.4009
+     - 67.7940
      - extracted OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
-     - 70.9455
-     - 69.3522
-     - 72.9892
+     - 70.3687
+     - 68.8101
+     - 72.3585
      - extracted OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
-     - 73.76
-     - 94.03
-     - 55.8
+     - 55.95
+     - 68.25
+     - 40.39
      - extracted OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -205,7 +205,7 @@ the row is not held. A stretch row gates nothing.
      - 8.70272
      - 8.63391
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
@@ -213,7 +213,7 @@ the row is not held. A stretch row gates nothing.
      - 78.33
      - 77.74
      - model
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
@@ -221,15 +221,15 @@ the row is not held. A stretch row gates nothing.
      - 0.1226
      - 0.1293
      - model
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
-     - 0.1000
-     - 0.1197
-     - 0.0842
+     - 0.1426
+     - 0.0725
+     - 0.0749
      - model, extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
@@ -237,7 +237,7 @@ the row is not held. A stretch row gates nothing.
      - 78.33
      - 77.74
      - model
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
@@ -245,7 +245,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0024
      - 0.0466
      - model
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
@@ -253,7 +253,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
@@ -261,7 +261,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
@@ -269,7 +269,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
@@ -277,7 +277,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
@@ -285,7 +285,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 7c8a65a
+     - CI b428890
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
@@ -293,31 +293,31 @@ the row is not held. A stretch row gates nothing.
      - 0.0456
      - 0.0633
      - extracted layout
-     - CI 7c8a65a
+     - CI b428890
      - specification (qdac_core)
    * - staircase_bow (agree.chain_err_lsb)
      - max 1.0 LSB
-     - 0.1028
-     - 0.1287
-     - 0.1050
+     - 0.1504
+     - 0.0855
+     - 0.0927
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - ota_swing_gain (ota_swing.gain_db)
      - min 66 dB
-     - 69.9741
-     - 67.6813
-     - 68.9386
+     - 69.9748
+     - 67.6804
+     - 68.9406
      - extracted OTA
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - ota_swing_gain_drawn (ota_swing.gain_db)
      - min 66 dB
-     - 69.9741
-     - 67.6813
-     - 68.9386
+     - 69.9748
+     - 67.6804
+     - 68.9406
      - extracted layout
-     - CI 7c8a65a
+     - CI b428890
      - project (ota)
    * - sequencer_lvs (seq_flow.lvs_mismatches)
      - max 0, tt
@@ -325,15 +325,15 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - Magic and netgen on the flow's GDS
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - chain_start (codes.start_us)
      - max 36 us
      - 34.074
-     - 34.074
+     - 33.574
      - 34.574
      - extracted core and OTA
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
@@ -341,7 +341,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
@@ -349,7 +349,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -357,15 +357,15 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL through d_cosim
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
-     - 4.359
-     - 5.928
-     - 3.691
+     - 4.460
+     - 6.099
+     - 3.710
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -373,15 +373,15 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
-     - 6.480
-     - 8.252
-     - 5.390
+     - 6.448
+     - 8.260
+     - 5.494
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
@@ -389,7 +389,7 @@ the row is not held. A stretch row gates nothing.
      - 9.1852
      - 4.9430
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
@@ -397,7 +397,7 @@ the row is not held. A stretch row gates nothing.
      - 13.3951
      - 2.2628
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -405,7 +405,7 @@ the row is not held. A stretch row gates nothing.
      - 4.8603
      - 0.7806
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -413,7 +413,7 @@ the row is not held. A stretch row gates nothing.
      - 1.4896
      - 0.2598
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
@@ -421,7 +421,7 @@ the row is not held. A stretch row gates nothing.
      - 1.3020
      - 0.6916
      - schematic
-     - CI 7c8a65a
+     - CI b428890
      - project
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
@@ -435,10 +435,10 @@ Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point,
 1.30 dB down.
 
 A few more figures are printed by the same runs without being rows. The codes bench's power was
-0.8295 mW at ss_cold and 2.1144 mW at ff_hot, and the two holds differed by 0.0460, 0.0352 and 0.0633 LSB at a
+0.8288 mW at ss_cold and 2.1134 mW at ff_hot, and the two holds differed by 0.0529, 0.0365 and 0.0556 LSB at a
 steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was 0.2150, 0.2143 and 0.2157 LSB. The OTA's
 gain at zero output in the ota_swing bench was 72.08, 71.53 and 71.85 dB, worst over temperature, and its own supply
-current at tt and 27 C 218.6 uA (CI 7c8a65a). The stair bench has not been run at ss_cold and
+current at tt and 27 C 218.6 uA (CI b428890). The stair bench has not been run at ss_cold and
 ff_hot on the current circuit, and the agree bench now holds the bow at every corner.
 
 Dynamic figures
@@ -607,7 +607,7 @@ Plots
 
 The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
 hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
-bench's records of the CI run of 7c8a65a.
+bench's records of the CI run of b428890.
 
 .. image:: core.png
 
@@ -630,4 +630,4 @@ worst of the 20 draws, its output spectrum for the -1 dBFS tone of the SFDR rows
 samples, 10.2539 kHz, because 10.254 kHz is 21.0002 cycles and not coherent), and its filter's
 response against the ideal Bessel above, all at tt. They were made with
 ``make model-plots MODEL_RUN=build/signoff/hemqad/spec/model/tt`` from the model bench's records of
-the CI run of 7c8a65a.
+the CI run of b428890.

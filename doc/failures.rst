@@ -212,10 +212,11 @@ OTA gain at full swing
       more tail fingers. Not kept.
 
    The gain at zero output is now 71.5 to 72.5 dB everywhere, and at full swing 67.7 to 71.7 dB
-   (ota_swing on the extracted OTA in the CI run of 7c8a65a).
-   The 70 dB target is missed at ss_cold at 27 and 85 C and at ff_hot at 85 C, because at 1.62 V
-   and 1.2 V out only 0.42 V is left for the PMOS load and cascode, and the load's saturation
-   voltage is set by the current density of the PMOS mirror that the tail shares. The row
+   (ota_swing on the extracted OTA in the CI run of b428890, the same as on the first draw).
+   The 70 dB target is missed at ss_cold at 27 and 85 C, at ff_hot at 85 C and, by 0.03 dB, at tt
+   at 85 C. At ss_cold, 1.62 V and 1.2 V out leave only 0.42 V for the PMOS load and cascode, and
+   the load's saturation voltage is set by the current density of the PMOS mirror that the tail
+   shares. At every corner the gain falls by 1.4 to 2.7 dB from -20 to 85 C. The row
    ota_swing_gain (66 dB) is met, and the miss stands in signoff/pending with its best figure.
 
 Settled level read after the dump
@@ -268,3 +269,15 @@ Loop bench without an operating point
    servos hold. The probe wrapper now sets nodesets at the servos' targets (outputs at 0.9 V,
    inputs at 0.45 V), and every quarter of all nine corner and temperature runs converges in the
    first Newton solve, to the same outputs within 0.1 mV.
+
+OTA gain at full swing at two crossings (open)
+   Run at the crossings outside CI, the redesigned OTA misses the row ota_swing_gain (66 dB at
+   +-0.6 V differential output) at 85 C at both crossings with a 1.62 V supply: 62.83 dB at
+   ff_hot_lowv and 63.36 dB at ss_cold_lowrc (ota_swing on the extracted OTA, circuit of b428890).
+   At ss_cold_lowrc the low-value resistors raise the OTA's current at 85 C to 317.5 uA against
+   202.7 uA at ss_cold, and ff_hot_lowv is ff_hot's current at 1.62 V. The load and cascodes then
+   need more saturation voltage than the 1.62 V supply leaves them at 1.2 V out. Not mended yet.
+   A lower current density in the PMOS load and cascode, or a bias current that does not follow the
+   resistors, are the candidates, and neither was tried. The effect on SFDR at ff_hot_lowv was not
+   measured, because the model bench stopped there on a core table whose time repeats at the printed
+   precision (Corner crossings, "The redesigned and drawn OTA").

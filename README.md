@@ -26,36 +26,36 @@ The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 7c8a65a with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota and qdac_core and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core and the extracted OTA with every other block as its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit b428890 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota and qdac_core and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core and the extracted OTA with every other block as its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Settled-code error, codes 0, 511, 512, 1023 (LSB), extracted core and OTA | codes | 0.0476 | 0.0779 | 0.0446 | 1 at tt, 1.5 at every corner |
-| Settled-code error, three fixed-seed mismatch samples at tt (LSB), extracted core and OTA | codes | 0.0893 / 0.0843 / 0.1221 | | | 1 max |
-| Difference between the two holds at a steady code (LSB) | codes | 0.0460 | 0.0352 | 0.0633 |  |
-| First integrator's input common mode while converting (V) | codes | 0.4127 | 0.4249 | 0.3995 |  |
-| Power from the supply and both references (mW) | codes | 1.3046 | 0.8295 | 2.1144 | 3.5 max at tt |
-| Time from the release of reset to settled code 1023 (us) | codes | 34.074 | 34.074 | 34.574 | 36 max |
+| Settled-code error, codes 0, 511, 512, 1023 (LSB), extracted core and OTA | codes | 0.0428 | 0.0359 | 0.0326 | 1 at tt, 1.5 at every corner |
+| Settled-code error, three fixed-seed mismatch samples at tt (LSB), extracted core and OTA | codes | 0.0946 / 0.0676 / 0.1443 | | | 1 max |
+| Difference between the two holds at a steady code (LSB) | codes | 0.0529 | 0.0365 | 0.0556 |  |
+| First integrator's input common mode while converting (V) | codes | 0.4103 | 0.4223 | 0.3978 |  |
+| Power from the supply and both references (mW) | codes | 1.3037 | 0.8288 | 2.1134 | 3.5 max at tt |
+| Time from the release of reset to settled code 1023 (us) | codes | 34.074 | 33.574 | 34.574 | 36 max |
 | Reads of s above a quarter of vdd while reset is held | codes | 0 | 0 | 0 | 0 max |
 | Reads of s between a quarter and three quarters of vdd | codes | 0 | 0 | 0 | 0 max |
-| Staircase, 16 codes, largest error from the endpoint line (LSB), extracted core and OTA | stair | 0.7395 |  |  | 1 max |
-| Codes 0, 128, 256, 767, 896 and 1023 read as the codes bench reads them, largest error from the endpoint line (LSB), extracted core and OTA | agree | 0.1028 | 0.1287 | 0.1050 | 1 max |
+| Staircase, 16 codes, largest error from the endpoint line (LSB), extracted core and OTA | stair | 0.1115 |  |  | 1 max |
+| Codes 0, 128, 256, 767, 896 and 1023 read as the codes bench reads them, largest error from the endpoint line (LSB), extracted core and OTA | agree | 0.1504 | 0.0855 | 0.0927 | 1 max |
 | Core alone, settled-code error (LSB), extracted | core_codes | 0.0535 | 0.0456 | 0.0633 | 1.5 max |
 | SFDR, -1 dBFS tone in 2048 samples, worst of 20 mismatch draws (dB), model | model | 78.51 | 78.33 | 77.74 | 70 min (76 stretch) |
 | INL, worst of 20 mismatch draws, untrimmed (LSB), model | model | 0.1213 | 0.1226 | 0.1293 | 1 max |
 | DNL, worst of 20 mismatch draws (LSB), model | model | 0.2150 | 0.2143 | 0.2157 |  |
 | Response at 20 kHz against the ideal Bessel (dB), model | model | 0.0240 | 0.0024 | 0.0466 | 0.2 max (stretch) |
-| Model against the chain on codes 128, 256, 767 and 896, largest difference in settled-code error (LSB) | agree | 0.1000 | 0.1197 | 0.0842 | 0.5 max |
-| OTA DC gain at zero output, worst over -20 / 27 / 85 C (dB), extracted OTA | ota_ac | 72.0777 | 71.5286 | 71.8548 | 60 min |
-| OTA DC gain at +-0.6 V differential output, worst over temperature (dB), extracted OTA | ota_swing | 69.9741 | 67.6813 | 68.9386 | 66 min |
-| OTA supply current, largest over temperature (uA), extracted OTA | ota_swing | 250.214 | 202.656 | 324.145 |  |
-| Differential loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 65.2755 | 64.6754 | 64.7402 | 50 min |
-| Common-mode loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 70.9455 | 69.3522 | 72.9892 | 50 min |
-| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns), extracted OTA | ota_settle | 73.76 | 94.03 | 55.8 | 100 max |
-| Integrator's distance from its settled level 230 ns into the dump (ppm of the step), extracted OTA | ota_settle | 11.5 | 11.6733 | 9.60942 |  |
+| Model against the chain on codes 128, 256, 767 and 896, largest difference in settled-code error (LSB) | agree | 0.1426 | 0.0725 | 0.0749 | 0.5 max |
+| OTA DC gain at zero output, worst over -20 / 27 / 85 C (dB), extracted OTA | ota_ac | 72.0781 | 71.5277 | 71.8568 | 60 min |
+| OTA DC gain at +-0.6 V differential output, worst over temperature (dB), extracted OTA | ota_swing | 69.9748 | 67.6804 | 68.9406 | 66 min |
+| OTA supply current, largest over temperature (uA), extracted OTA | ota_swing | 250.214 | 202.655 | 324.145 |  |
+| Differential loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 68.4527 | 68.4009 | 67.7940 | 50 min |
+| Common-mode loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 70.3687 | 68.8101 | 72.3585 | 50 min |
+| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns), extracted OTA | ota_settle | 55.95 | 68.25 | 40.39 | 100 max |
+| Integrator's distance from its settled level 230 ns into the dump (ppm of the step), extracted OTA | ota_settle | 0.477476 | 0.521612 | 0.380188 |  |
 | Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66334 | 8.70272 | 8.63391 | 20 max |
-| Smallest gap between phases (ns) | clkgen_gap | 4.359 | 5.928 | 3.691 | 2 min |
-| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 6.480 | 8.252 | 5.390 | 2 min |
+| Smallest gap between phases (ns) | clkgen_gap | 4.460 | 6.099 | 3.710 | 2 min |
+| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 6.448 | 8.260 | 5.494 | 2 min |
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 |  |  | 0 max |
 | Failed checks of the sequencer's testbench around the model | seq_tb | 0 | | | 0 max |
@@ -72,15 +72,15 @@ report.json holds the worst of each row. The figures at each corner were read fr
 
 On the extracted core the settled-code error is now 0.02 to 0.03 LSB, as on the schematic core (0.028 and 0.029 LSB at tt and ff_hot, in the Start-up document). Consecutive nodes of a chain couple by 0.46 to 0.65 fF, and while each node precharged in both quarters of its bit, its step landed on the next pair while it shared, which cost 0.25 to 0.34 LSB. Each node now precharges in the second quarter alone, and the filter's input nodes, which float on the core's output lines between shares, are held at vcm outside q1 (R20 in doc/design_review.rst, and doc/failures.rst).
 
-The staircase's largest error in that run, 0.74 LSB, is at code 68, the second code of its first run; every other code is within 0.13 LSB of the endpoint line (doc/stair.png). It was 0.15 LSB with the first OTA, its cause was not found in this run, and a run of the redrawn OTA that did not land read 0.1115 LSB.
+The staircase's largest error in that run is 0.1115 LSB (doc/stair.png). With the first draw of the OTA it was 0.74 LSB at code 68 alone, with every other code within 0.13 LSB (CI run of 7c8a65a). The redraw changed the input pair's dummies and the wiring together (The OTA, below), so which of them moved code 68 was not isolated.
 
 The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing (R18). The OTA has since been redesigned for gain at full swing (The OTA, below), and the agree bench now holds the bow at every corner on codes 128, 256, 767 and 896 (row staircase_bow on agree.chain_err_lsb), in place of the bow bench, which read codes 256 and 767 at ff_hot alone. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
 
 ## The OTA
 
-The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at three of the nine corner and temperature points, because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst).
+The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. This is not mended yet, and stands in signoff/pending (doc/crossings.rst).
 
-layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold from 73.44 ns on the schematic to 94.03 ns ("Drawn OTA's wiring and dummies" in doc/failures.rst).
+layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of b428890). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw reads 60.09 ns there, and the worst over every corner and temperature is 68.25 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
 
 ![Drawn OTA](doc/ota.png)
 
@@ -114,29 +114,29 @@ A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it 
 
 ## Run time
 
-The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA's 48 fingers in each of its three OTAs, 4 over the budget of 700. The input pair's eight fingers of 25 um, which keep its common centroid and its dummies off the drains, cost four instances more in each OTA than the first draw's four fingers of 50 um. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the chain with the first OTA, drawn in 54 fingers, took 2,011 Newton iterations, 368 accepted and 115 rejected timepoints per simulated microsecond and 5.8 s per microsecond, against 2,033, 371, 121 and 5.3 s for the circuit of dbd7fdb run beside it on the same loaded machine, so the drawn OTA costs about a tenth more per timepoint. The slice was not timed again on the 44-finger OTA on a quiet machine (a run beside fourteen others gave 7.3 against 6.1 s). The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
+The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA's 48 fingers in each of its three OTAs, 4 over the budget of 700. The input pair's eight fingers of 25 um, which keep its common centroid and its dummies off the drains, cost four instances more in each OTA than the first draw's four fingers of 50 um. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the chain of b428890, with the redrawn OTA, took 1,984 Newton iterations, 369 accepted and 114 rejected timepoints per simulated microsecond and 7.7 s per microsecond, against 2,033, 371, 121 and 7.0 s for the circuit of dbd7fdb run beside it, with eight other runs on the machine's 8 cores. The drawn OTA therefore costs about a tenth more per simulated microsecond, and 3.9 against 3.5 ms per iteration. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
 
-| Bench | Runs in CI | Wall time in the CI run of 7c8a65a | `minutes` |
+| Bench | Runs in CI | Wall time in the CI run of b428890 | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 28 to 39 min | 60 |
-| stair | four runs of 151 us at once, at tt | 21.5 to 22.4 min | 41 |
-| agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 24.4 to 28.2 min a run | 46 |
-| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.2 to 5.1 min | 15 |
-| clkgen_gap | tt, ss_cold, ff_hot | 4.3 to 4.9 min | 8 |
-| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.6 to 1.3 min | 15 |
-| ota_settle, ota_swing | nine runs each | 0.5 to 1.0 min | 1 (ota_swing) |
-| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad and ota | 3.2 min for the spec check | |
-| seq_flow | once, two threads, with the routed block's LVS | about 2 min | 4 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 34.7 to 39.1 min | 60 |
+| stair | four runs of 151 us at once, at tt | 26.8 min | 41 |
+| agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 18.8 to 22.2 min a run | 46 |
+| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 5.0 to 5.8 min | 15 |
+| clkgen_gap | tt, ss_cold, ff_hot | 3.2 to 3.5 min | 8 |
+| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.3 to 0.6 min | 15 |
+| ota_settle, ota_swing | nine runs each | 0.3 to 1.0 min | 1 (ota_swing) |
+| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad and ota | 3.5 min for the spec check | |
+| seq_flow | once, two threads, with the routed block's LVS | 1.8 min | 4 |
 | seq_tb, seq_reset, seq_walk | once each | a few seconds | 1 |
 
-The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. The CI run of 7c8a65a took 66.0 minutes of wall time (3,960 s) and 408.6 minutes of processor time (user and system, of everything it ran) on 8 cores. The run of dbd7fdb took 46.5 and 312 on another 8-core machine, and bea60ce, the same circuit as dbd7fdb, 63.8 and 442 on a third, so the machines differ more than the commits. In simulator work, the chain benches now simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per timepoint with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree and drawing the OTA in 44 fingers instead of 54 were the two steps taken against it. The processor time alone, spread over 8 cores, is 51 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
+The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. The CI run of b428890 took 65.5 minutes of wall time (3,927 s) and 422.1 minutes of processor time (user and system, of everything it ran) on 8 cores, against 66.0 and 408.6 for 7c8a65a, with the first draw of the OTA, on the same machine. The run of dbd7fdb took 46.5 and 312 on another 8-core machine, and bea60ce, the same circuit as dbd7fdb, 63.8 and 442 on a third, so the machines differ more than the commits. In simulator work, the chain benches now simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per simulated microsecond with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree, drawing the OTA in fewer fingers than its first 54, and starting the loop bench's Newton solves at the servos' targets, which took ota_ac from 0.6 to 1.3 minutes a run down to 0.3 to 0.6, were the steps taken against it. The processor time alone, spread over 8 cores, is 53 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
 
 1. `xtrtol` 7 against the trtol of 1 that the sequencer's bridges force: it halved the chain's timepoints and agrees with the reference options (Simulator options above). Kept.
 2. Fewer instances: the sequencer as RTL through d_cosim, one device a side in the line drivers, and the precharge in one quarter, 671 instances against 2,171 in the first chain. Kept.
 3. A larger charge tolerance: chgtol 1e-13, 3e-13 and 1e-12 C took the timed slice to 1,252 and 212, 962 and 165, and 744 and 128 iterations and accepted timepoints per microsecond (3.4, 2.7 and 1.9 s per microsecond, five slices at once), but read the clock gap up to 1.4 ns short of the reference and stopped the clock divider at ff_hot at 3e-13 C (doc/failures.rst, "Charge tolerance and the clock divider"). Not kept.
 4. Both configurations at once in `make signoff` (CI run of cb41657): the core's three chain runs then shared the cores with the codes runs, which set CI's time, so the configurations run one after the other again.
 
-`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of 7c8a65a the slowest codes, stair and agree runs took 65 %, 55 % and 61 % of their `minutes`.
+`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of b428890 the slowest codes, stair and agree runs took 65 %, 65 % and 48 % of their `minutes`.
 
 ## Use
 
