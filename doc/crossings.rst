@@ -474,10 +474,12 @@ temperature::
     signoff sim benches/crossings.toml model --corner CROSSING --samples 0 -j 1 --out build/signoff/cross/model.CROSSING
 
 At ss_cold_lowrc (-20 C) it gave SFDR 78.29 dB, INL 0.1243 LSB, DNL 0.2157 LSB and 0.0465 dB at
-20 kHz. At ff_hot_lowv (85 C) it stopped: the core run's table repeats its time at 18 points near
-20.126 us, where ngspice took steps shorter than the table's printed precision, and the reader
-refuses a time that does not increase. The repeated rows hold the same values. So the effect of the
-62.83 dB on SFDR was not measured, and this also stands in signoff/pending.
+20 kHz. At ff_hot_lowv (85 C) it first stopped, because the core run's table repeated its time at
+18 points near 20.126 us, where ngspice took steps shorter than the table's printed precision
+(Design failures, "Repeated time in a printed table"). With the chain decks printing 12 digits it
+gave SFDR 74.94 dB, INL 0.1757 LSB, DNL 0.2155 LSB and 0.0467 dB at 20 kHz. The OTA's 62.83 dB at
+full swing there costs 2.8 dB of SFDR against ff_hot's 77.74 dB, which keeps the row's 70 dB and
+misses the stretch row's 76 dB.
 
 What was not run
 ----------------

@@ -278,6 +278,13 @@ OTA gain at full swing at two crossings (open)
    202.7 uA at ss_cold, and ff_hot_lowv is ff_hot's current at 1.62 V. The load and cascodes then
    need more saturation voltage than the 1.62 V supply leaves them at 1.2 V out. Not mended yet.
    A lower current density in the PMOS load and cascode, or a bias current that does not follow the
-   resistors, are the candidates, and neither was tried. The effect on SFDR at ff_hot_lowv was not
-   measured, because the model bench stopped there on a core table whose time repeats at the printed
-   precision (Corner crossings, "The redesigned and drawn OTA").
+   resistors, are the candidates, and neither was tried. The model bench at ff_hot_lowv gives SFDR
+   74.94 dB and INL 0.1757 LSB, which keep their rows (Corner crossings, "The redesigned and drawn
+   OTA").
+
+Repeated time in a printed table
+   At the crossing ff_hot_lowv the model bench stopped on the core run's table: its time repeated
+   at 18 points near 20.126 us, with the same values in every column, where ngspice took steps
+   shorter than the 1e-13 s that wrdata's default nine digits resolve at 20 us. The readers refuse
+   a time that does not increase, as they must. The chain decks now print 12 digits (numdgt in
+   benches/chain_options.inc).

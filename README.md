@@ -78,7 +78,7 @@ The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the 
 
 ## The OTA
 
-The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. This is not mended yet, and stands in signoff/pending (doc/crossings.rst).
+The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. The model at ff_hot_lowv still gives SFDR 74.94 dB and INL 0.1757 LSB. This is not mended yet, and stands in signoff/pending (doc/crossings.rst).
 
 layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of b428890). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw reads 60.09 ns there, and the worst over every corner and temperature is 68.25 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
 
@@ -98,7 +98,7 @@ rtl/qdac_seq.sv runs in the chain as RTL through d_cosim. tb/seq_tb.sv drives 4,
 
 ## Simulator options
 
-Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step, with ngspice's default charge tolerance (chgtol 1e-14 C). Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs the four codes of the codes bench (0, 511, 512 and 1023, 50 words each from power-up) under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot. Each code is its own run (benches/code_one.sp and benches/code_one_reference.sp), so that a reference corner takes the time of one code on four threads, and the four codes' held means are joined into one endpoint line, as the codes bench draws it. The check fails where err_lsb differs by more than 0.05 LSB.
+Every transient chain deck includes benches/chain_options.inc: KLU, gear integration at reltol 1e-3 and a 20 ns largest step, with ngspice's default charge tolerance (chgtol 1e-14 C), and tables printed with 12 digits. Any XSPICE device (here the sequencer's bridges) makes ngspice force trtol to 1 for the whole circuit, which doubled the chain's timepoints, so the decks set `xtrtol` back to 7. `make options-check` runs the four codes of the codes bench (0, 511, 512 and 1023, 50 words each from power-up) under these options and under the reference (trapezoidal rule, reltol 1e-4, 1 ns largest step, and trtol 1 as the bridges force it) at tt, ss_cold and ff_hot. Each code is its own run (benches/code_one.sp and benches/code_one_reference.sp), so that a reference corner takes the time of one code on four threads, and the four codes' held means are joined into one endpoint line, as the codes bench draws it. The check fails where err_lsb differs by more than 0.05 LSB.
 
 | Corner | err_lsb, chain options | err_lsb, reference | Difference | Run time, chain options | Run time, reference |
 |---|---|---|---|---|---|
