@@ -107,7 +107,7 @@ core and the drawn OTA from their extractions with every other block as its sche
 core and OTA" below), and the OTA and settling rows simulate the drawn OTA with the bias block as
 its schematic. The OTA, settling and bias rows give the worst over -20, 27 and 85 C at each corner.
 
-Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit b428890, and read
+Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit 72410c9, and read
 from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). That run
 ended SIGNOFF PASS for ota and qdac_core, and SIGNOFF OPEN for hemqad, whose one open item is the
 planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending).
@@ -133,7 +133,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
@@ -141,7 +141,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0359
      - 0.0326
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
@@ -149,7 +149,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
@@ -157,7 +157,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
@@ -165,7 +165,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
@@ -173,7 +173,7 @@ the row is not held. A stretch row gates nothing.
      - 71.5277
      - 71.8568
      - extracted OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
@@ -181,7 +181,7 @@ the row is not held. A stretch row gates nothing.
      - 68.4009
      - 67.7940
      - extracted OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
@@ -189,7 +189,7 @@ the row is not held. A stretch row gates nothing.
      - 68.8101
      - 72.3585
      - extracted OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
@@ -197,7 +197,7 @@ the row is not held. A stretch row gates nothing.
      - 68.25
      - 40.39
      - extracted OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -205,7 +205,7 @@ the row is not held. A stretch row gates nothing.
      - 8.70272
      - 8.63391
      - schematic
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
@@ -213,7 +213,7 @@ the row is not held. A stretch row gates nothing.
      - 78.33
      - 77.74
      - model
-     - CI b428890
+     - CI 72410c9
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
@@ -221,7 +221,7 @@ the row is not held. A stretch row gates nothing.
      - 0.1226
      - 0.1293
      - model
-     - CI b428890
+     - CI 72410c9
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
@@ -229,7 +229,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0725
      - 0.0749
      - model, extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
@@ -237,7 +237,7 @@ the row is not held. A stretch row gates nothing.
      - 78.33
      - 77.74
      - model
-     - CI b428890
+     - CI 72410c9
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
@@ -245,7 +245,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0024
      - 0.0466
      - model
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
@@ -253,7 +253,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
@@ -261,7 +261,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
@@ -269,7 +269,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
@@ -277,7 +277,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI b428890
+     - CI 72410c9
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
@@ -285,7 +285,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI b428890
+     - CI 72410c9
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
@@ -293,7 +293,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0456
      - 0.0633
      - extracted layout
-     - CI b428890
+     - CI 72410c9
      - specification (qdac_core)
    * - staircase_bow (agree.chain_err_lsb)
      - max 1.0 LSB
@@ -301,7 +301,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0855
      - 0.0927
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - project
    * - ota_swing_gain (ota_swing.gain_db)
      - min 66 dB
@@ -309,7 +309,7 @@ the row is not held. A stretch row gates nothing.
      - 67.6804
      - 68.9406
      - extracted OTA
-     - CI b428890
+     - CI 72410c9
      - project
    * - ota_swing_gain_drawn (ota_swing.gain_db)
      - min 66 dB
@@ -317,7 +317,7 @@ the row is not held. A stretch row gates nothing.
      - 67.6804
      - 68.9406
      - extracted layout
-     - CI b428890
+     - CI 72410c9
      - project (ota)
    * - sequencer_lvs (seq_flow.lvs_mismatches)
      - max 0, tt
@@ -325,7 +325,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - Magic and netgen on the flow's GDS
-     - CI b428890
+     - CI 72410c9
      - project
    * - chain_start (codes.start_us)
      - max 36 us
@@ -333,7 +333,7 @@ the row is not held. A stretch row gates nothing.
      - 33.574
      - 34.574
      - extracted core and OTA
-     - CI b428890
+     - CI 72410c9
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
@@ -341,7 +341,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI b428890
+     - CI 72410c9
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
@@ -349,7 +349,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI b428890
+     - CI 72410c9
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -357,7 +357,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL through d_cosim
-     - CI b428890
+     - CI 72410c9
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
@@ -365,7 +365,7 @@ the row is not held. A stretch row gates nothing.
      - 6.099
      - 3.710
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -373,7 +373,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
@@ -381,7 +381,7 @@ the row is not held. A stretch row gates nothing.
      - 8.260
      - 5.494
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
@@ -389,7 +389,7 @@ the row is not held. A stretch row gates nothing.
      - 9.1852
      - 4.9430
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
@@ -397,7 +397,7 @@ the row is not held. A stretch row gates nothing.
      - 13.3951
      - 2.2628
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -405,7 +405,7 @@ the row is not held. A stretch row gates nothing.
      - 4.8603
      - 0.7806
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -413,7 +413,7 @@ the row is not held. A stretch row gates nothing.
      - 1.4896
      - 0.2598
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
@@ -421,7 +421,7 @@ the row is not held. A stretch row gates nothing.
      - 1.3020
      - 0.6916
      - schematic
-     - CI b428890
+     - CI 72410c9
      - project
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
@@ -438,7 +438,7 @@ A few more figures are printed by the same runs without being rows. The codes be
 0.8288 mW at ss_cold and 2.1134 mW at ff_hot, and the two holds differed by 0.0529, 0.0365 and 0.0556 LSB at a
 steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was 0.2150, 0.2143 and 0.2157 LSB. The OTA's
 gain at zero output in the ota_swing bench was 72.08, 71.53 and 71.85 dB, worst over temperature, and its own supply
-current at tt and 27 C 218.6 uA (CI b428890). The stair bench has not been run at ss_cold and
+current at tt and 27 C 218.6 uA (CI 72410c9). The stair bench has not been run at ss_cold and
 ff_hot on the current circuit, and the agree bench now holds the bow at every corner.
 
 Dynamic figures
@@ -607,7 +607,7 @@ Plots
 
 The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
 hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
-bench's records of the CI run of b428890.
+bench's records of the CI run of 72410c9.
 
 .. image:: core.png
 
@@ -630,4 +630,4 @@ worst of the 20 draws, its output spectrum for the -1 dBFS tone of the SFDR rows
 samples, 10.2539 kHz, because 10.254 kHz is 21.0002 cycles and not coherent), and its filter's
 response against the ideal Bessel above, all at tt. They were made with
 ``make model-plots MODEL_RUN=build/signoff/hemqad/spec/model/tt`` from the model bench's records of
-the CI run of b428890.
+the CI run of 72410c9.

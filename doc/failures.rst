@@ -212,7 +212,7 @@ OTA gain at full swing
       more tail fingers. Not kept.
 
    The gain at zero output is now 71.5 to 72.5 dB everywhere, and at full swing 67.7 to 71.7 dB
-   (ota_swing on the extracted OTA in the CI run of b428890, the same as on the first draw).
+   (ota_swing on the extracted OTA in the CI runs of b428890 and 72410c9, the same as on the first draw).
    The 70 dB target is missed at ss_cold at 27 and 85 C, at ff_hot at 85 C and, by 0.03 dB, at tt
    at 85 C. At ss_cold, 1.62 V and 1.2 V out leave only 0.42 V for the PMOS load and cascode, and
    the load's saturation voltage is set by the current density of the PMOS mirror that the tail

@@ -8,7 +8,7 @@ followed by a second-order switched-capacitor Bessel filter clocked at 2 MHz and
 do to its linearity. HEMQAD builds the same signal path on SKY130 at 1.8 V, fully differential,
 with MIM capacitors. This note lists what moved in the port and why. The thesis's figures are
 quoted from the sections named beside them, and HEMQAD's from the project's documents, netlists and
-the CI run of `.ci/run` on commit b428890.
+the CI run of `.ci/run` on commit 72410c9.
 
 What stayed
 -----------

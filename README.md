@@ -26,7 +26,7 @@ The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit b428890 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota and qdac_core and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core and the extracted OTA with every other block as its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 72410c9 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota and qdac_core and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core and the extracted OTA with every other block as its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the 
 
 The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. The model at ff_hot_lowv still gives SFDR 74.94 dB and INL 0.1757 LSB. This is not mended yet, and stands in signoff/pending (doc/crossings.rst).
 
-layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of b428890). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw reads 60.09 ns there, and the worst over every corner and temperature is 68.25 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
+layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of 72410c9). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw reads 60.09 ns there, and the worst over every corner and temperature is 68.25 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
 
 ![Drawn OTA](doc/ota.png)
 
@@ -106,7 +106,7 @@ Every transient chain deck includes benches/chain_options.inc: KLU, gear integra
 | ss_cold | 0.0209 | 0.0176 | +0.0032 | 44 to 45 min | 108 min |
 | ff_hot | 0.0332 | 0.0306 | +0.0026 | 47 to 48 min | 104 to 106 min |
 
-These come from the runs of `make options-check` on the circuit of commit ab7f0de, with the first OTA, before its redesign. The check has not been run again on the redesigned, drawn OTA. For those runs, the chain options' runs and the reference runs were made in two copies of the tree (the run targets of `make options-check`, and its comparison), with up to forty runs of one thread sharing the machine's 8 cores, among them the charge-tolerance trials below, so the times show the sharing more than the options. The chain options agree with the reference within 0.004 LSB at every corner. Joined from one-code runs, err_lsb under the chain options is within 0.004 LSB of the codes bench in the CI run of bea60ce (0.0273, 0.0198 and 0.0329), the same circuit run as one deck. The stair bench has not been run under the reference options; on an earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
+These come from the runs of `make options-check` on the circuit of commit ab7f0de, with the first OTA, before its redesign. On the redesigned, drawn OTA the check was run at tt alone (`make options-check OPTIONS_CORNERS=tt OPTIONS_JOBS=2` on the circuit of b428890): err_lsb was 0.0431 under the chain options and 0.0259 under the reference, a difference of +0.0171 LSB, within the 0.05 LSB of the check. Its runs took 9.3 to 10.4 minutes and 24.9 to 25.9 minutes, eight at once on the 8 cores, with a few short runs beside them. It has not been run at ss_cold and ff_hot on this OTA. For those runs, the chain options' runs and the reference runs were made in two copies of the tree (the run targets of `make options-check`, and its comparison), with up to forty runs of one thread sharing the machine's 8 cores, among them the charge-tolerance trials below, so the times show the sharing more than the options. The chain options agree with the reference within 0.004 LSB at every corner. Joined from one-code runs, err_lsb under the chain options is within 0.004 LSB of the codes bench in the CI run of bea60ce (0.0273, 0.0198 and 0.0329), the same circuit run as one deck. The stair bench has not been run under the reference options; on an earlier cut with the bow, its single codes moved by up to 1.27 mV between `xtrtol` 7 and trtol 1.
 
 The check judges err_lsb, and the clock generator's gap rows judge a time. `signoff sim benches/recorded.toml clkgen_gap --corner tt` on a copy whose clkgen_gap deck includes the reference options read 4.578 ns between phases and 6.616 ns from the qdac_drv lines to the next share lines, against 4.296 and 6.228 ns under the chain's options in the CI run of bea60ce: the chain's options read both gaps short, by 0.28 and 0.39 ns, on the safe side of their rows.
 
@@ -116,27 +116,27 @@ A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it 
 
 The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA's 48 fingers in each of its three OTAs, 4 over the budget of 700. The input pair's eight fingers of 25 um, which keep its common centroid and its dummies off the drains, cost four instances more in each OTA than the first draw's four fingers of 50 um. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the chain of b428890, with the redrawn OTA, took 1,984 Newton iterations, 369 accepted and 114 rejected timepoints per simulated microsecond and 7.7 s per microsecond, against 2,033, 371, 121 and 7.0 s for the circuit of dbd7fdb run beside it, with eight other runs on the machine's 8 cores. The drawn OTA therefore costs about a tenth more per simulated microsecond, and 3.9 against 3.5 ms per iteration. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
 
-| Bench | Runs in CI | Wall time in the CI run of b428890 | `minutes` |
+| Bench | Runs in CI | Wall time in the CI run of 72410c9 | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 34.7 to 39.1 min | 60 |
-| stair | four runs of 151 us at once, at tt | 26.8 min | 41 |
-| agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 18.8 to 22.2 min a run | 46 |
-| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 5.0 to 5.8 min | 15 |
-| clkgen_gap | tt, ss_cold, ff_hot | 3.2 to 3.5 min | 8 |
-| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.3 to 0.6 min | 15 |
-| ota_settle, ota_swing | nine runs each | 0.3 to 1.0 min | 1 (ota_swing) |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 27.7 to 31.9 min | 60 |
+| stair | four runs of 151 us at once, at tt | 21.8 min | 41 |
+| agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 16.9 to 19.8 min a run | 46 |
+| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.1 to 5.2 min | 15 |
+| clkgen_gap | tt, ss_cold, ff_hot | 2.7 to 3.2 min | 8 |
+| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.3 to 0.5 min | 15 |
+| ota_settle, ota_swing | nine runs each | 0.3 to 0.8 min | 1 (ota_swing) |
 | core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad and ota | 3.5 min for the spec check | |
-| seq_flow | once, two threads, with the routed block's LVS | 1.8 min | 4 |
+| seq_flow | once, two threads, with the routed block's LVS | 2.0 min | 4 |
 | seq_tb, seq_reset, seq_walk | once each | a few seconds | 1 |
 
-The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. The CI run of b428890 took 65.5 minutes of wall time (3,927 s) and 422.1 minutes of processor time (user and system, of everything it ran) on 8 cores, against 66.0 and 408.6 for 7c8a65a, with the first draw of the OTA, on the same machine. The run of dbd7fdb took 46.5 and 312 on another 8-core machine, and bea60ce, the same circuit as dbd7fdb, 63.8 and 442 on a third, so the machines differ more than the commits. In simulator work, the chain benches now simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per simulated microsecond with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree, drawing the OTA in fewer fingers than its first 54, and starting the loop bench's Newton solves at the servos' targets, which took ota_ac from 0.6 to 1.3 minutes a run down to 0.3 to 0.6, were the steps taken against it. The processor time alone, spread over 8 cores, is 53 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
+The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. The CI run of 72410c9 took 55.8 minutes of wall time (3,346 s) and 358.3 minutes of processor time (user and system, of everything it ran) on 8 cores. On the same machine, the run of b428890, the same circuit with tables printed to 9 digits, took 65.5 and 422.1, and that of 7c8a65a, with the first draw of the OTA, 66.0 and 408.6, so one machine alone varies by about a sixth from run to run. The run of dbd7fdb took 46.5 and 312 on another 8-core machine, and bea60ce, the same circuit as dbd7fdb, 63.8 and 442 on a third, so the machines differ more than the commits. In simulator work, the chain benches now simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per simulated microsecond with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree, drawing the OTA in fewer fingers than its first 54, and starting the loop bench's Newton solves at the servos' targets, which took ota_ac from 0.6 to 1.3 minutes a run down to 0.3 to 0.6, were the steps taken against it. The processor time alone, spread over 8 cores, is 45 to 53 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
 
 1. `xtrtol` 7 against the trtol of 1 that the sequencer's bridges force: it halved the chain's timepoints and agrees with the reference options (Simulator options above). Kept.
 2. Fewer instances: the sequencer as RTL through d_cosim, one device a side in the line drivers, and the precharge in one quarter, 671 instances against 2,171 in the first chain. Kept.
 3. A larger charge tolerance: chgtol 1e-13, 3e-13 and 1e-12 C took the timed slice to 1,252 and 212, 962 and 165, and 744 and 128 iterations and accepted timepoints per microsecond (3.4, 2.7 and 1.9 s per microsecond, five slices at once), but read the clock gap up to 1.4 ns short of the reference and stopped the clock divider at ff_hot at 3e-13 C (doc/failures.rst, "Charge tolerance and the clock divider"). Not kept.
 4. Both configurations at once in `make signoff` (CI run of cb41657): the core's three chain runs then shared the cores with the codes runs, which set CI's time, so the configurations run one after the other again.
 
-`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of b428890 the slowest codes, stair and agree runs took 65 %, 65 % and 48 % of their `minutes`.
+`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of 72410c9 the slowest codes, stair and agree runs took 53 %, 53 % and 43 % of their `minutes`.
 
 ## Use
 
