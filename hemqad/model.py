@@ -20,8 +20,8 @@ from .waveform import read_named, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "hemqad_model.sv", ROOT / "model" / "hemqad_model_tb.sv")
-FILTER = ROOT / "blocks" / "biquad.spice"
-HOLD = ROOT / "blocks" / "shbuf.spice"
+FILTER = tuple(ROOT / "blocks" / f"{name}.spice" for name in ("biquad", "biquad_input", "biquad_network"))
+HOLD = tuple(ROOT / "blocks" / f"{name}.spice" for name in ("shbuf", "shbuf_network"))
 CORE_BODY = ROOT / "benches" / "core_codes_body.inc"
 CORE_TITLE = "HEMQAD model: the core with clkgen and qdac_drv, a few words of each code shared onto the filter's input"
 OPTIONS = ROOT / "benches" / "chain_options.inc"
@@ -95,10 +95,10 @@ def corner_mim(header):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def block_capacitors(path, ca, dw):
-    """MIM units by instance and wire loads by name of a block's netlist, at the corner (F)."""
+def block_capacitors(paths, ca, dw):
+    """MIM units by instance and wire loads by name of a block's netlists, at the corner (F)."""
     mim, wires = {}, {}
-    for line in path.read_text().split("\n"):
+    for line in "\n".join(Path(path).read_text() for path in paths).split("\n"):
         words = line.split()
         if len(words) >= 4 and words[0].lower().startswith("x") and words[3].endswith("cap_mim_m3_1"):
             size = dict(word.split("=") for word in words[4:6])
@@ -124,7 +124,7 @@ def filter_capacitors(ca, dw, path=FILTER):
             "integrator2": mim["xci2_p"], "summing2": wires["cw_sum2p"],
         }
     except KeyError as missing:
-        raise BenchError(f"{path}: no {missing}") from None
+        raise BenchError(f"{' '.join(Path(name).name for name in path)}: no {missing}") from None
 
 
 def hold_capacitors(ca, dw, path=HOLD):
@@ -135,9 +135,9 @@ def hold_capacitors(ca, dw, path=HOLD):
         pairs = [(mim[f"xch{pair}_p"], wires[f"cw_h{pair}_bot_p"]) for pair in (1, 2)]
         summing = wires["cw_sump"]
     except KeyError as missing:
-        raise BenchError(f"{path}: no {missing}") from None
+        raise BenchError(f"{' '.join(Path(name).name for name in path)}: no {missing}") from None
     if pairs[0] != pairs[1]:
-        raise BenchError(f"{path}: the two pairs differ ({pairs})")
+        raise BenchError(f"{' '.join(Path(name).name for name in path)}: the two pairs differ ({pairs})")
     return {"hold_cap": pairs[0][0], "hold_plate": pairs[0][1], "hold_node": summing}
 
 

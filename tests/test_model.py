@@ -330,16 +330,16 @@ def test_hold_capacitors_from_the_netlist(tmp_path):
     assert hold["hold_cap"] == pytest.approx(2e-15 * 22.15 ** 2)
     assert hold["hold_plate"] == pytest.approx(5e-15)
     assert hold["hold_node"] == pytest.approx(10e-15)
-    text = model.HOLD.read_text()
+    text = "\n".join(path.read_text() for path in model.HOLD)
     unequal = tmp_path / "unequal.spice"
     unequal.write_text(text.replace("xch2_p h2_top_p h2_bot_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
                                     "xch2_p h2_top_p h2_bot_p sky130_fd_pr__cap_mim_m3_1 w=22 l=23"))
     with pytest.raises(MeasurementError):
-        model.hold_capacitors(2e-15, 0.15, unequal)
+        model.hold_capacitors(2e-15, 0.15, (unequal,))
     missing = tmp_path / "missing.spice"
     missing.write_text(text.replace("cw_sump sump vss 10f", ""))
     with pytest.raises(MeasurementError):
-        model.hold_capacitors(2e-15, 0.15, missing)
+        model.hold_capacitors(2e-15, 0.15, (missing,))
 
 
 OTA_TEXT = """.subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
