@@ -57,95 +57,121 @@ rstp stp_s stp 50
 rstn stn_s stn 50
 
 * input half A
-xca_p a_top_p a_bot_p sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xca_n a_top_n a_bot_n sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xsa1np stp q1h a_top_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1pp stp q1b a_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1nn stn q1h a_top_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1pn stn q1b a_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2np a_top_p q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2pp a_top_p q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2nn a_top_n q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2pn a_top_n q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa3p a_bot_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa3n a_bot_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa4p a_bot_p q2 sum1p 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa4n a_bot_n q2 sum1n 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xca_p0 a_sum_p a_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xca_p1 a_sum_p a_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xca_n0 a_sum_n a_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xca_n1 a_sum_n a_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xsa1np stp q1h a_in_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1pp stp q1b a_in_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1nn stn q1h a_in_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1pn stn q1b a_in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2np a_in_p q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2pp a_in_p q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2nn a_in_n q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2pn a_in_n q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa3p a_sum_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa3n a_sum_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa4p a_sum_p q2 sum1p 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa4n a_sum_n q2 sum1n 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * input half B, dumped with A
-xcb_p b_top_p b_bot_p sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcb_n b_top_n b_bot_n sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xsb1np stp q1h b_top_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb1pp stp q1b b_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb1nn stn q1h b_top_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb1pn stn q1b b_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2np b_top_p q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2pp b_top_p q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2nn b_top_n q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2pn b_top_n q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb3p b_bot_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsb3n b_bot_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsb4p b_bot_p q2 sum1p 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsb4n b_bot_n q2 sum1n 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcb_p0 b_sum_p b_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcb_p1 b_sum_p b_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcb_n0 b_sum_n b_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcb_n1 b_sum_n b_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xsb1np stp q1h b_in_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1pp stp q1b b_in_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1nn stn q1h b_in_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1pn stn q1b b_in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2np b_in_p q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2pp b_in_p q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2nn b_in_n q2h vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2pn b_in_n q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb3p b_sum_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb3n b_sum_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb4p b_sum_p q2 sum1p 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb4n b_sum_n q2 sum1n 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * loop capacitor, sampling the step source in place of the filter output
-xcl_p loop_top_p loop_bot_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
-xcl_n loop_top_n loop_bot_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
-xsl1np stp fbh loop_top_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl1pp stp fbb loop_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl1nn stn fbh loop_top_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl1pn stn fbb loop_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl2np loop_top_p fah vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl2pp loop_top_p fab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl2nn loop_top_n fah vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl2pn loop_top_n fab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl3p loop_bot_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsl3n loop_bot_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsl4p loop_bot_p fa sum1p 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsl4n loop_bot_n fa sum1n 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl_p0 loop_sum_p loop_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcl_n0 loop_sum_n loop_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xsl1np stp fbh loop_in_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl1pp stp fbb loop_in_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl1nn stn fbh loop_in_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl1pn stn fbb loop_in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl2np loop_in_p fah vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl2pp loop_in_p fab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl2nn loop_in_n fah vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl2pn loop_in_n fab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl3p loop_sum_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsl3n loop_sum_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsl4p loop_sum_p fa sum1p 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsl4n loop_sum_n fa sum1n 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * integrator
-xci1_p sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=35.68 l=35.68
-xci1_n sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=35.68 l=35.68
+xci1_p0 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p1 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p2 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p3 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p4 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p5 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p6 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p7 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p8 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p9 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_p10 sum1p v1p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n0 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n1 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n2 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n3 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n4 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n5 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n6 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n7 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n8 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n9 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xci1_n10 sum1n v1n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
 xamp1 vdd 0 sum1n sum1p v1p v1n vcm ib1 fa fb fab fbb ota
 
 * switched load: forward capacitor, dumped into a vcmi stand-in for the second summing node
-xcf_p fwd_top_p fwd_bot_p sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcf_n fwd_top_n fwd_bot_n sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xsf1np v1p fah fwd_top_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf1pp v1p fab fwd_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf1nn v1n fah fwd_top_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf1pn v1n fab fwd_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf2np fwd_top_p fbh vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf2pp fwd_top_p fbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf2nn fwd_top_n fbh vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf2pn fwd_top_n fbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf3p fwd_bot_p fa vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsf3n fwd_bot_n fa vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsf4p fwd_bot_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsf4n fwd_bot_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcf_p0 fwd_sum_p fwd_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcf_p1 fwd_sum_p fwd_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcf_n0 fwd_sum_n fwd_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcf_n1 fwd_sum_n fwd_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xsf1np v1p fah fwd_in_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf1pp v1p fab fwd_in_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf1nn v1n fah fwd_in_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf1pn v1n fab fwd_in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf2np fwd_in_p fbh vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf2pp fwd_in_p fbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf2nn fwd_in_n fbh vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf2pn fwd_in_n fbb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsf3p fwd_sum_p fa vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsf3n fwd_sum_n fa vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsf4p fwd_sum_p fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsf4n fwd_sum_n fb vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * estimated wire loads, as in the filter
-cw_a_top_p a_top_p 0 5f
-cw_a_top_n a_top_n 0 5f
-cw_a_bot_p a_bot_p 0 5f
-cw_a_bot_n a_bot_n 0 5f
-cw_b_top_p b_top_p 0 5f
-cw_b_top_n b_top_n 0 5f
-cw_b_bot_p b_bot_p 0 5f
-cw_b_bot_n b_bot_n 0 5f
-cw_loop_top_p loop_top_p 0 5f
-cw_loop_top_n loop_top_n 0 5f
-cw_loop_bot_p loop_bot_p 0 5f
-cw_loop_bot_n loop_bot_n 0 5f
+cw_a_in_p a_in_p 0 5f
+cw_a_in_n a_in_n 0 5f
+cw_a_sum_p a_sum_p 0 5f
+cw_a_sum_n a_sum_n 0 5f
+cw_b_in_p b_in_p 0 5f
+cw_b_in_n b_in_n 0 5f
+cw_b_sum_p b_sum_p 0 5f
+cw_b_sum_n b_sum_n 0 5f
+cw_loop_in_p loop_in_p 0 5f
+cw_loop_in_n loop_in_n 0 5f
+cw_loop_sum_p loop_sum_p 0 5f
+cw_loop_sum_n loop_sum_n 0 5f
 cw_sum1p sum1p 0 10f
 cw_sum1n sum1n 0 10f
 cw_v1p v1p 0 15f
 cw_v1n v1n 0 15f
-cw_fwd_top_p fwd_top_p 0 5f
-cw_fwd_top_n fwd_top_n 0 5f
-cw_fwd_bot_p fwd_bot_p 0 5f
-cw_fwd_bot_n fwd_bot_n 0 5f
+cw_fwd_in_p fwd_in_p 0 5f
+cw_fwd_in_n fwd_in_n 0 5f
+cw_fwd_sum_p fwd_sum_p 0 5f
+cw_fwd_sum_n fwd_sum_n 0 5f
 
 .save v(v1p) v(v1n) v(sum1p) v(sum1n)
 .tran 0.1n 18.5u 0 0.5n

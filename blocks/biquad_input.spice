@@ -1,5 +1,7 @@
 * Split charge-sharing input of the Bessel biquad, both halves, also the load of the core's own bench
 
+* The halves are two units each of the filter's 10.81 um unit, top plates (c0) on the
+* summing-node side.
 .subckt biquad_input vdd vss inp inn sum1p sum1n vcm vcmi q0 q2 q0b q1b q2b q3b q0h q1h q2h q3h fb
 
 * Both input halves share with c9 in q1. Half A dumps in q2 and half B in q0,
@@ -8,42 +10,46 @@
 * differential charge moves and the summing nodes are pulled to vcmi.
 
 * input half A
-* 0.49 pF, half of the 1 pF input
-xca_p a_top_p a_bot_p sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xca_n a_top_n a_bot_n sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* 0.48 pF, two units, half of the 1 pF input
+xca_p0 a_sum_p a_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xca_p1 a_sum_p a_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xca_n0 a_sum_n a_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xca_n1 a_sum_n a_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
 * 5 kOhm at ss_cold
-xsa1np inp q1h a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1pp inp q1b a_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1nn inn q1h a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa1pn inn q1b a_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2np a_top_p q2h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2pp a_top_p q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2nn a_top_n q2h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa2pn a_top_n q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1np inp q1h a_in_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1pp inp q1b a_in_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1nn inn q1h a_in_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa1pn inn q1b a_in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2np a_in_p q2h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2pp a_in_p q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2nn a_in_n q2h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa2pn a_in_n q2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2 kOhm at ss_cold
-xsa3p a_bot_p fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa3n a_bot_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa4p a_bot_p q2 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa4n a_bot_n q2 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa3p a_sum_p fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa3n a_sum_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa4p a_sum_p q2 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa4n a_sum_n q2 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * input half B
-* 0.49 pF, half of the 1 pF input
-xcb_p b_top_p b_bot_p sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcb_n b_top_n b_bot_n sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* 0.48 pF, two units, half of the 1 pF input
+xcb_p0 b_sum_p b_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcb_p1 b_sum_p b_in_p sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcb_n0 b_sum_n b_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
+xcb_n1 b_sum_n b_in_n sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
 * 5 kOhm at ss_cold
-xsb1np inp q1h b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb1pp inp q1b b_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb1nn inn q1h b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb1pn inn q1b b_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2np b_top_p q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2pp b_top_p q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2nn b_top_n q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb2pn b_top_n q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1np inp q1h b_in_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1pp inp q1b b_in_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1nn inn q1h b_in_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb1pn inn q1b b_in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2np b_in_p q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2pp b_in_p q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2nn b_in_n q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb2pn b_in_n q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2 kOhm at ss_cold
-xsb3p b_bot_p fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsb3n b_bot_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsb4p b_bot_p q0 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsb4n b_bot_n q0 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb3p b_sum_p fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb3n b_sum_n fb vcmi vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb4p b_sum_p q0 sum1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb4n b_sum_n q0 sum1n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * input nodes at vcm outside q1
 * Between shares inp and inn float on the core's output lines, which couple
@@ -65,13 +71,13 @@ xrq0nn inn q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 xrq0pn inn q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
-cw_a_top_p a_top_p vss 5f
-cw_a_top_n a_top_n vss 5f
-cw_a_bot_p a_bot_p vss 5f
-cw_a_bot_n a_bot_n vss 5f
-cw_b_top_p b_top_p vss 5f
-cw_b_top_n b_top_n vss 5f
-cw_b_bot_p b_bot_p vss 5f
-cw_b_bot_n b_bot_n vss 5f
+cw_a_in_p a_in_p vss 5f
+cw_a_in_n a_in_n vss 5f
+cw_a_sum_p a_sum_p vss 5f
+cw_a_sum_n a_sum_n vss 5f
+cw_b_in_p b_in_p vss 5f
+cw_b_in_n b_in_n vss 5f
+cw_b_sum_p b_sum_p vss 5f
+cw_b_sum_n b_sum_n vss 5f
 
 .ends biquad_input

@@ -102,7 +102,9 @@ def block_capacitors(paths, ca, dw):
         words = line.split()
         if len(words) >= 4 and words[0].lower().startswith("x") and words[3].endswith("cap_mim_m3_1"):
             size = dict(word.split("=") for word in words[4:6])
-            mim[words[0].lower()] = mim_capacitance(float(size["w"]), float(size["l"]), ca, dw)
+            # units of one capacitor share their name up to the unit's index
+            name = words[0].lower().rstrip("0123456789")
+            mim[name] = mim.get(name, 0.0) + mim_capacitance(float(size["w"]), float(size["l"]), ca, dw)
         elif len(words) == 4 and words[0].lower().startswith("cw_"):
             wires[words[0].lower()] = float(words[3].rstrip("f")) * 1e-15
     return mim, wires
@@ -114,11 +116,11 @@ def filter_capacitors(ca, dw, path=FILTER):
     mim, wires = block_capacitors(path, ca, dw)
     try:
         # The core's own bench loads c9 with the input halves alone, without the input line.
-        bench_input = mim["xca_p"] + mim["xcb_p"] + wires["cw_a_top_p"] + wires["cw_b_top_p"]
+        bench_input = mim["xca_p"] + mim["xcb_p"] + wires["cw_a_in_p"] + wires["cw_b_in_p"]
         return bench_input, {
             "input_a": mim["xca_p"], "input_b": mim["xcb_p"],
             # top plates of both halves and the input line, which share with c9 and never dump
-            "input_extra": wires["cw_a_top_p"] + wires["cw_b_top_p"] + wires["cw_inp"],
+            "input_extra": wires["cw_a_in_p"] + wires["cw_b_in_p"] + wires["cw_inp"],
             "integrator1": mim["xci1_p"], "summing1": wires["cw_sum1p"], "loop": mim["xcl_p"],
             "forward": mim["xcf_p"], "damping": mim["xcd_p"],
             "integrator2": mim["xci2_p"], "summing2": wires["cw_sum2p"],
@@ -132,7 +134,7 @@ def hold_capacitors(ca, dw, path=HOLD):
     corner (F). Both pairs must be alike, since the model has one."""
     mim, wires = block_capacitors(path, ca, dw)
     try:
-        pairs = [(mim[f"xch{pair}_p"], wires[f"cw_h{pair}_bot_p"]) for pair in (1, 2)]
+        pairs = [(mim[f"xch{pair}_p"], wires[f"cw_h{pair}_sum_p"]) for pair in (1, 2)]
         summing = wires["cw_sump"]
     except KeyError as missing:
         raise BenchError(f"{' '.join(Path(name).name for name in path)}: no {missing}") from None

@@ -34,14 +34,15 @@ def mim_f(side_um):
     return MIM_AREA_F * side_um ** 2 + MIM_PERIMETER_F * 4 * side_um
 
 
-# Capacitors of blocks/biquad.spice and blocks/shbuf.spice and the array unit, by drawn side (um)
+# Capacitors of the filter's and the hold's networks and the array unit, by drawn units (um)
 UNIT = mim_f(22.0)
-HALF = mim_f(15.5)
-LOOP = mim_f(10.81)
-INTEGRATOR1 = mim_f(35.68)
-FORWARD = mim_f(15.5)
-DAMPING = mim_f(15.5)
-INTEGRATOR2 = mim_f(31.38)
+FILTER_UNIT = mim_f(10.81)
+HALF = 2 * FILTER_UNIT
+LOOP = FILTER_UNIT
+INTEGRATOR1 = 11 * FILTER_UNIT
+FORWARD = 2 * FILTER_UNIT
+DAMPING = 2 * FILTER_UNIT
+INTEGRATOR2 = 8 * FILTER_UNIT
 HOLD = mim_f(22.0)
 
 

@@ -67,12 +67,12 @@ C2 b vss 0.25f
 
 def test_parser_totals_each_net():
     totals, terminals, pairs = parse(SMALL)
-    assert totals["a"] == pytest.approx(1.7e-15)
-    assert totals["b"] == pytest.approx(0.45e-15)
-    assert totals["vss"] == pytest.approx(1.75e-15)
+    assert totals["a"] == pytest.approx(1.7e-15, rel=1e-9, abs=0)
+    assert totals["b"] == pytest.approx(0.45e-15, rel=1e-9, abs=0)
+    assert totals["vss"] == pytest.approx(1.75e-15, rel=1e-9, abs=0)
     assert sorted(role for _, role, _ in terminals["a"]) == ["diffusion", "top"]
     assert terminals["g"] == [("sky130_fd_pr__nfet_01v8_lvt", "gate", (1.0, 0.15))]
-    assert pairs[frozenset(("a", "b"))] == pytest.approx(2e-16)
+    assert pairs[frozenset(("a", "b"))] == pytest.approx(2e-16, rel=1e-9, abs=0)
     assert frozenset(("a", "vss")) in pairs and frozenset(("b", "a")) in pairs
 
 
@@ -167,9 +167,9 @@ def test_node_totals_add_the_unit_and_the_wires():
     totals = node_totals(text)
     unit = 2e-15 * 22.15 * 22.15
     assert totals["p"][0] == pytest.approx(unit)
-    assert totals["p"][10] == pytest.approx(unit + 1.5e-15)
-    assert totals["p"][9] == pytest.approx(unit + 0.5e-15)
-    assert totals["n"][9] == pytest.approx(unit + 0.5e-15)
+    assert totals["p"][10] == pytest.approx(unit + 1.5e-15, rel=1e-9, abs=0)
+    assert totals["p"][9] == pytest.approx(unit + 0.5e-15, rel=1e-9, abs=0)
+    assert totals["n"][9] == pytest.approx(unit + 0.5e-15, rel=1e-9, abs=0)
     assert totals["n"][10] == pytest.approx(unit)
 
 

@@ -260,23 +260,23 @@ def test_corner_mim_reads_the_kit_expression(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".param corner_factor=1\n.include {caps}\n")
     ca, dw = model.corner_mim(header)
-    assert ca == pytest.approx(2.23e-15)
+    assert ca == pytest.approx(2.23e-15, rel=1e-9, abs=0)
     assert dw == pytest.approx(0.245)
     header.write_text(f".param corner_factor=0\n.include {caps}\n")
-    assert model.corner_mim(header) == pytest.approx((2e-15, 0.15))
+    assert model.corner_mim(header) == pytest.approx((2e-15, 0.15), rel=1e-9, abs=0)
     header.write_text(".param corner_factor=1\n")
     with pytest.raises(MeasurementError):
         model.corner_mim(header)
 
 
 def test_filter_capacitors_from_the_netlist():
+    unit = 2e-15 * 10.96 ** 2
     bench_input, capacitors = model.filter_capacitors(2e-15, 0.15)
-    assert capacitors["input_a"] == pytest.approx(0.49e-12, rel=0.01)
-    assert capacitors["loop"] == pytest.approx(0.245e-12, rel=0.03)
-    assert capacitors["integrator1"] == pytest.approx(2.57e-12, rel=0.01)
-    assert capacitors["integrator2"] == pytest.approx(1.99e-12, rel=0.01)
-    assert capacitors["input_extra"] == pytest.approx(30e-15)
-    assert bench_input == pytest.approx(capacitors["input_a"] + capacitors["input_b"] + 10e-15)
+    expected = {"input_a": 2, "input_b": 2, "loop": 1, "integrator1": 11, "forward": 2, "damping": 2, "integrator2": 8}
+    for name, units in expected.items():
+        assert capacitors[name] == pytest.approx(units * unit, rel=1e-9, abs=0)
+    assert capacitors["input_extra"] == pytest.approx(30e-15, rel=1e-9, abs=0)
+    assert bench_input == pytest.approx(capacitors["input_a"] + capacitors["input_b"] + 10e-15, rel=1e-9, abs=0)
 
 
 def test_ota_table_and_gain(tmp_path):
@@ -327,13 +327,13 @@ def test_settle_figures_are_read_once():
 
 def test_hold_capacitors_from_the_netlist(tmp_path):
     hold = model.hold_capacitors(2e-15, 0.15)
-    assert hold["hold_cap"] == pytest.approx(2e-15 * 22.15 ** 2)
-    assert hold["hold_plate"] == pytest.approx(5e-15)
-    assert hold["hold_node"] == pytest.approx(10e-15)
+    assert hold["hold_cap"] == pytest.approx(2e-15 * 22.15 ** 2, rel=1e-9, abs=0)
+    assert hold["hold_plate"] == pytest.approx(5e-15, rel=1e-9, abs=0)
+    assert hold["hold_node"] == pytest.approx(10e-15, rel=1e-9, abs=0)
     text = "\n".join(path.read_text() for path in model.HOLD)
     unequal = tmp_path / "unequal.spice"
-    unequal.write_text(text.replace("xch2_p h2_top_p h2_bot_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
-                                    "xch2_p h2_top_p h2_bot_p sky130_fd_pr__cap_mim_m3_1 w=22 l=23"))
+    unequal.write_text(text.replace("xch2_p h2_sum_p h2_in_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+                                    "xch2_p h2_sum_p h2_in_p sky130_fd_pr__cap_mim_m3_1 w=22 l=23"))
     with pytest.raises(MeasurementError):
         model.hold_capacitors(2e-15, 0.15, (unequal,))
     missing = tmp_path / "missing.spice"
@@ -365,7 +365,7 @@ def test_input_devices_are_the_mosfets_on_the_inputs():
 def test_input_capacitance_adds_the_devices_of_each_input():
     devices = model.input_devices(OTA_TEXT)
     log = "ota_input inp xmi1 1.2E-13\nota_input inp xmi1b 1.3e-13\nnoise\nota_input inn xmi2 2.6e-13\n"
-    assert model.input_capacitance(log, devices) == pytest.approx({"inp": 2.5e-13, "inn": 2.6e-13})
+    assert model.input_capacitance(log, devices) == pytest.approx({"inp": 2.5e-13, "inn": 2.6e-13}, rel=1e-9, abs=0)
     for broken in (log.replace("ota_input inp xmi1b 1.3e-13\n", ""),
                    log + "ota_input inn xmi2 2.6e-13\n",
                    log.replace("2.6e-13", "nan"),

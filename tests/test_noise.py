@@ -147,9 +147,12 @@ def test_changed_deck_is_caught(tmp_path):
 # kT/C
 
 def test_capacitor_ratios_give_the_design_filter():
+    # whole units: a = 1/11, b = e = 1/4; the design's 1.73031 and 0.753557 within 0.5 %
     b1, b2 = noise.filter_coefficients()
-    assert b1 == pytest.approx(1.73031, abs=2e-3)
-    assert b2 == pytest.approx(0.753557, abs=2e-3)
+    assert b1 == pytest.approx(2 - 1 / 4 - 1 / 44, rel=1e-9)
+    assert b2 == pytest.approx(0.75, rel=1e-9)
+    assert b1 == pytest.approx(1.73031, rel=5e-3)
+    assert b2 == pytest.approx(0.753557, rel=5e-3)
 
 
 def test_word_response_has_unit_dc_gain():
@@ -171,7 +174,7 @@ def test_ktc_scales_with_temperature():
 
 
 def test_unit_capacitor():
-    assert noise.mim_f(22.0) == pytest.approx(0.985e-12, rel=0.002)
+    assert noise.mim_f(22.0) == pytest.approx(0.985e-12, rel=0.002, abs=0)
 
 
 def test_snr_of_quantisation_alone():
@@ -197,7 +200,7 @@ def test_run_with_both_spectra_prints_the_figures(tmp_path, monkeypatch, capsys)
     noise.main([])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(figures["noise_hold_uv"]) == pytest.approx(30.7, abs=0.1)
-    assert float(figures["noise_ktc_uv"]) == pytest.approx(173.7, abs=0.2)
+    assert float(figures["noise_ktc_uv"]) == pytest.approx(173.2, abs=0.2)
 
 
 def test_run_without_a_temperature_fails(tmp_path, monkeypatch):
