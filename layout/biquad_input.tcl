@@ -70,7 +70,7 @@ array set ring_top {ninput 2.715 pinput 2.74 nplate 1.465}
 
 # unit: metal3 plate 12.67 x 11.21, capm from -6.135 to 4.675, top plate metal4 to 4.48,
 # bottom plate's via3 strip at the right side
-set pitch_x 17.3
+set pitch_x 18.5
 set pitch_y 12.5
 set plate_x 6.335
 set plate_y 5.605
@@ -88,9 +88,11 @@ array set bottom_net {ap a_in_p an a_in_n bp b_in_p bn b_in_n}
 # orientation and each P wire has its N twin at the same distance from the centre line.
 proc side {column} { return [expr {$column < 3 ? 1 : -1}] }
 
-# channel tracks left of a unit (right of a mirrored one), from the far side in: the upper
-# unit's top and bottom plate, then the lower unit's bottom and top plate
-set channel {-10.3 -9.5 -8.7 -7.9}
+# Channel left of a unit (right of a mirrored one), from the far side in: a vss shield, the upper
+# unit's top and bottom plate, a shield, the lower unit's bottom and top plate. The outer shield
+# gives every channel the same neighbour, where it would otherwise pass the next column's bottom plates.
+set channel {-11.1 -10.3 -8.7 -7.9}
+set channel_shields {-11.9 -9.5}
 
 # array: every site a unit, every dummy's top plate tied to its own bottom plate
 set site_active {}
@@ -194,14 +196,15 @@ proc twin {net} {
 
 # A device's source and drain wires rise beside it, so no device sits where they would meet
 # the plate wires that come down the channels.
-set pitch_device(ninput) 2.1
-set pitch_device(nplate) 2.1
+set pitch_device(ninput) 2.3
+set pitch_device(nplate) 2.3
 set pitch_device(pinput) 2.3
 set well_gap 3.3
 set keep_out {}
 foreach column {1 2} {
     set centre [expr {$mid - $column * $pitch_x - ([lindex $channel 0] + [lindex $channel end]) / 2.0}]
-    lappend keep_out [list [expr {$centre - 2.6}] [expr {$centre + 2.6}]]
+    set half [expr {([lindex $channel end] - [lindex $channel 0]) / 2.0 + 1.55}]
+    lappend keep_out [list [expr {$centre - $half}] [expr {$centre + $half}]]
 }
 
 set row_top [expr {$signal_bottom - 1.3}]
@@ -311,8 +314,8 @@ foreach stub $clock_stubs {
 
 # vss: the shields and the clock channel's supply track run the full width and meet at both ends,
 # and the dummy sheet comes down to the top shield on the centre line, between two dummies
-set strap [expr {$mid - 48.0}]
-set strap_right [expr {$mid + 48.0}]
+set strap [expr {$array_left + 1.0}]
+set strap_right [expr {$array_right - 1.0}]
 lappend clock_xs(vss) $strap $strap_right
 foreach y $shields {
     rect metal3 [expr {$strap - 0.15}] [expr {$y - 0.15}] [expr {$strap_right + 0.15}] [expr {$y + 0.15}]
@@ -323,6 +326,13 @@ foreach x [list $strap $strap_right] {
     via2 $x $clock_track(vss)
 }
 foreach y {-3.0 0.0 3.0} { via2 $mid $y }
+foreach column {1 2 3 4} {
+    foreach offset $channel_shields {
+        set x [expr {$column * $pitch_x + [side $column] * $offset}]
+        wire $x [lindex $shields 0] [expr {2 * $pitch_y + $plate_y}]
+        via2 $x [lindex $shields 0]
+    }
+}
 wire $mid [lindex $shields 0] 3.0
 via2 $mid [lindex $shields 0]
 set labelled(vss) [list $strap [lindex $shields 0]]
