@@ -169,7 +169,9 @@ foreach entry $active {
 }
 
 # switch row: the devices of the P side from the centre line out, as {kind gate inner outer};
-# the N side is their mirror image
+# the N side is their mirror image. A plate wire never runs beside another capacitor's wire, and
+# the reset gates stand beside the gap left for the channel, because their wires stop on the
+# lowest tracks, below the plate wires' ends.
 set devices {
     {pinput q0b vcm b_in_p}
     {pinput q1b b_in_p inp}
@@ -178,17 +180,17 @@ set devices {
     {pinput q2b vcm inp}
     {pinput q3b inp vcm}
     {pinput q0b vcm inp}
-    {ninput q0h b_in_p vcm}
-    {ninput q1h inp b_in_p}
-    {ninput q1h a_in_p inp}
-    {ninput q2h vcm a_in_p}
-    {nplate q0 b_sum_p sum1p}
-    {nplate fb vcmi b_sum_p}
-    {nplate fb a_sum_p vcmi}
-    {nplate q2 sum1p a_sum_p}
-    {ninput q2h inp vcm}
-    {ninput q3h vcm inp}
+    {ninput q0h vcm b_in_p}
+    {ninput q1h b_in_p inp}
+    {ninput q1h inp a_in_p}
+    {ninput q2h a_in_p vcm}
+    {ninput q2h vcm inp}
+    {ninput q3h inp vcm}
     {ninput q0h inp vcm}
+    {nplate q2 sum1p a_sum_p}
+    {nplate fb a_sum_p vcmi}
+    {nplate fb vcmi b_sum_p}
+    {nplate q0 b_sum_p sum1p}
 }
 proc twin {net} {
     return [string map {_p _n inp inn sum1p sum1n} $net]
