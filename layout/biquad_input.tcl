@@ -70,7 +70,7 @@ array set ring_top {ninput 2.715 pinput 2.74 nplate 1.465}
 
 # unit: metal3 plate 12.67 x 11.21, capm from -6.135 to 4.675, top plate metal4 to 4.48,
 # bottom plate's via3 strip at the right side
-set pitch_x 18.5
+set pitch_x 19.0
 set pitch_y 12.5
 set plate_x 6.335
 set plate_y 5.605
@@ -88,11 +88,13 @@ array set bottom_net {ap a_in_p an a_in_n bp b_in_p bn b_in_n}
 # orientation and each P wire has its N twin at the same distance from the centre line.
 proc side {column} { return [expr {$column < 3 ? 1 : -1}] }
 
-# Channel left of a unit (right of a mirrored one), from the far side in: a vss shield, the upper
-# unit's top and bottom plate, a shield, the lower unit's bottom and top plate. The outer shield
-# gives every channel the same neighbour, where it would otherwise pass the next column's bottom plates.
+# Channel left of a unit (right of a mirrored one), from the far side in: a vss wall, the upper
+# unit's top and bottom plate, a metal2 shield, the lower unit's bottom and top plate. The wall
+# keeps the next column's bottom plate off this column's top plate wires. The inner columns get a
+# wall on their other side too, so that every unit has one at the same distance on both sides.
 set channel {-11.1 -10.3 -8.7 -7.9}
-set channel_shields {-11.9 -9.5}
+set channel_shield -9.5
+set wall -12.0
 
 # array: every site a unit, every dummy's top plate tied to its own bottom plate
 set site_active {}
@@ -139,7 +141,10 @@ set signal_bottom [expr {$signal_top - ($index - 1) * $pitch_track}]
 # stubs: {x net} metal2 wires that end on their net's signal track
 set stubs {}
 
-# plate wires: the top plate through a metal4 tab and a via stack, the bottom plate through a metal3 tab
+# Plate wires: the top plate through a metal4 tab and a via stack, the bottom plate through a metal3
+# tab. Every bottom plate wire runs down to the lowest bottom plate track, past its own where that
+# is higher, so that each runs the same length beside its top plate wire.
+set bottom_end [tcl::mathfunc::min $track(a_in_p) $track(a_in_n) $track(b_in_p) $track(b_in_n)]
 foreach entry $active {
     lassign $entry column row capacitor
     set x [expr {$column * $pitch_x}]
@@ -164,7 +169,7 @@ foreach entry $active {
     set yb [expr {$y - 3.0}]
     rect metal3 [expr {$x - $s * 6.2}] [expr {$yb - 0.23}] [expr {$xb - $s * 0.23}] [expr {$yb + 0.23}]
     via2 $xb $yb
-    wire $xb $yb $track($bottom_net($capacitor))
+    wire $xb $yb $bottom_end
     lappend stubs [list $xb $bottom_net($capacitor)]
 }
 
@@ -328,12 +333,25 @@ foreach x [list $strap $strap_right] {
     via2 $x $clock_track(vss)
 }
 foreach y {-3.0 0.0 3.0} { via2 $mid $y }
+set shield_top [expr {2 * $pitch_y + $plate_y}]
+set walls {}
 foreach column {1 2 3 4} {
-    foreach offset $channel_shields {
-        set x [expr {$column * $pitch_x + [side $column] * $offset}]
-        wire $x [lindex $shields 0] [expr {2 * $pitch_y + $plate_y}]
-        via2 $x [lindex $shields 0]
+    set s [side $column]
+    set x [expr {$column * $pitch_x + $s * $channel_shield}]
+    wire $x [lindex $shields 0] $shield_top
+    via2 $x [lindex $shields 0]
+    lappend walls [expr {$column * $pitch_x + $s * $wall}]
+}
+foreach column {2 3} {
+    lappend walls [expr {$column * $pitch_x + [side $column] * ($pitch_x + $wall)}]
+}
+foreach x $walls {
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.15}] [lindex $shields 0] [expr {$x + 0.15}] $shield_top
     }
+    rect metal4 [expr {$x - 0.15}] [expr {-$plate_y - 1.05}] [expr {$x + 0.15}] $shield_top
+    via3 $x [expr {-$plate_y - 0.8}]
+    via2 $x [lindex $shields 0]
 }
 wire $mid [lindex $shields 0] 3.0
 via2 $mid [lindex $shields 0]
