@@ -174,9 +174,9 @@ foreach entry $active {
 }
 
 # switch row: the devices of the P side from the centre line out, as {kind gate inner outer};
-# the N side is their mirror image. A plate wire never runs beside another capacitor's wire, and
-# the reset gates stand beside the gap left for the channel, because their wires stop on the
-# lowest tracks, below the plate wires' ends.
+# the N side is their mirror image. No capacitor net's wire runs beside another capacitor's, and
+# the reset gates stand beside the gaps left for the channels, because their wires stop on the
+# lowest tracks, below the ends of the plate wires.
 set devices {
     {pinput q0b vcm b_in_p}
     {pinput q1b b_in_p inp}
@@ -319,8 +319,7 @@ foreach stub $clock_stubs {
     lappend clock_xs($net) $x
 }
 
-# vss: the shields and the clock channel's supply track run the full width and meet at both ends,
-# and the dummy sheet comes down to the top shield on the centre line, between two dummies
+# vss shields and the clock channel's supply track, joined at both ends of the block
 set strap [expr {$array_left + 1.0}]
 set strap_right [expr {$array_right - 1.0}]
 lappend clock_xs(vss) $strap $strap_right
@@ -332,7 +331,14 @@ foreach x [list $strap $strap_right] {
     foreach y $shields { via2 $x $y }
     via2 $x $clock_track(vss)
 }
+set labelled(vss) [list $strap [lindex $shields 0]]
+
+# dummy sheet down to the top shield on the centre line, between two dummies
 foreach y {-3.0 0.0 3.0} { via2 $mid $y }
+wire $mid [lindex $shields 0] 3.0
+via2 $mid [lindex $shields 0]
+
+# channel shields and walls, from the top of the active rows down to the top shield
 set shield_top [expr {2 * $pitch_y + $plate_y}]
 set walls {}
 foreach column {1 2 3 4} {
@@ -353,10 +359,8 @@ foreach x $walls {
     via3 $x [expr {-$plate_y - 0.8}]
     via2 $x [lindex $shields 0]
 }
-wire $mid [lindex $shields 0] 3.0
-via2 $mid [lindex $shields 0]
-set labelled(vss) [list $strap [lindex $shields 0]]
 
+# clock tracks from their first stub to their last
 foreach net $clock_order {
     set y $clock_track($net)
     set low [tcl::mathfunc::min {*}$clock_xs($net)]
