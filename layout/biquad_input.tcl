@@ -1,5 +1,4 @@
-# biquad_input layout: eight MIM units in common centroid inside a dummy ring, the switches in one row
-# below it, signal tracks between the two and clock tracks below the switches
+# biquad_input layout: eight MIM units in common centroid in a dummy ring, the switch row below it
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_input.tcl
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -91,7 +90,7 @@ proc side {column} { return [expr {$column < 3 ? 1 : -1}] }
 # Channel left of a unit (right of a mirrored one), from the far side in: a vss wall, the upper
 # unit's top and bottom plate, a metal2 shield, the lower unit's bottom and top plate. The wall
 # keeps the next column's bottom plate off this column's top plate wires. The inner columns get a
-# wall on their other side too, so that every unit has one at the same distance on both sides.
+# wall on their other side too, so that every active unit has walls at the same places.
 set channel {-11.1 -10.3 -8.7 -7.9}
 set channel_shield -9.5
 set wall -12.0
