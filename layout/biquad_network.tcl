@@ -143,19 +143,21 @@ foreach net $risers {
 
 # switch column, then the supply and clock lines beyond it
 set switch_x [expr {$riser_x(out_other) - 4.2}]
+# clock lines keep 1 um between them, since each runs some 350 um beside the next
 set lines {vss vdd fa fb fah fbh fab fbb}
-set index 0
-foreach net $lines {
-    set line_x($net) [expr {$switch_x - 3.6 - $index * 0.9}]
-    incr index
+set line_pitch {0.9 0.9 1.4 1.4 1.4 1.4 1.4 1.4}
+set x [expr {$switch_x - 3.6}]
+foreach net $lines step $line_pitch {
+    set line_x($net) $x
+    set x [expr {$x - $step}]
 }
 
 # runs under the array that join each shared line to its twin on the other side, innermost first
 set shared [concat {vcmi vcm} $lines]
-set index 0
-foreach net $shared {
-    set run_y($net) [expr {$array_bottom - $ring_inner - $ring_width - 0.9 - $index * 0.9}]
-    incr index
+set y [expr {$array_bottom - $ring_inner - $ring_width - 0.9}]
+foreach net $shared step [concat {0.9 0.9} $line_pitch] {
+    set run_y($net) $y
+    set y [expr {$y - $step}]
 }
 foreach net $lines { set riser_x($net) $line_x($net) }
 
@@ -277,8 +279,10 @@ foreach turn {1 -1} {
     rect metal3 $ring_outer $ring_bottom [expr {$ring_outer + $ring_width}] [expr {-$ring_bottom}]
 
     # ring to vss under the middle of the array
-    rect metal3 -0.3 [expr {$run_y(vss) - 0.23}] 0.3 $ring_bottom
-    via2 0 $run_y(vss)
+    if {$turn > 0} {
+        rect metal3 -0.3 [expr {$run_y(vss) - 0.23}] 0.3 $ring_bottom
+        via2 0 $run_y(vss)
+    }
 
     # switches
     foreach entry $switches {
@@ -298,15 +302,20 @@ foreach turn {1 -1} {
         }
         rect metal1 [expr {$line_x($gate) - 0.16}] [expr {$y - 0.145}] [expr {$switch_x + $gate_west + 0.1}] [expr {$y + 0.145}]
         via1 $line_x($gate) $y
+        lappend reach($gate) $y
         set body [expr {$y + ($body_low + $body_high) / 2.0}]
         rect metal1 [expr {$line_x($bulk) - 0.16}] [expr {$y + $body_low}] [expr {$switch_x + $body_west + 0.1}] [expr {$y + $body_high}]
         via1 $line_x($bulk) $body
+        lappend reach($bulk) $body
+    }
+
+    # Shared lines and risers reach down to their runs, which only the P side draws: the N side's
+    # reach the same runs from above.
+    foreach net $shared {
+        lappend reach($net) [expr {$turn * $run_y($net)}]
     }
 
     # risers
-    foreach net {vcmi vcm} {
-        lappend reach($net) $run_y($net) [expr {-$run_y($net)}]
-    }
     foreach net $risers {
         set low [tcl::mathfunc::min {*}$reach($net)]
         set high [tcl::mathfunc::max {*}$reach($net)]
@@ -314,18 +323,22 @@ foreach turn {1 -1} {
         rect metal3 [expr {$x - 0.2}] [expr {$low - 0.25}] [expr {$x + 0.2}] [expr {$high + 0.25}]
     }
 
-    # supply and clock lines the whole height of the side, and the runs under the array
+    # supply and clock lines, and the runs under the array
     foreach net $lines {
         set x $line_x($net)
-        rect metal2 [expr {$x - 0.2}] [expr {$run_y($net) - 0.2}] [expr {$x + 0.2}] [expr {-$run_y($net) + 0.2}]
+        set low [tcl::mathfunc::min {*}$reach($net)]
+        set high [tcl::mathfunc::max {*}$reach($net)]
+        rect metal2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
     }
-    foreach net $shared {
-        set x $riser_x($net)
-        set y $run_y($net)
-        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {-$x + 0.2}] [expr {$y + 0.2}]
-        if {$net in {vcmi vcm}} {
-            via2 $x $y
-            via2 [expr {-$x}] $y
+    if {$turn > 0} {
+        foreach net $shared {
+            set x $riser_x($net)
+            set y $run_y($net)
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {-$x + 0.2}] [expr {$y + 0.2}]
+            if {$net in {vcmi vcm}} {
+                via2 $x $y
+                via2 [expr {-$x}] $y
+            }
         }
     }
 
@@ -336,10 +349,10 @@ foreach turn {1 -1} {
     tag out$other metal3 $riser_x(out_other) [tcl::mathfunc::min {*}$reach(out_other)]
     if {$turn > 0} {
         foreach net {vcmi vcm} {
-            tag $net metal3 $riser_x($net) 0
+            tag $net metal3 $riser_x($net) $run_y($net)
         }
         foreach net $lines {
-            tag $net metal2 $line_x($net) 0
+            tag $net metal2 $line_x($net) $run_y($net)
         }
     }
 }
@@ -355,7 +368,6 @@ foreach net {vdd vss sum1p sum1n v1p v1n sum2p sum2n outp outn vcm vcmi fa fb fa
 select top cell
 file mkdir build/layout
 gds write build/layout/biquad_network.gds
-set width [expr {2 * ($line_x(fbb) - 0.2)}]
-set height [expr {2 * ($run_y(fbb) - 0.2)}]
-puts "biquad_network: [format %.1f [expr {-$width}]] um x [format %.1f [expr {-$height}]] um"
+lassign [box values] left bottom right top
+puts "biquad_network: [format %.2f [expr {($right - $left) / 200.0}]] um x [format %.2f [expr {($top - $bottom) / 200.0}]] um"
 quit -noprompt
