@@ -143,7 +143,7 @@ foreach net $risers {
 
 # switch column, then the supply and clock lines beyond it
 set switch_x [expr {$riser_x(out_other) - 4.2}]
-# clock lines keep 1 um between them, since each runs some 350 um beside the next
+# clock lines keep 1 um between them, since each runs some 400 um beside the next
 set lines {vss vdd fa fb fah fbh fab fbb}
 set line_pitch {0.9 0.9 1.4 1.4 1.4 1.4 1.4 1.4}
 set x [expr {$switch_x - 3.6}]
@@ -186,7 +186,8 @@ set switches {
 }
 
 # device outlines once turned by 90 degrees: west end of the gate pad, the body strip's west end
-# and its two edges, the east end of the source and drain strips and their inner and outer edges
+# and its two edges, the east end of the source and drain strips and their inner and outer edges,
+# and the body's line
 array set outline {
     nbottom {-2.235 -2.605 0.675 0.905 2.155 0.105 0.335 vss}
     pbottom {-2.255 -2.63 0.775 1.005 2.18 0.205 0.435 vdd}
