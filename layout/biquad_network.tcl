@@ -1,5 +1,4 @@
-# biquad_network layout: 48 unit MIM capacitors in four rows inside a ring of dummies, the P side's
-# switches at the left edge and the N side, the P side turned through 180 degrees, at the right
+# biquad_network layout: 48 unit MIM capacitors inside a ring of dummies, with a switch column at either edge
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_network.tcl
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -232,7 +231,7 @@ foreach turn {1 -1} {
         }
     }
 
-    # tracks run left to their risers; out runs right instead, to the N side's riser for outp
+    # tracks run left to their risers, but out runs right to the other side's riser
     foreach net {sum2 damp_sum fwd_sum loop_sum sum1} {
         set y $top_y($net)
         set east [expr {[tcl::mathfunc::max {*}$track_end($net)] + 0.3}]
