@@ -2,8 +2,8 @@
 # switches in a row beyond its half of the array, and the clock lines beyond the switches
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/shbuf_network.tcl
 
-set pitch_x 26.0
-set pitch_y 23.0
+set pitch_x 27.0
+set pitch_y 23.6
 
 # The n side is the p side turned by half a turn about the array's centre, so both sides
 # get the same wires. Every drawing proc maps through turn.
@@ -86,7 +86,7 @@ set unit_parameters {w 22 l 22}
 
 # columns -1.5 to 1.5 pitches from the centre; the left column of each pair is mirrored so that
 # both top plates face the middle gap and both bottom-plate contacts face outward
-set column_x {-39.0 -13.0 13.0 39.0}
+set column_x [list [expr {-1.5 * $pitch_x}] [expr {-0.5 * $pitch_x}] [expr {0.5 * $pitch_x}] [expr {1.5 * $pitch_x}]]
 set column_orient {0 h 0 h}
 set array_top [expr {1.5 * $pitch_y + $plate_y}]
 set array_right [expr {1.5 * $pitch_x + $plate_x}]
@@ -110,43 +110,44 @@ foreach net $clocks {
     incr index
 }
 
-# risers joining the two sides' lines, outside the dummy columns
+# risers joining the two sides' lines, outside the dummy columns and clear of their plates
 set riser_pitch 0.8
+set riser_space 1.5
 set risers {}
-set x [expr {-$array_right - 1.07}]
+set x [expr {-$array_right - $riser_space}]
 foreach net {q0 q1 q2 q3 q0h q1h q2h} {
     lappend risers [list $net $x]
     set x [expr {$x - $riser_pitch}]
 }
-set x [expr {$array_right + 1.07}]
+set x [expr {$array_right + $riser_space}]
 foreach net {vcmi vdd q3h q0b q1b q2b q3b} {
     lappend risers [list $net $x]
     set x [expr {$x + $riser_pitch}]
 }
-set track_end [expr {$array_right + 1.07 + 6 * $riser_pitch + 0.4}]
+set track_end [expr {$array_right + $riser_space + 6 * $riser_pitch + 0.4}]
 
 # Switches of the p side, left to right: name, model, width, length, gate, left strip, right strip
 # and x. The bottom-plate groups sit above the gaps that carry the bottom plates, mirrored about
 # the middle, and the summing-node switches sit above the middle gap that carries the top plates.
 set switches {
-    {s1spp pfet_01v8_lvt 4 0.35 q0b in h1_in -34.2}
-    {s1app pfet_01v8_lvt 12 0.35 q1b h1_in out -31.4}
-    {s1cpp pfet_01v8_lvt 12 0.35 q2b out h1_in -28.6}
-    {s1cnp nfet_01v8_lvt 12 0.15 q2h h1_in out -25.2}
-    {s1anp nfet_01v8_lvt 12 0.15 q1h out h1_in -22.6}
-    {s1snp nfet_01v8_lvt 4 0.15 q0h h1_in in -20.0}
+    {s1spp pfet_01v8_lvt 4 0.35 q0b in h1_in -35.2}
+    {s1app pfet_01v8_lvt 12 0.35 q1b h1_in out -32.4}
+    {s1cpp pfet_01v8_lvt 12 0.35 q2b out h1_in -29.6}
+    {s1cnp nfet_01v8_lvt 12 0.15 q2h h1_in out -26.2}
+    {s1anp nfet_01v8_lvt 12 0.15 q1h out h1_in -23.6}
+    {s1snp nfet_01v8_lvt 4 0.15 q0h h1_in in -21.0}
     {s1bp nfet_01v8 1.5 0.15 q0 vcmi h1_sum -6.5}
     {s1dp nfet_01v8 1.5 0.15 q1 h1_sum sum -3.9}
     {s1ep nfet_01v8 1.5 0.15 q2 h1_sum sum -1.3}
     {s2ep nfet_01v8 1.5 0.15 q0 sum h2_sum 1.3}
     {s2dp nfet_01v8 1.5 0.15 q3 sum h2_sum 3.9}
     {s2bp nfet_01v8 1.5 0.15 q2 h2_sum vcmi 6.5}
-    {s2snp nfet_01v8_lvt 4 0.15 q2h in h2_in 20.0}
-    {s2anp nfet_01v8_lvt 12 0.15 q3h h2_in out 22.6}
-    {s2cnp nfet_01v8_lvt 12 0.15 q0h out h2_in 25.2}
-    {s2cpp pfet_01v8_lvt 12 0.35 q0b h2_in out 28.6}
-    {s2app pfet_01v8_lvt 12 0.35 q3b out h2_in 31.4}
-    {s2spp pfet_01v8_lvt 4 0.35 q2b h2_in in 34.2}
+    {s2snp nfet_01v8_lvt 4 0.15 q2h in h2_in 21.0}
+    {s2anp nfet_01v8_lvt 12 0.15 q3h h2_in out 23.6}
+    {s2cnp nfet_01v8_lvt 12 0.15 q0h out h2_in 26.2}
+    {s2cpp pfet_01v8_lvt 12 0.35 q0b h2_in out 29.6}
+    {s2app pfet_01v8_lvt 12 0.35 q3b out h2_in 32.4}
+    {s2spp pfet_01v8_lvt 4 0.35 q2b h2_in in 35.2}
 }
 
 # the level of each strip net
@@ -194,7 +195,7 @@ proc transistor {model width length gate left right x} {
 # one half of the block; the n side is drawn with turn set to -1
 proc half {side} {
     global turn taps switches net_level level row_base bus clocks track_end
-    global column_x column_orient pitch_y plate_x plate_y top_left top_right top_y unit_parameters array_top
+    global column_x column_orient pitch_x pitch_y plate_x plate_y top_left top_right top_y unit_parameters array_top
     set turn [expr {$side == "p" ? 1 : -1}]
     array unset taps
 
@@ -203,7 +204,7 @@ proc half {side} {
         set y [expr {$row * $pitch_y}]
         foreach x $column_x orient $column_orient {
             place sky130_fd_pr__cap_mim_m3_1 $unit_parameters $orient $x $y
-            if {$row == 0.5 && abs($x) < 20.0} continue
+            if {$row == 0.5 && abs($x) < $pitch_x} continue
             # dummy: top plate tied to its own bottom plate through the bottom plate's metal4 strip
             if {$orient == "0"} {
                 rect metal4 [expr {$x + 10.0}] [expr {$y - $top_y}] [expr {$x + 11.5}] [expr {$y + $top_y}]
@@ -213,12 +214,13 @@ proc half {side} {
         }
     }
 
-    # dummy ring: the outer columns joined across the row gaps, the outer row tied to the vss track
+    # Dummy ring: the outer columns' plates are joined across the row gaps over their whole width,
+    # because an edge of metal3 in the gap would sit too close to the capm of both units.
     foreach x [list [lindex $column_x 0] [lindex $column_x 3]] {
-        rect metal3 [expr {$x - 2.0}] [expr {0.5 * $pitch_y + $plate_y - 0.1}] [expr {$x + 2.0}] [expr {1.5 * $pitch_y - $plate_y + 0.1}]
+        rect metal3 [expr {$x - $plate_x}] [expr {0.5 * $pitch_y + $plate_y - 0.1}] [expr {$x + $plate_x}] [expr {1.5 * $pitch_y - $plate_y + 0.1}]
     }
     set x [lindex $column_x 0]
-    rect metal3 [expr {$x - 2.0}] [expr {-0.5 * $pitch_y + $plate_y - 0.1}] [expr {$x + 2.0}] [expr {0.5 * $pitch_y - $plate_y + 0.1}]
+    rect metal3 [expr {$x - $plate_x}] [expr {-0.5 * $pitch_y + $plate_y - 0.1}] [expr {$x + $plate_x}] [expr {0.5 * $pitch_y - $plate_y + 0.1}]
     foreach x $column_x {
         rect metal3 [expr {$x - 0.3}] [expr {$array_top - 0.1}] [expr {$x + 0.3}] $level(vss)
         via2 $x $level(vss)
@@ -229,15 +231,16 @@ proc half {side} {
     set y [expr {0.5 * $pitch_y}]
     set tab_low [expr {$y + 5.5}]
     foreach pair {1 2} sign {-1 1} {
-        set x [expr {$sign * 13.0}]
+        set x [expr {$sign * 0.5 * $pitch_x}]
         set wire [expr {$sign * 0.6}]
         rect metal4 [expr {min($wire - 0.3, $x - $sign * 11.0)}] $tab_low [expr {max($wire + 0.3, $x - $sign * 11.0)}] [expr {$y + $top_y}]
         rect metal4 [expr {$wire - 0.3}] $tab_low [expr {$wire + 0.3}] [expr {$level(top) - 0.3}]
         via3 $wire [expr {$level(top) - 0.55}]
+        rect metal3 [expr {$wire - 0.23}] [expr {$level(top) - 0.55}] [expr {$wire + 0.23}] $level(top)
         via2 $wire $level(top)
         note_tap h${pair}_sum $wire
 
-        set gap [expr {$sign * 26.0}]
+        set gap [expr {$sign * $pitch_x}]
         set edge [expr {$x + $sign * ($plate_x - 0.4)}]
         rect metal3 [expr {min($gap - $sign * 0.3, $edge)}] $tab_low [expr {max($gap - $sign * 0.3, $edge)}] [expr {$y + $plate_y}]
         rect metal3 [expr {$gap - 0.3}] $tab_low [expr {$gap + 0.3}] $level(bottom)
@@ -253,7 +256,7 @@ proc half {side} {
 
     # one n-well over each group of pfets
     foreach sign {-1 1} {
-        rect nwell [expr {min($sign * 27.1, $sign * 35.7)}] [expr {$row_base - 0.18}] [expr {max($sign * 27.1, $sign * 35.7)}] [expr {$row_base + 13.66}]
+        rect nwell [expr {min($sign * 28.1, $sign * 36.7)}] [expr {$row_base - 0.18}] [expr {max($sign * 28.1, $sign * 36.7)}] [expr {$row_base + 13.66}]
     }
 
     # channel tracks; the supplies and vcmi run the whole width to the risers
@@ -280,7 +283,7 @@ proc half {side} {
     set x [tcl::mathfunc::min {*}$taps(out)]
     port_label out$side [expr {$x - 0.15}] [expr {$level(out) - 0.15}] [expr {$x + 0.35}] [expr {$level(out) + 0.15}]
     foreach pair {1 2} sign {-1 1} {
-        port_label h${pair}_in_$side [expr {$sign * 26.0 - 0.15}] [expr {$level(bottom) - 0.15}] [expr {$sign * 26.0 + 0.15}] [expr {$level(bottom) + 0.15}]
+        port_label h${pair}_in_$side [expr {$sign * $pitch_x - 0.15}] [expr {$level(bottom) - 0.15}] [expr {$sign * $pitch_x + 0.15}] [expr {$level(bottom) + 0.15}]
         port_label h${pair}_sum_$side [expr {$sign * 0.6 - 0.15}] [expr {$level(top) - 0.15}] [expr {$sign * 0.6 + 0.15}] [expr {$level(top) + 0.15}]
     }
     port_label sum$side -0.25 [expr {$level(sum) - 0.15}] 0.25 [expr {$level(sum) + 0.15}]
