@@ -76,22 +76,20 @@ proc place {generator parameters orient x y} {
 load shbuf_network
 snap internal
 
-# unit plate (metal3) and top plate (metal4) extents about the unit's origin, unturned
+# half sizes of the unit's bottom plate (metal3) and top plate (metal4)
 set plate_x 11.93
 set plate_y 11.2
-set top_left -11.535
-set top_right 10.075
 set top_y 10.805
 set unit_parameters {w 22 l 22}
 
-# columns -1.5 to 1.5 pitches from the centre; the left column of each pair is mirrored so that
-# both top plates face the middle gap and both bottom-plate contacts face outward
+# Columns sit -1.5 to 1.5 pitches from the centre. Every second column is mirrored, so that both
+# active top plates face the middle gap and their bottom-plate strips face the outer gaps.
 set column_x [list [expr {-1.5 * $pitch_x}] [expr {-0.5 * $pitch_x}] [expr {0.5 * $pitch_x}] [expr {1.5 * $pitch_x}]]
 set column_orient {0 h 0 h}
 set array_top [expr {1.5 * $pitch_y + $plate_y}]
 set array_right [expr {1.5 * $pitch_x + $plate_x}]
 
-# channel levels above the array, from the array up; the summing-node side is nearest the switches
+# channel levels from the array up, with the summing-node tracks nearest the switches
 set level_pitch 0.7
 set level_names {vss vdd out in bottom vcmi sum top}
 set y [expr {$array_top + 0.9}]
@@ -159,8 +157,8 @@ proc note_tap {net x} {
     lappend taps($net) $x
 }
 
-# one switch with its ring bottom on the row base: strips down to their tracks, ring to its
-# supply, gate up to its clock line
+# one switch on the row base, with its strips down to their tracks, its ring to its supply and
+# its gate up to its clock line
 proc transistor {model width length gate left right x} {
     global row_base level net_level bus
     if {[string match pfet* $model]} {
@@ -192,20 +190,20 @@ proc transistor {model width length gate left right x} {
     via1 $x $bus($gate)
 }
 
-# one half of the block; the n side is drawn with turn set to -1
+# one half of the block, turned for the n side
 proc half {side} {
     global turn taps switches net_level level row_base bus clocks track_end
-    global column_x column_orient pitch_x pitch_y plate_x plate_y top_left top_right top_y unit_parameters array_top
+    global column_x column_orient pitch_x pitch_y plate_x plate_y top_y unit_parameters array_top
     set turn [expr {$side == "p" ? 1 : -1}]
     array unset taps
 
-    # capacitor rows: the active row next to the middle, the dummy row beyond it
+    # capacitor rows, the active row next to the middle and the dummy row beyond it
     foreach row {0.5 1.5} {
         set y [expr {$row * $pitch_y}]
         foreach x $column_x orient $column_orient {
             place sky130_fd_pr__cap_mim_m3_1 $unit_parameters $orient $x $y
             if {$row == 0.5 && abs($x) < $pitch_x} continue
-            # dummy: top plate tied to its own bottom plate through the bottom plate's metal4 strip
+            # dummy top plate tied to its own bottom plate through the bottom plate's metal4 strip
             if {$orient == "0"} {
                 rect metal4 [expr {$x + 10.0}] [expr {$y - $top_y}] [expr {$x + 11.5}] [expr {$y + $top_y}]
             } else {
@@ -214,8 +212,9 @@ proc half {side} {
         }
     }
 
-    # Dummy ring: the outer columns' plates are joined across the row gaps over their whole width,
-    # because an edge of metal3 in the gap would sit too close to the capm of both units.
+    # The outer dummy columns' plates are joined across the row gaps over their whole width,
+    # because an edge of metal3 in the gap would sit too close to the capm of both units. The
+    # outer dummy row is tied to the vss track.
     foreach x [list [lindex $column_x 0] [lindex $column_x 3]] {
         rect metal3 [expr {$x - $plate_x}] [expr {0.5 * $pitch_y + $plate_y - 0.1}] [expr {$x + $plate_x}] [expr {1.5 * $pitch_y - $plate_y + 0.1}]
     }
@@ -227,7 +226,7 @@ proc half {side} {
         note_tap vss $x
     }
 
-    # active pair: top plates up the middle gap on metal4, bottom plates up the outer gaps on metal3
+    # active pair, top plates up the middle gap on metal4 and bottom plates up the outer gaps on metal3
     set y [expr {0.5 * $pitch_y}]
     set tab_low [expr {$y + 5.5}]
     foreach pair {1 2} sign {-1 1} {
@@ -259,7 +258,7 @@ proc half {side} {
         rect nwell [expr {min($sign * 28.1, $sign * 36.7)}] [expr {$row_base - 0.18}] [expr {max($sign * 28.1, $sign * 36.7)}] [expr {$row_base + 13.66}]
     }
 
-    # channel tracks; the supplies and vcmi run the whole width to the risers
+    # channel tracks, with the supplies and vcmi across the whole width to the risers
     foreach net [array names taps] {
         set y $level($net_level($net))
         if {$net in {vss vdd vcmi}} {
@@ -277,7 +276,7 @@ proc half {side} {
         rect metal2 [expr {-$track_end}] [expr {$bus($net) - 0.13}] $track_end [expr {$bus($net) + 0.13}]
     }
 
-    # the side's own ports, on its tracks
+    # the side's own ports and inner nets, on its tracks
     set x [tcl::mathfunc::min {*}$taps(in)]
     port_label in$side [expr {$x - 0.15}] [expr {$level(in) - 0.15}] [expr {$x + 0.35}] [expr {$level(in) + 0.15}]
     set x [tcl::mathfunc::min {*}$taps(out)]
