@@ -99,30 +99,37 @@ foreach name $level_names {
 }
 set row_base [expr {$level(top) + 0.8}]
 
-# clock lines beyond the switches, the tallest of which is 13.5 um
+# Clock lines beyond the switches, the tallest of which is 13.5 um. Every clock line runs between
+# two vss shields, because an edge on one line would otherwise couple about 40 % of its own
+# capacitance into its neighbour.
 set clocks {q0 q1 q2 q3 q0h q1h q2h q3h q0b q1b q2b q3b}
-set bus_pitch 0.6
-set index 0
+set bus_pitch 0.5
+set shields {}
+set y [expr {$row_base + 14.5}]
 foreach net $clocks {
-    set bus($net) [expr {$row_base + 14.5 + $index * $bus_pitch}]
-    incr index
+    lappend shields $y
+    set bus($net) [expr {$y + $bus_pitch}]
+    set y [expr {$y + 2 * $bus_pitch}]
 }
+lappend shields $y
+set bus_top $y
 
-# risers joining the two sides' lines, outside the dummy columns and clear of their plates
+# risers joining the two sides' lines, outside the dummy columns and clear of their plates, with
+# a vss shield between clock risers and a vss strap at each end that ties the shields together
 set riser_pitch 0.8
 set riser_space 1.5
+set slots(left) {q0 shield q1 shield q2 shield q3 shield q0h shield q1h shield q2h strap}
+set slots(right) {vcmi vdd q3h shield q0b shield q1b shield q2b shield q3b strap}
 set risers {}
-set x [expr {-$array_right - $riser_space}]
-foreach net {q0 q1 q2 q3 q0h q1h q2h} {
-    lappend risers [list $net $x]
-    set x [expr {$x - $riser_pitch}]
+foreach end {left right} sign {-1 1} {
+    set x [expr {$sign * ($array_right + $riser_space)}]
+    foreach net $slots($end) {
+        lappend risers [list $net $x]
+        set riser_x($net) $x
+        set x [expr {$x + $sign * $riser_pitch}]
+    }
 }
-set x [expr {$array_right + $riser_space}]
-foreach net {vcmi vdd q3h q0b q1b q2b q3b} {
-    lappend risers [list $net $x]
-    set x [expr {$x + $riser_pitch}]
-}
-set track_end [expr {$array_right + $riser_space + 6 * $riser_pitch + 0.4}]
+set track_end [expr {$array_right + $riser_space + ([llength $slots(left)] - 1) * $riser_pitch + 0.4}]
 
 # Switches of the p side, left to right: name, model, width, length, gate, left strip, right strip
 # and x. The bottom-plate groups sit above the gaps that carry the bottom plates, mirrored about
@@ -160,7 +167,7 @@ proc note_tap {net x} {
 # one switch on the row base, with its strips down to their tracks, its ring to its supply and
 # its gate up to its clock line
 proc transistor {model width length gate left right x} {
-    global row_base level net_level bus
+    global row_base level net_level bus turn gate_taps
     if {[string match pfet* $model]} {
         set offset 0.18; set ring 0.74; set contact 0.205; set bulk -0.89; set inner 0.205; set outer 0.435; set supply vdd
     } else {
@@ -188,11 +195,12 @@ proc transistor {model width length gate left right x} {
     set top [expr {$cy + $width / 2.0 - $offset + $contact}]
     rect metal1 [expr {$x - 0.13}] [expr {$top + 0.05}] [expr {$x + 0.13}] [expr {$bus($gate) + 0.16}]
     via1 $x $bus($gate)
+    lappend gate_taps($turn,$gate) [expr {$turn * $x}]
 }
 
 # one half of the block, turned for the n side
 proc half {side} {
-    global turn taps switches net_level level row_base bus clocks track_end
+    global turn taps switches net_level level row_base bus clocks shields track_end
     global column_x column_orient pitch_x pitch_y plate_x plate_y top_y unit_parameters array_top
     set turn [expr {$side == "p" ? 1 : -1}]
     array unset taps
@@ -271,9 +279,9 @@ proc half {side} {
         rect metal2 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
     }
 
-    # clock lines
-    foreach net $clocks {
-        rect metal2 [expr {-$track_end}] [expr {$bus($net) - 0.13}] $track_end [expr {$bus($net) + 0.13}]
+    # shields between the clock lines
+    foreach y $shields {
+        rect metal2 [expr {-$track_end}] [expr {$y - 0.13}] $track_end [expr {$y + 0.13}]
     }
 
     # the side's own ports and inner nets, on its tracks
@@ -291,11 +299,13 @@ proc half {side} {
 half p
 half n
 
-# risers, drawn once
+# risers and clock lines, drawn once for both sides
 set turn 1
 foreach riser $risers {
     lassign $riser net x
-    if {$net == "vcmi" || $net == "vdd"} {
+    if {$net in {shield strap}} {
+        set y $bus_top
+    } elseif {$net in {vcmi vdd}} {
         set y $level($net)
     } else {
         set y $bus($net)
@@ -303,14 +313,28 @@ foreach riser $risers {
     rect metal3 [expr {$x - 0.15}] [expr {-$y}] [expr {$x + 0.15}] $y
     via2 $x $y
     via2 $x [expr {-$y}]
+    if {$net == "strap"} {
+        foreach y [concat $shields $level(vss)] {
+            via2 $x $y
+            via2 $x [expr {-$y}]
+        }
+    }
+}
+
+# each clock line runs from its riser to its farthest gate on that side
+foreach net $clocks {
+    foreach side {1 -1} {
+        set xs [concat $gate_taps($side,$net) $riser_x($net)]
+        set y [expr {$side * $bus($net)}]
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.13}]
+    }
+    set x $riser_x($net)
+    port_label $net [expr {$x - 0.25}] [expr {$bus($net) - 0.13}] [expr {$x + 0.25}] [expr {$bus($net) + 0.13}]
 }
 
 # shared ports at the left end of their lines
 foreach net {vss vdd vcmi} {
     port_label $net [expr {-$track_end}] [expr {$level($net) - 0.15}] [expr {-$track_end + 0.5}] [expr {$level($net) + 0.15}]
-}
-foreach net $clocks {
-    port_label $net [expr {-$track_end}] [expr {$bus($net) - 0.13}] [expr {-$track_end + 0.5}] [expr {$bus($net) + 0.13}]
 }
 
 # ports in the schematic's order
@@ -322,7 +346,7 @@ foreach net {vdd vss inp inn sump sumn outp outn vcmi q0 q1 q2 q3 q0b q1b q2b q3
 
 select top cell
 set width [expr {2.0 * $track_end}]
-set height [expr {2.0 * ($bus(q3b) + 0.13)}]
+set height [expr {2.0 * ($bus_top + 0.23)}]
 file mkdir build/layout
 gds write build/layout/shbuf_network.gds
 puts "shbuf_network: [format %.1f $width] x [format %.1f $height] um"
