@@ -89,9 +89,10 @@ set column_orient {0 h 0 h}
 set array_top [expr {1.5 * $pitch_y + $plate_y}]
 set array_right [expr {1.5 * $pitch_x + $plate_x}]
 
-# channel levels from the array up, with the summing-node tracks nearest the switches
+# channel levels from the array up, with vdd between the input and output tracks and the
+# summing-node tracks nearest the switches
 set level_pitch 0.7
-set level_names {vss vdd out in bottom vcmi sum top}
+set level_names {vss out vdd in bottom vcmi sum top}
 set y [expr {$array_top + 0.9}]
 foreach name $level_names {
     set level($name) $y
