@@ -84,10 +84,11 @@ rate: all
 		printf "rate: %.0f iterations, %.0f accepted and %.0f rejected timepoints per simulated microsecond; %.1f s per microsecond on this machine\n", \
 		iterations / 20, accepted / 20, rejected / 20, seconds / 20}' build/rate/spec/rate/ss_cold/run.log
 
-# drawn core: Magic draws it from the kit's generators, signoff extracts it
+# drawn blocks: Magic draws them from the kit's generators, signoff extracts them
 .PHONY: layout extract
 
-layout: build/layout/qdac_core.gds build/layout/ota.gds
+layout: build/layout/qdac_core.gds build/layout/ota.gds build/layout/biquad_input.gds build/layout/biquad_network.gds \
+	build/layout/shbuf_network.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build
@@ -95,6 +96,7 @@ build/layout/%.gds: layout/%.tcl
 
 extract: layout
 	signoff extract signoff/qdac_core.toml qdac_core
+	for cell in biquad_input biquad_network shbuf_network; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # the node-total test reads the extracted netlist
 pytest: extract

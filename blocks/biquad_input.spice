@@ -6,8 +6,9 @@
 
 * Both input halves share with c9 in q1. Half A dumps in q2 and half B in q0,
 * so each word reaches the first integrator twice. A dumping half takes its
-* top plate to vcm and its bottom plate from vcmi to the summing node, so only
-* differential charge moves and the summing nodes are pulled to vcmi.
+* input side (the MIM's bottom plate) to vcm and its summing side (the top
+* plate) from vcmi to the summing node, so only differential charge moves and
+* the summing nodes are pulled to vcmi.
 
 * input half A
 * 0.48 pF, two units, half of the 1 pF input
@@ -69,15 +70,4 @@ xrq0np inp q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 xrq0pp inp q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrq0nn inn q0h vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrq0pn inn q0b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads
-cw_a_in_p a_in_p vss 5f
-cw_a_in_n a_in_n vss 5f
-cw_a_sum_p a_sum_p vss 5f
-cw_a_sum_n a_sum_n vss 5f
-cw_b_in_p b_in_p vss 5f
-cw_b_in_n b_in_n vss 5f
-cw_b_sum_p b_sum_p vss 5f
-cw_b_sum_n b_sum_n vss 5f
-
 .ends biquad_input

@@ -109,18 +109,4 @@ xci2_n4 sum2n outn sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
 xci2_n5 sum2n outn sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
 xci2_n6 sum2n outn sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
 xci2_n7 sum2n outn sky130_fd_pr__cap_mim_m3_1 w=10.81 l=10.81
-
-* estimated wire loads
-cw_loop_in_p loop_in_p vss 5f
-cw_loop_in_n loop_in_n vss 5f
-cw_loop_sum_p loop_sum_p vss 5f
-cw_loop_sum_n loop_sum_n vss 5f
-cw_fwd_in_p fwd_in_p vss 5f
-cw_fwd_in_n fwd_in_n vss 5f
-cw_fwd_sum_p fwd_sum_p vss 5f
-cw_fwd_sum_n fwd_sum_n vss 5f
-cw_damp_in_p damp_in_p vss 5f
-cw_damp_in_n damp_in_n vss 5f
-cw_damp_sum_p damp_sum_p vss 5f
-cw_damp_sum_n damp_sum_n vss 5f
 .ends biquad_network

@@ -61,14 +61,4 @@ xs2dp h2_sum_p q3 sump vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 xs2dn h2_sum_n q3 sumn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs2ep h2_sum_p q0 sump vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs2en h2_sum_n q0 sumn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* estimated wire loads
-cw_h1_in_p h1_in_p vss 5f
-cw_h1_in_n h1_in_n vss 5f
-cw_h1_sum_p h1_sum_p vss 5f
-cw_h1_sum_n h1_sum_n vss 5f
-cw_h2_in_p h2_in_p vss 5f
-cw_h2_in_n h2_in_n vss 5f
-cw_h2_sum_p h2_sum_p vss 5f
-cw_h2_sum_n h2_sum_n vss 5f
 .ends shbuf_network

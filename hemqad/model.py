@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import schedule
+from . import networks, schedule
 from .core_nodes import CHAINS, MIM_CA, MIM_DW, NetlistError, mim_capacitance, node_totals, subckt_text
 from .linearity import MeasurementError, transfer_lsb, worst
 from .spectrum import bessel_db, coherent_cycles, sfdr, tone_amplitude
@@ -20,8 +20,6 @@ from .waveform import read_named, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "hemqad_model.sv", ROOT / "model" / "hemqad_model_tb.sv")
-FILTER = tuple(ROOT / "blocks" / f"{name}.spice" for name in ("biquad", "biquad_input", "biquad_network"))
-HOLD = tuple(ROOT / "blocks" / f"{name}.spice" for name in ("shbuf", "shbuf_network"))
 CORE_BODY = ROOT / "benches" / "core_codes_body.inc"
 CORE_TITLE = "HEMQAD model: the core with clkgen and qdac_drv, a few words of each code shared onto the filter's input"
 OPTIONS = ROOT / "benches" / "chain_options.inc"
@@ -70,6 +68,7 @@ RESPONSE_SAMPLES = 2000
 RESPONSE_DBFS = -6.0
 STEP_WORDS = 400
 JOBS = 3
+HOLD_PAIRS = 0.01               # the hold's two pairs, as a fraction
 
 
 class BenchError(MeasurementError):
@@ -95,52 +94,45 @@ def corner_mim(header):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def block_capacitors(paths, ca, dw):
-    """MIM units by instance and wire loads by name of a block's netlists, at the corner (F)."""
-    mim, wires = {}, {}
-    for line in "\n".join(Path(path).read_text() for path in paths).split("\n"):
-        words = line.split()
-        if len(words) >= 4 and words[0].lower().startswith("x") and words[3].endswith("cap_mim_m3_1"):
-            size = dict(word.split("=") for word in words[4:6])
-            # units of one capacitor share their name up to the unit's index
-            name = words[0].lower().rstrip("0123456789")
-            mim[name] = mim.get(name, 0.0) + mim_capacitance(float(size["w"]), float(size["l"]), ca, dw)
-        elif len(words) == 4 and words[0].lower().startswith("cw_"):
-            wires[words[0].lower()] = float(words[3].rstrip("f")) * 1e-15
-    return mim, wires
-
-
-def filter_capacitors(ca, dw, path=FILTER):
+def filter_capacitors(netlist_text, ca, dw):
     """Capacitance that c9 meets in the core's bench, and the filter's capacitors on the P side at the
-    corner (F): MIM units by instance, wire loads by name. Switch junctions are left out."""
-    mim, wires = block_capacitors(path, ca, dw)
+    corner (F), from the networks in the netlist (extracted or schematic) and the level above's wire
+    loads. Switch junctions are left out."""
     try:
-        # The core's own bench loads c9 with the input halves alone, without the input line.
-        bench_input = mim["xca_p"] + mim["xcb_p"] + wires["cw_a_in_p"] + wires["cw_b_in_p"]
-        return bench_input, {
-            "input_a": mim["xca_p"], "input_b": mim["xcb_p"],
-            # top plates of both halves and the input line, which share with c9 and never dump
-            "input_extra": wires["cw_a_in_p"] + wires["cw_b_in_p"] + wires["cw_inp"],
-            "integrator1": mim["xci1_p"], "summing1": wires["cw_sum1p"], "loop": mim["xcl_p"],
-            "forward": mim["xcf_p"], "damping": mim["xcd_p"],
-            "integrator2": mim["xci2_p"], "summing2": wires["cw_sum2p"],
+        found = networks.read(netlist_text, ca, dw)
+        wires = networks.wire_loads(networks.ABOVE["biquad"])
+        value = {name: networks.capacitor(found, name)[0] for name in networks.CAPACITORS}
+        # the input halves' input plates and the input line share with c9 and never dump
+        plates = sum(networks.net_load(found, "biquad_input", net) for net in ("a_in_p", "b_in_p"))
+        line = networks.net_load(found, "biquad_input", "inp")
+        summing1 = sum(networks.net_load(found, cell, "sum1p") for cell in ("biquad_input", "biquad_network"))
+        capacitors = {
+            "input_a": value["input_a"], "input_b": value["input_b"], "input_extra": plates + line + wires["inp"],
+            "integrator1": value["integrator1"], "summing1": summing1 + wires["sum1p"], "loop": value["loop"],
+            "forward": value["forward"], "damping": value["damping"], "integrator2": value["integrator2"],
+            "summing2": networks.net_load(found, "biquad_network", "sum2p") + wires["sum2p"],
         }
-    except KeyError as missing:
-        raise BenchError(f"{' '.join(Path(name).name for name in path)}: no {missing}") from None
+    except (NetlistError, KeyError) as error:
+        raise BenchError(f"filter capacitors: {error}") from None
+    # The core's own bench loads c9 with the input network alone, without the line to the filter.
+    return value["input_a"] + value["input_b"] + plates + line, capacitors
 
 
-def hold_capacitors(ca, dw, path=HOLD):
-    """Hold capacitor, its bottom-plate wire and the summing node's wire on the P side at the
-    corner (F). Both pairs must be alike, since the model has one."""
-    mim, wires = block_capacitors(path, ca, dw)
+def hold_capacitors(netlist_text, ca, dw):
+    """Hold capacitor, the load on its summing-side plate and on the summing node, P side at the
+    corner (F). Both pairs must agree within HOLD_PAIRS, since the model has one."""
     try:
-        pairs = [(mim[f"xch{pair}_p"], wires[f"cw_h{pair}_sum_p"]) for pair in (1, 2)]
-        summing = wires["cw_sump"]
-    except KeyError as missing:
-        raise BenchError(f"{' '.join(Path(name).name for name in path)}: no {missing}") from None
-    if pairs[0] != pairs[1]:
-        raise BenchError(f"{' '.join(Path(name).name for name in path)}: the two pairs differ ({pairs})")
-    return {"hold_cap": pairs[0][0], "hold_plate": pairs[0][1], "hold_node": summing}
+        found = networks.read(netlist_text, ca, dw)
+        wires = networks.wire_loads(networks.ABOVE["shbuf"])
+        pairs = [(networks.capacitor(found, f"hold{pair}")[0],
+                  networks.net_load(found, "shbuf_network", f"h{pair}_sum_p")) for pair in (1, 2)]
+        summing = networks.net_load(found, "shbuf_network", "sump") + wires["sump"]
+    except (NetlistError, KeyError) as error:
+        raise BenchError(f"hold capacitors: {error}") from None
+    if abs(pairs[0][0] / pairs[1][0] - 1) > HOLD_PAIRS:
+        raise BenchError(f"hold capacitors: the two pairs differ ({pairs[0][0]:.4g} and {pairs[1][0]:.4g} F)")
+    return {"hold_cap": (pairs[0][0] + pairs[1][0]) / 2, "hold_plate": (pairs[0][1] + pairs[1][1]) / 2,
+            "hold_node": summing}
 
 
 def input_devices(netlist_text):
@@ -378,12 +370,12 @@ def write_parameters(path, values):
 def ideal_parameters():
     """The model's ideal values as a full parameter set: equal nodes, no share charge, infinite gain
     (an OTA table of zero input error) and full settling, with no mismatch draws."""
-    damping = 0.246443 * 1.99e-12
+    unit = 0.245e-12              # four units make c9, for a DC gain of one
     return {"refp": REFP, "refn": REFN, "vcm": VCM, "node_p": np.full(11, 0.98e-12), "node_n": np.full(11, 0.98e-12),
-            "input_a": 0.49e-12, "input_b": 0.49e-12, "input_extra": 0.0,
+            "input_a": 2 * unit, "input_b": 2 * unit, "input_extra": 0.0,
             "charge_p0": 0.0, "charge_p1": 0.0, "charge_n0": 0.0, "charge_n1": 0.0,
-            "integrator1": 0.245e-12 / 0.0943303, "summing1": 0.0, "loop": 0.245e-12,
-            "forward": damping, "damping": damping, "integrator2": 1.99e-12, "summing2": 0.0,
+            "integrator1": 11 * unit, "summing1": 0.0, "loop": unit,
+            "forward": 2 * unit, "damping": 2 * unit, "integrator2": 8 * unit, "summing2": 0.0,
             "hold_cap": 0.98e-12, "hold_plate": 0.0, "hold_node": 0.0, "hold_ota": 1,
             "residual": 0.0, "ota_points": 2, "ota_out": np.array([-1.0, 1.0]), "ota_in": np.zeros(2),
             "draws": 0, "mismatch_p": np.zeros(0), "mismatch_n": np.zeros(0)}
@@ -401,8 +393,18 @@ def collect(folder, header, netlist, jobs=JOBS):
         totals = node_totals(subckt_text(Path(netlist).read_text(), "qdac_core"), ca, dw)
     except NetlistError as error:
         raise BenchError(f"{netlist}: {error}") from None
-    bench_input, capacitors = filter_capacitors(ca, dw)
-    hold = hold_capacitors(ca, dw)
+    netlist_text = Path(netlist).read_text()
+    bench_input, capacitors = filter_capacitors(netlist_text, ca, dw)
+    hold = hold_capacitors(netlist_text, ca, dw)
+    drawn = {cell: networks.is_extracted(netlist_text, cell) for cell in networks.CELLS}
+    try:
+        c9 = {"netlist": totals["p"][10],
+              "schematic": node_totals(subckt_text((ROOT / "blocks" / "qdac_core.spice").read_text(), "qdac_core"),
+                                       ca, dw)["p"][10]}
+        ratio = {"netlist": networks.ratios(networks.read(netlist_text, ca, dw), c9["netlist"]),
+                 "schematic": networks.ratios(networks.read(networks.schematic_text(), ca, dw), c9["schematic"])}
+    except NetlistError as error:
+        raise BenchError(f"ratios: {error}") from None
     devices = input_devices(Path(netlist).read_text())
 
     # simulations
@@ -449,10 +451,13 @@ def collect(folder, header, netlist, jobs=JOBS):
         *(f"node totals {side.upper()} (fF, {' '.join(CHAINS[side])}): "
           + " ".join(f"{value * 1e15:.2f}" for value in totals[side]) for side in "pn"),
         "filter (fF): " + " ".join(f"{name} {value * 1e15:.2f}" for name, value in capacitors.items()),
+        "networks: " + ", ".join(f"{cell} {'extracted' if extracted else 'schematic'}" for cell, extracted in drawn.items()),
+        "ratios, netlist against schematic, P side: " + ", ".join(
+            f"{label} {value:.5f} ({ratio['schematic'][label]:.5f})" for label, value in ratio["netlist"].items()),
         f"OTA gate capacitance at zero output (fF): inp {gate['inp'] * 1e15:.1f}, inn {gate['inn'] * 1e15:.1f}, "
         f"added to the summing wires ({' '.join(f'{name} {value * 1e15:.1f}' for name, value in wires.items())}, "
         f"hold {hold_wire * 1e15:.1f})",
-        f"hold (fF): capacitor {hold['hold_cap'] * 1e15:.2f}, bottom-plate wire {hold['hold_plate'] * 1e15:.2f}, "
+        f"hold (fF): capacitor {hold['hold_cap'] * 1e15:.2f}, summing-side plate {hold['hold_plate'] * 1e15:.2f}, "
         f"summing node {hold['hold_node'] * 1e15:.2f}, feedback factor "
         f"{hold['hold_cap'] / (hold['hold_cap'] + hold['hold_plate'] + hold['hold_node']):.4f}",
         "core run, share levels (mV from vcm), codes " + " ".join(map(str, CORE_CODES)) + ": "

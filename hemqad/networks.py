@@ -50,13 +50,13 @@ def mim_pairs(text, ca=MIM_CA, dw=MIM_DW):
 
 
 def read(netlist_text, ca=MIM_CA, dw=MIM_DW):
-    """Per network: (MIM pairs, units per pair, other capacitance on each net)."""
+    """Per network: (MIM pairs, units per pair, other capacitance on each net, capacitance between nets)."""
     found = {}
     for cell in CELLS:
         text = subckt_text(netlist_text, cell)
         pairs, units = mim_pairs(text, ca, dw)
-        totals, _, _ = parse(text)
-        found[cell] = (pairs, units, dict(totals))
+        totals, _, between = parse(text)
+        found[cell] = (pairs, units, dict(totals), dict(between))
     return found
 
 
@@ -72,34 +72,47 @@ def wire_loads(path):
     return loads
 
 
-def capacitor(networks, name, side="p"):
-    """A named capacitor on one side (F) and its unit count, from the networks' MIM pairs."""
+def plates(name, side):
     cell, top, bottom, _ = CAPACITORS[name]
-    pairs, units, _ = networks[cell]
-    pair = (top.format(s=side), bottom.format(s=side))
-    if pair not in pairs:
-        raise NetlistError(f"{cell}: no MIM capacitor from {pair[0]} to {pair[1]}")
-    return pairs[pair], units[pair]
+    return cell, top.format(s=side), bottom.format(s=side)
+
+
+def capacitor(networks, name, side="p"):
+    """A named capacitor on one side (F) and its unit count: its MIM units and whatever else the
+    netlist puts between its two plates."""
+    cell, top, bottom = plates(name, side)
+    pairs, units, _, between = networks[cell]
+    if (top, bottom) not in pairs:
+        raise NetlistError(f"{cell}: no MIM capacitor from {top} to {bottom}")
+    return pairs[top, bottom] + between.get(frozenset((top, bottom)), 0.0), units[top, bottom]
 
 
 def net_load(networks, cell, net):
-    """Capacitance on a net of a network other than its MIM units (F): wiring, coupling, estimates."""
-    return networks[cell][2].get(net, 0.0)
+    """Capacitance on a net of a network other than the named capacitors it is a plate of (F):
+    wiring, coupling and junction-free parasitics."""
+    _, _, totals, between = networks[cell]
+    load = totals.get(net, 0.0)
+    for name in CAPACITORS:
+        for side in "pn":
+            owner, top, bottom = plates(name, side)
+            if owner == cell and net in (top, bottom):
+                load -= between.get(frozenset((top, bottom)), 0.0)
+    return load
 
 
-def ratios(networks):
-    """Each ratio that sets the filter and the hold, on both sides, against its value in whole units."""
-    found = {}
-    for side in "pn":
-        value = {name: capacitor(networks, name, side) for name in CAPACITORS}
-        for label, top, bottom in (("damping/forward", "damping", "forward"),
-                                   ("forward/integrator2", "forward", "integrator2"),
-                                   ("damping/integrator2", "damping", "integrator2"),
-                                   ("loop/integrator1", "loop", "integrator1"),
-                                   ("input_a/input_b", "input_a", "input_b"),
-                                   ("hold1/hold2", "hold1", "hold2")):
-            design = CAPACITORS[top][3] / CAPACITORS[bottom][3]
-            found[f"{label} {side.upper()}"] = (value[top][0] / value[bottom][0], design)
+def ratios(networks, c9=None):
+    """Each ratio that sets the filter and the hold on the P side, by label; with c9 (F) also the
+    input halves against it."""
+    value = {name: capacitor(networks, name)[0] for name in CAPACITORS}
+    found = {"damping/forward": value["damping"] / value["forward"],
+             "forward/integrator2": value["forward"] / value["integrator2"],
+             "damping/integrator2": value["damping"] / value["integrator2"],
+             "loop/integrator1": value["loop"] / value["integrator1"],
+             "input_a/input_b": value["input_a"] / value["input_b"],
+             "hold1/hold2": value["hold1"] / value["hold2"]}
+    if c9 is not None:
+        found["input_a/c9"] = value["input_a"] / c9
+        found["input_b/c9"] = value["input_b"] / c9
     return found
 
 
@@ -112,3 +125,8 @@ def unit_counts(networks):
 def is_extracted(text, cell):
     """Whether a network's subcircuit is Magic's extraction rather than the schematic."""
     return re.search(rf"(?im)^\*\s*{cell}, extracted by Magic", text) is not None
+
+
+def schematic_text():
+    """The three networks' schematics as one netlist."""
+    return "\n".join((ROOT / "blocks" / f"{cell}.spice").read_text() for cell in CELLS)

@@ -19,9 +19,9 @@ module hemqad_model (input logic clk1, input logic clk2, input logic [9:0] s,
   real cap_p[0:Last], cap_n[0:Last];
   real input_a = 0.49e-12, input_b = 0.49e-12, input_extra = 0.0;
   real charge_p0 = 0.0, charge_p1 = 0.0, charge_n0 = 0.0, charge_n1 = 0.0;
-  real integrator1 = 0.245e-12 / 0.0943303, summing1 = 0.0, loop_cap = 0.245e-12;
-  real integrator2 = 1.99e-12, summing2 = 0.0;
-  real forward = 0.246443 * 1.99e-12, damping = 0.246443 * 1.99e-12;
+  real integrator1 = 11 * 0.245e-12, summing1 = 0.0, loop_cap = 0.245e-12;
+  real integrator2 = 8 * 0.245e-12, summing2 = 0.0;
+  real forward = 0.49e-12, damping = 0.49e-12;
   real hold_cap = 0.98e-12, hold_plate = 0.0, hold_node = 0.0;
   logic hold_ota = 1'b1;
   real residual = 0.0;
