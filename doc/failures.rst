@@ -288,3 +288,32 @@ Repeated time in a printed table
    shorter than the 1e-13 s that wrdata's default nine digits resolve at 20 us. The readers refuse
    a time that does not increase, as they must. The chain decks now print 12 digits (numdgt in
    benches/chain_options.inc).
+
+Ratio row against whole units
+   The networks' charge benches first judged each ratio against its value in whole units, with
+   0.5 % allowed. The schematic itself missed that by 1.85 % on the loop against Ci1 (filter_ratios
+   at tt on the schematic): each sampled capacitor moves about 4.4 fF/V more charge than its MIM
+   units, which is the channel charge of its lvt transmission gate (4 um NMOS and PMOS) following
+   the sampled level, and on the one-unit loop capacitor that is 1.8 %. The row now compares the
+   extraction with the schematic in the same bench, which is what the layout can change.
+
+Layout faults that the ratio rows cannot see
+   The first planted layout faults were couplings. Moving the loop capacitor's input riser beside
+   the first summing node's riser added 0.3 fF between them and moved no ratio by more than
+   0.01 %, because the risers are short. Moving half B's input track between the two summing
+   tracks of the input network, without its shields, moved half A against half B by 0.2 % (0.75 fF),
+   inside the row's 1 %. Plates drawn the wrong way round move no charge ratio at all, because every
+   plate of a sampled capacitor sits on a node that is either driven or held at a virtual ground,
+   and LVS refuses them anyway. The planted fault is now the loop unit drawn at 10.76 um, which LVS
+   passes inside its 1 % on w and l and which the filter's ratio row reads as 1.25 to 1.39 % at
+   the three corners (tests/faults/network_loop_unit.patch).
+
+Two quarters missed by the clock generator (open)
+   In one codes run at tt, with the filter in whole units and the networks still as schematics,
+   clkgen started no q0 at 46.0 us and no q1 at 46.25 us, and went on with q2 at 46.5 us. The
+   filter held its state for those 500 ns, and the 10 mV step that followed left code 1023 2.4 LSB
+   off its settled mean at its last read, so the start-up figure could not be read. The same
+   deck on the drawn networks ran without it (err_lsb 0.0291, start_us 34.074), and the split
+   circuit before the change of units did too. The clock generator's load is the same in all
+   three, so the cause lies in how the quarter enables wait for the previous quarter's done line,
+   and it was not found. No CI run has shown it.
