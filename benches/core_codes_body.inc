@@ -5,7 +5,7 @@
 
 .include $ROOT/blocks/clkgen.spice
 .include $ROOT/blocks/qdac_drv.spice
-.include $ROOT/blocks/biquad.spice
+.include $ROOT/blocks/biquad_input.spice
 
 * The skewed bits come from the bench (core_data.inc), as the sequencer would give them.
 xclk vdd 0 clk1 clk2 q0 q1 q2 q3 q0b q1b q2b q3b fa fb fab fbb q0h q1h q2h q3h fah fbh clkgen

@@ -317,3 +317,10 @@ Two quarters missed by the clock generator (open)
    circuit before the change of units did too. The clock generator's load is the same in all
    three, so the cause lies in how the quarter enables wait for the previous quarter's done line,
    and it was not found. No CI run has shown it.
+
+Core bench without its load after the split
+   The core's own bench (core_codes in signoff/qdac_core.toml) loads c9 with the filter's input
+   network, and it took that subcircuit from blocks/biquad.spice. Once the network moved to a file
+   of its own, ngspice stopped on an unknown subcircuit at every corner in the first CI run after
+   the split (5cc0ab9), the only row that failed. The bench now includes blocks/biquad_input.spice,
+   and the model's core run, which shares the bench's body, takes the network from its netlist.
