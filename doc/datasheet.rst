@@ -102,14 +102,18 @@ Specification
 
 Every row of the specification is below, with its limit and the figure at each corner. The rows
 of signoff/hemqad.limits.toml and signoff/qdac_core.limits.toml are the specification's, and those
-of signoff/hemqad.toml and signoff/ota.toml are the project's own. The chain rows simulate the drawn
-core and the drawn OTA from their extractions with every other block as its schematic ("extracted
-core and OTA" below), and the OTA and settling rows simulate the drawn OTA with the bias block as
-its schematic. The OTA, settling and bias rows give the worst over -20, 27 and 85 C at each corner.
+of signoff/hemqad.toml, signoff/ota.toml and the three networks' configurations are the project's
+own. The chain rows simulate the drawn core, the drawn OTA and the drawn networks of the filter and
+the hold from their extractions with every other block as its schematic ("extracted core and OTA"
+below, which includes the networks), and the OTA and settling rows simulate the drawn OTA with the
+bias block as its schematic. The networks' rows compare each network's extraction with its
+schematic (Drawn networks, in doc/networks.rst). The OTA, settling and bias rows give the worst
+over -20, 27 and 85 C at each corner.
 
-Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit 72410c9, and read
+Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit 5cf2d25, and read
 from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). That run
-ended SIGNOFF PASS for ota and qdac_core, and SIGNOFF OPEN for hemqad, whose one open item is the
+ended SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network, and SIGNOFF
+OPEN for hemqad, whose one open item is the
 planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending).
 The model rows are the worst of 20 fixed-seed mismatch draws at each corner, and the agree row
 compares the model with the chain on codes 128, 256, 767 and 896. A blank cell is a corner at which
@@ -129,43 +133,43 @@ the row is not held. A stretch row gates nothing.
      - Part of
    * - settled_error_typical (codes.err_lsb)
      - max 1.0 LSB, tt
-     - 0.0428
+     - 0.0291
      -
      -
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
-     - 0.0428
-     - 0.0359
-     - 0.0326
+     - 0.0291
+     - 0.0371
+     - 0.0366
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
-     - 0.0946, 0.0676, 0.1443
+     - 0.1132, 0.0939, 0.1452
      -
      -
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
-     - 0.1115
+     - 0.1161
      -
      -
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
-     - 1.3037
+     - 1.3083
      -
      -
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
@@ -173,31 +177,31 @@ the row is not held. A stretch row gates nothing.
      - 71.5277
      - 71.8568
      - extracted OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
-     - 68.4527
-     - 68.4009
-     - 67.7940
+     - 69.6459
+     - 69.8979
+     - 69.1320
      - extracted OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
-     - 70.3687
-     - 68.8101
-     - 72.3585
+     - 71.4149
+     - 69.5971
+     - 73.4341
      - extracted OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
-     - 55.95
-     - 68.25
-     - 40.39
+     - 54.99
+     - 66.48
+     - 39.71
      - extracted OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -205,47 +209,47 @@ the row is not held. A stretch row gates nothing.
      - 8.70272
      - 8.63391
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
-     - 78.51
-     - 78.33
-     - 77.74
+     - 78.75
+     - 78.62
+     - 78.14
      - model
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
-     - 0.1213
-     - 0.1226
-     - 0.1293
+     - 0.1239
+     - 0.1255
+     - 0.1288
      - model
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
-     - 0.1426
-     - 0.0725
-     - 0.0749
+     - 0.0983
+     - 0.1076
+     - 0.1148
      - model, extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
-     - 78.51
-     - 78.33
-     - 77.74
+     - 78.75
+     - 78.62
+     - 78.14
      - model
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
-     - 0.0240
-     - 0.0024
-     - 0.0466
+     - 0.1107
+     - 0.1108
+     - 0.1108
      - model
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
@@ -253,7 +257,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
@@ -261,7 +265,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
@@ -269,7 +273,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
@@ -277,7 +281,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
@@ -285,23 +289,23 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 72410c9
+     - CI 5cf2d25
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
-     - 0.0535
-     - 0.0456
-     - 0.0633
+     - 0.0537
+     - 0.0459
+     - 0.0628
      - extracted layout
-     - CI 72410c9
+     - CI 5cf2d25
      - specification (qdac_core)
    * - staircase_bow (agree.chain_err_lsb)
      - max 1.0 LSB
-     - 0.1504
-     - 0.0855
-     - 0.0927
+     - 0.1002
+     - 0.1177
+     - 0.1037
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - ota_swing_gain (ota_swing.gain_db)
      - min 66 dB
@@ -309,7 +313,7 @@ the row is not held. A stretch row gates nothing.
      - 67.6804
      - 68.9406
      - extracted OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - ota_swing_gain_drawn (ota_swing.gain_db)
      - min 66 dB
@@ -317,23 +321,47 @@ the row is not held. A stretch row gates nothing.
      - 67.6804
      - 68.9406
      - extracted layout
-     - CI 72410c9
+     - CI 5cf2d25
      - project (ota)
+   * - input_ratio_error (input_ratios.ratio_error_pct)
+     - max 1 %
+     - 0.2349
+     - 0.1428
+     - 0.2421
+     - extracted layout against schematic
+     - CI 5cf2d25
+     - project (biquad_input)
+   * - filter_ratio_error (filter_ratios.ratio_error_pct)
+     - max 1 %
+     - 0.5032
+     - 0.3617
+     - 0.4698
+     - extracted layout against schematic
+     - CI 5cf2d25
+     - project (biquad_network)
+   * - hold_ratio_error (hold_ratios.ratio_error_pct)
+     - max 1 %
+     - 0.0208
+     - 0.0136
+     - 0.0268
+     - extracted layout against schematic
+     - CI 5cf2d25
+     - project (shbuf_network)
    * - sequencer_lvs (seq_flow.lvs_mismatches)
      - max 0, tt
      - 0
      -
      -
      - Magic and netgen on the flow's GDS
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - chain_start (codes.start_us)
      - max 36 us
      - 34.074
-     - 33.574
-     - 34.574
+     - 34.074
+     - 34.074
      - extracted core and OTA
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
@@ -341,7 +369,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
@@ -349,7 +377,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -357,15 +385,15 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL through d_cosim
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
-     - 4.460
-     - 6.099
-     - 3.710
+     - 4.409
+     - 5.915
+     - 3.553
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -373,15 +401,15 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
-     - 6.448
-     - 8.260
-     - 5.494
+     - 6.541
+     - 8.410
+     - 5.504
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
@@ -389,7 +417,7 @@ the row is not held. A stretch row gates nothing.
      - 9.1852
      - 4.9430
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
@@ -397,7 +425,7 @@ the row is not held. A stretch row gates nothing.
      - 13.3951
      - 2.2628
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -405,7 +433,7 @@ the row is not held. A stretch row gates nothing.
      - 4.8603
      - 0.7806
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -413,7 +441,7 @@ the row is not held. A stretch row gates nothing.
      - 1.4896
      - 0.2598
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
@@ -421,7 +449,7 @@ the row is not held. A stretch row gates nothing.
      - 1.3020
      - 0.6916
      - schematic
-     - CI 72410c9
+     - CI 5cf2d25
      - project
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
@@ -435,10 +463,11 @@ Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point,
 1.30 dB down.
 
 A few more figures are printed by the same runs without being rows. The codes bench's power was
-0.8288 mW at ss_cold and 2.1134 mW at ff_hot, and the two holds differed by 0.0529, 0.0365 and 0.0556 LSB at a
-steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was 0.2150, 0.2143 and 0.2157 LSB. The OTA's
-gain at zero output in the ota_swing bench was 72.08, 71.53 and 71.85 dB, worst over temperature, and its own supply
-current at tt and 27 C 218.6 uA (CI 72410c9). The stair bench has not been run at ss_cold and
+0.8325 mW at ss_cold and 2.1190 mW at ff_hot, and the two holds differed by 0.0472, 0.0380 and
+0.0536 LSB at a steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was
+0.2138, 0.2129 and 0.2147 LSB. The OTA's gain at zero output in the ota_swing bench was 72.08,
+71.53 and 71.85 dB, worst over temperature, and its own supply current at tt and 27 C 218.6 uA
+(CI 5cf2d25). The stair bench has not been run at ss_cold and
 ff_hot on the current circuit, and the agree bench now holds the bow at every corner.
 
 Dynamic figures
@@ -554,10 +583,12 @@ every clock line held at its level in quarter 0. In that quarter the hold's pair
 output and pair 1 samples the filter's output, so one operating point gives the noise of both.
 The OTAs' and resistors' noise is integrated from 10 Hz to 500 kHz at each output. The kT/C noise
 of every switched capacitor is then added, referred to the output through a difference-equation
-model of the biquad whose capacitor ratios reproduce the denominator of its H(z) to 0.001. The figures below
+model of the biquad built from its capacitor ratios. The figures below
 are from ``make noise`` on the circuit with the first OTA, before its redesign, which gave the same
 figures as the circuit before its filter input was held at vcm. The bench was not run again on the
-redesigned OTA.
+redesigned OTA, nor on the filter in whole units (Drawn networks), whose capacitors changed by up
+to 3.5 %. With the new capacitors the difference-equation model alone gives 173.2 uV of kT/C
+against 173.7 (tests/test_noise.py).
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +638,7 @@ Plots
 
 The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
 hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
-bench's records of the CI run of 72410c9.
+bench's records of the CI run of 5cf2d25.
 
 .. image:: core.png
 
@@ -618,6 +649,17 @@ after ``make layout``.
 
 The drawn OTA, made with ``$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700`` after
 ``make layout``.
+
+.. image:: biquad_input.png
+
+.. image:: biquad_network.png
+
+.. image:: shbuf_network.png
+
+The drawn networks of the filter's input, the filter and the hold, made with
+``$PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/CELL.png 700`` for each cell after
+``make layout``. Their areas are 9,388.8, 25,655 and 20,695 um2 (area_um2 in the CI run of
+5cf2d25), and doc/networks.rst gives their floorplans.
 
 .. image:: transfer.png
 
@@ -630,4 +672,4 @@ worst of the 20 draws, its output spectrum for the -1 dBFS tone of the SFDR rows
 samples, 10.2539 kHz, because 10.254 kHz is 21.0002 cycles and not coherent), and its filter's
 response against the ideal Bessel above, all at tt. They were made with
 ``make model-plots MODEL_RUN=build/signoff/hemqad/spec/model/tt`` from the model bench's records of
-the CI run of 72410c9.
+the CI run of 5cf2d25.

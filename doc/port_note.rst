@@ -8,7 +8,7 @@ followed by a second-order switched-capacitor Bessel filter clocked at 2 MHz and
 do to its linearity. HEMQAD builds the same signal path on SKY130 at 1.8 V, fully differential,
 with MIM capacitors. This note lists what moved in the port and why. The thesis's figures are
 quoted from the sections named beside them, and HEMQAD's from the project's documents, netlists and
-the CI run of `.ci/run` on commit 72410c9.
+the CI run of `.ci/run` on commit 5cf2d25.
 
 What stayed
 -----------
@@ -84,14 +84,18 @@ What changed
    * - Filter input
      - One input capacitor K1 C1 that shares with the MSB capacitor in each DAC period
        (Section 4.3.3)
-     - The 0.98 pF input split into two 0.49 pF halves, A and B, which share with c9 together and
-       dump in turn
+     - The 0.98 pF input split into two halves, A and B, of two 10.81 um units each (0.48 pF),
+       which share with c9 together and dump in turn
      - The filter sees each word twice at 2 MHz, as a hold, so a steady code leaves no 1 MHz
        ripple at the output.
    * - Filter capacitors
      - Smallest capacitor 0.5 pF after minimum-capacitance scaling (Section 4.3.5)
-     - Integrators 2.57 and 1.99 pF, forward and damping 0.49 pF, outer loop 0.24 pF
-     - The loop capacitor sets the DC gain to one against half A times its share ratio with c9.
+     - Whole 10.81 um units of 0.24 pF: integrators 11 and 8 units (2.64 and 1.92 pF), forward and
+       damping 2 units, outer loop 1 unit, drawn in common centroid with dummies and simulated from
+       their extraction
+     - The loop capacitor sets the DC gain near one against half A times its share ratio with c9.
+       Whole units give a = 1/11 and b = e = 1/4, which move the denominator of H(z) by 0.2 % and
+       0.5 % from the Bessel's and cost about 0.09 dB of the response at 20 kHz.
    * - OTA
      - Loop gain above 60 dB in every configuration, worst loop phase margin 53 deg, common-mode
        loop 55 dB, 24 MHz and 64 deg, 0.1 % settling in 22 ns, 4.2 V differential swing
@@ -99,7 +103,7 @@ What changed
      - PMOS-input folded cascode with switched-capacitor common-mode feedback, drawn and simulated
        from its extraction; worst over temperature at tt 72.08 dB at zero output and
        69.97 dB at +-0.6 V differential output (67.68 dB worst over every corner),
-       65.3 deg differential and 70.9 deg common-mode margin, 73.8 ns to 0.1 % of
+       69.6 deg differential and 71.4 deg common-mode margin, 55.0 ns to 0.1 % of
        a 0.4 V step
      - The thesis's gain and bandwidth requirement (60 dB, more than 12 MHz, Section 5.5.2) is
        kept as the specification's 60 dB at zero output, with 100 ns settling in the integrator,
@@ -115,7 +119,7 @@ What changed
    * - Power
      - About 3 mW for the single-ended OPAMP and its bias at 3.3 V (Section 5.5.3, Single-ended
        OPAMP design)
-     - 1.30 mW in all at tt, three OTAs, bias, clocks and references (codes bench)
+     - 1.31 mW in all at tt, three OTAs, bias, clocks and references (codes bench)
      - The lower supply, and a budget of 300 uA for each OTA.
    * - Noise
      - kT/C noise power of the array about -162 dB, filter capacitors chosen for less than
@@ -126,8 +130,9 @@ What changed
    * - Linearity
      - Fully differential system with ideal capacitors: SFDR 87.33 dB and largest INL
        0.0616 LSB, from transistor simulations of a 10 kHz tone (Table 6.2)
-     - Settled-code error 0.048 LSB at tt on the extracted core and OTA (codes bench); model SFDR
-       78.51 dB at tt and 77.74 dB at ff_hot, INL 0.12 to 0.13 LSB, worst of 20 mismatch draws
+     - Settled-code error 0.029 LSB at tt on the extracted core, OTA and networks (codes bench);
+       model SFDR 78.75 dB at tt and 78.14 dB at ff_hot, INL 0.12 to 0.13 LSB, worst of 20 mismatch
+       draws
      - The extracted core adds coupling between consecutive nodes that the thesis's schematic did
        not have, so each node precharges in one quarter when its neighbours cannot carry the kick
        on (see the Design review, R20). The OTA was redesigned for gain at full swing, which had

@@ -17,45 +17,51 @@ The biquad is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pse
 | clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap, top-plate lag and line drivers, hand-written transistors | 160 |
 | qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 146 |
 | qdac_core | blocks/qdac_core.spice, layout/qdac_core.tcl | 22 unit MIM capacitors and their switches, drawn in Magic and simulated from its extraction | 136 |
-| biquad | blocks/biquad.spice | two integrators (two OTAs), split charge-sharing input held at vcm between shares | 146 |
-| shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold (one OTA) | 73 |
+| biquad | blocks/biquad.spice | two integrators (two OTAs) beside biquad_input and biquad_network | the two OTAs |
+| biquad_input | blocks/biquad_input.spice, layout/biquad_input.tcl | split charge-sharing input held at vcm between shares, 8 units of 10.81 um, drawn and simulated from its extraction | 36 |
+| biquad_network | blocks/biquad_network.spice, layout/biquad_network.tcl | integrating, loop, forward and damping capacitors, 48 units of 10.81 um, and their switches, drawn and simulated from its extraction | 36 |
+| shbuf | blocks/shbuf.spice | ping-pong flip-around sample-and-hold (one OTA) beside shbuf_network | the OTA |
+| shbuf_network | blocks/shbuf_network.spice, layout/shbuf_network.tcl | two pairs of 22 um hold capacitors and their switches, drawn and simulated from its extraction | 36 |
 | ota | blocks/ota.spice, layout/ota.tcl | PMOS-input folded cascode with switched-capacitor CMFB, drawn in Magic and simulated from its extraction | 33 in the schematic, 44 drawn |
 | bias | blocks/bias.spice | constant-gm core with start-up, vcm and vcmi dividers | 10 |
 
-The chain has 671 MOSFET instances in all (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote). A kit cell counts one instance per finger. Every mid-rail switch is a plain lvt transmission gate, because the switch_r bench shows each switch class inside its on-resistance budget at every corner (see the Switches document in doc/). The clock boosters and the thick-oxide switch class are therefore not built, and each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The core is drawn, clean in DRC and LVS, and the chain benches simulate its extraction (signoff/qdac_core.toml and the layout key in signoff/hemqad.toml, see the Drawn core document in doc/). Every control line of the drawn core runs between vss shields, so no line couples more than 0.93 % of its capacitance into another. Consecutive nodes of a chain still couple by 0.46 to 0.65 fF, so each node precharges in the second of the two quarters in which its bit is held, when the next node idles, and the filter's input nodes are held at vcm between shares (R20 in doc/design_review.rst).
+The chain has 704 MOSFET instances in all with the drawn OTA's 48 fingers in each of its three OTAs (`python3 -m hemqad.instances RUN/run.sp` on a chain deck that signoff wrote, see Run time). A kit cell counts one instance per finger. Every mid-rail switch is a plain lvt transmission gate, because the switch_r bench shows each switch class inside its on-resistance budget at every corner (see the Switches document in doc/). The clock boosters and the thick-oxide switch class are therefore not built, and each h line carries the phase of its q line, held back with the b line by two long inverters (about 2 ns at tt) so that every bottom plate opens before its top-plate gate. The core, the OTA and the filter's and the hold's switched-capacitor networks are drawn, clean in DRC and LVS, and the chain benches simulate their extractions (a configuration of kind analog for each, and their layout keys in signoff/hemqad.toml, see the Drawn core and Drawn networks documents in doc/). Every control line of the drawn core runs between vss shields, so no line couples more than 0.93 % of its capacitance into another. Consecutive nodes of a chain still couple by 0.46 to 0.65 fF, so each node precharges in the second of the two quarters in which its bit is held, when the next node idles, and the filter's input nodes are held at vcm between shares (R20 in doc/design_review.rst).
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 72410c9 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota and qdac_core and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core and the extracted OTA with every other block as its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 5cf2d25 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents, plots and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core, the extracted OTA and the three extracted networks with every other block as its schematic, the networks' rows each network's extraction against its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Settled-code error, codes 0, 511, 512, 1023 (LSB), extracted core and OTA | codes | 0.0428 | 0.0359 | 0.0326 | 1 at tt, 1.5 at every corner |
-| Settled-code error, three fixed-seed mismatch samples at tt (LSB), extracted core and OTA | codes | 0.0946 / 0.0676 / 0.1443 | | | 1 max |
-| Difference between the two holds at a steady code (LSB) | codes | 0.0529 | 0.0365 | 0.0556 |  |
-| First integrator's input common mode while converting (V) | codes | 0.4103 | 0.4223 | 0.3978 |  |
-| Power from the supply and both references (mW) | codes | 1.3037 | 0.8288 | 2.1134 | 3.5 max at tt |
-| Time from the release of reset to settled code 1023 (us) | codes | 34.074 | 33.574 | 34.574 | 36 max |
+| Settled-code error, codes 0, 511, 512, 1023 (LSB), extracted core and OTA | codes | 0.0291 | 0.0371 | 0.0366 | 1 at tt, 1.5 at every corner |
+| Settled-code error, three fixed-seed mismatch samples at tt (LSB), extracted core and OTA | codes | 0.1132 / 0.0939 / 0.1452 | | | 1 max |
+| Difference between the two holds at a steady code (LSB) | codes | 0.0472 | 0.0380 | 0.0536 |  |
+| First integrator's input common mode while converting (V) | codes | 0.4150 | 0.4254 | 0.4048 |  |
+| Power from the supply and both references (mW) | codes | 1.3083 | 0.8325 | 2.1190 | 3.5 max at tt |
+| Time from the release of reset to settled code 1023 (us) | codes | 34.074 | 34.074 | 34.074 | 36 max |
 | Reads of s above a quarter of vdd while reset is held | codes | 0 | 0 | 0 | 0 max |
 | Reads of s between a quarter and three quarters of vdd | codes | 0 | 0 | 0 | 0 max |
-| Staircase, 16 codes, largest error from the endpoint line (LSB), extracted core and OTA | stair | 0.1115 |  |  | 1 max |
-| Codes 0, 128, 256, 767, 896 and 1023 read as the codes bench reads them, largest error from the endpoint line (LSB), extracted core and OTA | agree | 0.1504 | 0.0855 | 0.0927 | 1 max |
-| Core alone, settled-code error (LSB), extracted | core_codes | 0.0535 | 0.0456 | 0.0633 | 1.5 max |
-| SFDR, -1 dBFS tone in 2048 samples, worst of 20 mismatch draws (dB), model | model | 78.51 | 78.33 | 77.74 | 70 min (76 stretch) |
-| INL, worst of 20 mismatch draws, untrimmed (LSB), model | model | 0.1213 | 0.1226 | 0.1293 | 1 max |
-| DNL, worst of 20 mismatch draws (LSB), model | model | 0.2150 | 0.2143 | 0.2157 |  |
-| Response at 20 kHz against the ideal Bessel (dB), model | model | 0.0240 | 0.0024 | 0.0466 | 0.2 max (stretch) |
-| Model against the chain on codes 128, 256, 767 and 896, largest difference in settled-code error (LSB) | agree | 0.1426 | 0.0725 | 0.0749 | 0.5 max |
+| Staircase, 16 codes, largest error from the endpoint line (LSB), extracted core and OTA | stair | 0.1161 |  |  | 1 max |
+| Codes 0, 128, 256, 767, 896 and 1023 read as the codes bench reads them, largest error from the endpoint line (LSB), extracted core and OTA | agree | 0.1002 | 0.1177 | 0.1037 | 1 max |
+| Core alone, settled-code error (LSB), extracted | core_codes | 0.0537 | 0.0459 | 0.0628 | 1.5 max |
+| Input halves A against B and P against N, extracted against the schematic (%) | input_ratios | 0.2349 | 0.1428 | 0.2421 | 1 max |
+| Filter ratios (damping/forward, forward and damping/Ci2, loop/Ci1) and P against N, extracted against the schematic (%) | filter_ratios | 0.5032 | 0.3617 | 0.4698 | 1 max |
+| Hold pairs 1 against 2 and P against N, extracted against the schematic (%) | hold_ratios | 0.0208 | 0.0136 | 0.0268 | 1 max |
+| SFDR, -1 dBFS tone in 2048 samples, worst of 20 mismatch draws (dB), model | model | 78.75 | 78.62 | 78.14 | 70 min (76 stretch) |
+| INL, worst of 20 mismatch draws, untrimmed (LSB), model | model | 0.1239 | 0.1255 | 0.1288 | 1 max |
+| DNL, worst of 20 mismatch draws (LSB), model | model | 0.2138 | 0.2129 | 0.2147 |  |
+| Response at 20 kHz against the ideal Bessel (dB), model | model | 0.1107 | 0.1108 | 0.1108 | 0.2 max (stretch) |
+| Model against the chain on codes 128, 256, 767 and 896, largest difference in settled-code error (LSB) | agree | 0.0983 | 0.1076 | 0.1148 | 0.5 max |
 | OTA DC gain at zero output, worst over -20 / 27 / 85 C (dB), extracted OTA | ota_ac | 72.0781 | 71.5277 | 71.8568 | 60 min |
 | OTA DC gain at +-0.6 V differential output, worst over temperature (dB), extracted OTA | ota_swing | 69.9748 | 67.6804 | 68.9406 | 66 min |
 | OTA supply current, largest over temperature (uA), extracted OTA | ota_swing | 250.214 | 202.655 | 324.145 |  |
-| Differential loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 68.4527 | 68.4009 | 67.7940 | 50 min |
-| Common-mode loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 70.3687 | 68.8101 | 72.3585 | 50 min |
-| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns), extracted OTA | ota_settle | 55.95 | 68.25 | 40.39 | 100 max |
-| Integrator's distance from its settled level 230 ns into the dump (ppm of the step), extracted OTA | ota_settle | 0.477476 | 0.521612 | 0.380188 |  |
+| Differential loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 69.6459 | 69.8979 | 69.1320 | 50 min |
+| Common-mode loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 71.4149 | 69.5971 | 73.4341 | 50 min |
+| Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns), extracted OTA | ota_settle | 54.99 | 66.48 | 39.71 | 100 max |
+| Integrator's distance from its settled level 230 ns into the dump (ppm of the step), extracted OTA | ota_settle | 0.447094 | 0.489065 | 0.357936 |  |
 | Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66334 | 8.70272 | 8.63391 | 20 max |
-| Smallest gap between phases (ns) | clkgen_gap | 4.460 | 6.099 | 3.710 | 2 min |
-| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 6.448 | 8.260 | 5.494 | 2 min |
+| Smallest gap between phases (ns) | clkgen_gap | 4.409 | 5.915 | 3.553 | 2 min |
+| Smallest gap from the qdac_drv lines to the next share lines (ns) | clkgen_gap | 6.541 | 8.410 | 5.504 | 2 min |
 | Missing or extra phase pulses over 20 us | clkgen_gap | 0 | 0 | 0 | 0 max |
 | s[k] changes outside quarter 4n + k | seq_walk | 0 |  |  | 0 max |
 | Failed checks of the sequencer's testbench around the model | seq_tb | 0 | | | 0 max |
@@ -72,7 +78,7 @@ report.json holds the worst of each row. The figures at each corner were read fr
 
 On the extracted core the settled-code error is now 0.02 to 0.03 LSB, as on the schematic core (0.028 and 0.029 LSB at tt and ff_hot, in the Start-up document). Consecutive nodes of a chain couple by 0.46 to 0.65 fF, and while each node precharged in both quarters of its bit, its step landed on the next pair while it shared, which cost 0.25 to 0.34 LSB. Each node now precharges in the second quarter alone, and the filter's input nodes, which float on the core's output lines between shares, are held at vcm outside q1 (R20 in doc/design_review.rst, and doc/failures.rst).
 
-The staircase's largest error in that run is 0.1115 LSB (doc/stair.png). With the first draw of the OTA it was 0.74 LSB at code 68 alone, with every other code within 0.13 LSB (CI run of 7c8a65a). The redraw changed the input pair's dummies and the wiring together (The OTA, below), so which of them moved code 68 was not isolated.
+The staircase's largest error in that run is 0.1161 LSB (doc/stair.png), against 0.1115 LSB in the CI run of 72410c9, before the networks were drawn. With the first draw of the OTA it was 0.74 LSB at code 68 alone, with every other code within 0.13 LSB (CI run of 7c8a65a). The redraw changed the input pair's dummies and the wiring together (The OTA, below), so which of them moved code 68 was not isolated.
 
 The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the output cascode in triode at full swing (R18). The OTA has since been redesigned for gain at full swing (The OTA, below), and the agree bench now holds the bow at every corner on codes 128, 256, 767 and 896 (row staircase_bow on agree.chain_err_lsb), in place of the bow bench, which read codes 256 and 767 at ff_hot alone. An earlier bow at tt came from bottom plates that opened on the same edge as their top-plate gates, and clkgen holds the top-plate lines back by two long inverters (C2).
 
@@ -80,13 +86,29 @@ The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the 
 
 The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. The model at ff_hot_lowv still gives SFDR 74.94 dB and INL 0.1757 LSB. This is not mended yet, and stands in signoff/pending (doc/crossings.rst).
 
-layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of 72410c9). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw reads 60.09 ns there, and the worst over every corner and temperature is 68.25 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
+layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of 5cf2d25). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw read 60.09 ns there, and with the drawn networks the CI run of 5cf2d25 reads 60.35 ns there and at worst 66.48 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
 
 ![Drawn OTA](doc/ota.png)
 
+## The filter's and the hold's networks
+
+The biquad's and the hold's switched capacitors, with their switches and without the OTAs, are three leaf cells (biquad_input, biquad_network and shbuf_network), each drawn by its own short Magic script under layout/ and simulated in every chain bench from its extraction. Every filter capacitor is a whole number of one 10.81 um unit (0.24 pF): the input halves 2 units each, the outer loop 1, Ci1 11, forward and damping 2 each, Ci2 8. Each hold capacitor is one unit of the array's 22 um. The whole units give a = 1/11 and b = e = 1/4 against the earlier 0.0943 and 0.2464, and the model's response at 20 kHz reads 0.1107 dB off the ideal Bessel at tt against 0.0240 dB before (row bessel_20k_stretch, 0.2 dB). Each capacitor's units are placed in common centroid inside a ring of dummies of the same unit, with the top plates on the summing-node side and the switches in rows beside their capacitors, the clock lines beyond them. The areas are 9,388.8 um2 (biquad_input), 25,655 um2 (biquad_network) and 20,695 um2 (shbuf_network), their area_um2 figures in the CI run of 5cf2d25.
+
+Each network has a configuration of kind analog (signoff/biquad_input.toml, signoff/biquad_network.toml and signoff/shbuf_network.toml) with DRC, LVS and one row on the network alone. Its charge bench holds the summing nodes at vcmi, steps the driven nodes by +-0.1 V in alternate cycles of the real clock phases, and fits the charge that each capacitor moves into its summing node, on the extraction and on the schematic at once (`python3 -m hemqad.ratios input|filter|hold`). The row holds every ratio that sets the filter or the hold, and every P capacitor against its N twin, to 1 % of the schematic's. tests/test_networks.py prints the same ratios from the three extractions' capacitors (`make extract`, then `python3 -m pytest -s tests/test_networks.py`), all within 0.035 % of the schematic's, and the model bench takes the filter's and the hold's capacitors from the netlist it simulates. Magic puts about 94 aF/um2 between the plates of every MIM unit beside the kit's own device, so every extracted capacitor reads about 4.3 % high while the ratios keep. tests/faults/network_loop_unit.patch draws the loop unit at 10.76 um, which LVS passes inside its 1 % on w and l, and the filter's ratio row catches it at every corner. doc/networks.rst gives the floorplans and the extracted figures.
+
+Split alone, before the units changed, the chain read err_lsb 0.0461 at tt (`signoff sim signoff/hemqad.toml codes --corner tt --samples 0` on 056e5d3) against 0.0428 in the CI run of 72410c9. With the networks drawn it read 0.0291 (the same command on 6fbca7e), and 0.0291 in the CI run below.
+
+![Drawn filter input](doc/biquad_input.png)
+
+![Drawn filter network](doc/biquad_network.png)
+
+![Drawn hold network](doc/shbuf_network.png)
+
+The pictures come from `$PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/CELL.png 700` for each cell after `make layout`.
+
 ## Real-number model
 
-model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, and each integrator and the hold buffer is a charge balance on its summing node with the OTA's input error over the output swing. The hold's feedback factor comes from its capacitors and the OTA's input capacitance, which the model bench reads at the OTA sweep's operating point, and each integrator keeps the leftover of its settling that ota_settle measures 230 ns into the dump phase. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling from the integrator bench. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
+model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, and each integrator and the hold buffer is a charge balance on its summing node with the OTA's input error over the output swing. The hold's feedback factor comes from its capacitors and the OTA's input capacitance, which the model bench reads at the OTA sweep's operating point, and each integrator keeps the leftover of its settling that ota_settle measures 230 ns into the dump phase. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the filter's and the hold's capacitors from the extracted networks there, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling from the integrator bench. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
 
 The agree bench (`python3 -m hemqad.agree`) runs the chain on the extracted core and OTA and the model on the same codes at the same corner: codes 0, 128 and 256, and 1023, 896 and 767, in two chain runs from power-up, one code in each quarter of the range and none at mid-scale, where the model's share charge is fitted. Each code is held 50 words and read as the codes bench reads its codes, the mean of the last 10 reads in each hold, against the endpoint line through 0 and 1023 of the same runs, for the chain and the model alike. diff_lsb is the largest difference between their errors, and chain_err_lsb the chain's own largest error. The model holds no coupling between nodes. A version that held every node-to-node capacitor of the extraction matched the core bench's share levels, but not the chain (doc/failures.rst).
 
@@ -116,27 +138,28 @@ A larger charge tolerance cut the timed slice's work by up to 2.7 times, but it 
 
 The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA's 48 fingers in each of its three OTAs, 4 over the budget of 700. The input pair's eight fingers of 25 um, which keep its common centroid and its dummies off the drains, cost four instances more in each OTA than the first draw's four fingers of 50 um. Its rate is counted in Newton iterations and timepoints, because seconds follow the machine and its load. `make rate` (a 20 us slice at code 512, ss_cold, one thread) on the chain of b428890, with the redrawn OTA, took 1,984 Newton iterations, 369 accepted and 114 rejected timepoints per simulated microsecond and 7.7 s per microsecond, against 2,033, 371, 121 and 7.0 s for the circuit of dbd7fdb run beside it, with eight other runs on the machine's 8 cores. The drawn OTA therefore costs about a tenth more per simulated microsecond, and 3.9 against 3.5 ms per iteration. The budget of 3.5 s per simulated microsecond was 1,000 iterations and 155 accepted timepoints per microsecond on the machine where the slice first ran at 7.8 s per microsecond (2,229 iterations per microsecond, 3.5 ms each). Most timepoints of each quarter fall in the 20 ns of switching after its clock edge, at steps near 0.3 ns.
 
-| Bench | Runs in CI | Wall time in the CI run of 72410c9 | `minutes` |
+| Bench | Runs in CI | Wall time in the CI run of 5cf2d25 | `minutes` |
 |---|---|---|---|
-| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 27.7 to 31.9 min | 60 |
-| stair | four runs of 151 us at once, at tt | 21.8 min | 41 |
-| agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 16.9 to 19.8 min a run | 46 |
-| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.1 to 5.2 min | 15 |
+| codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 32.2 to 35.4 min | 60 |
+| stair | four runs of 151 us at once, at tt | 25.1 min | 41 |
+| agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 16.4 to 18.8 min a run | 46 |
+| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.4 to 5.7 min | 15 |
 | clkgen_gap | tt, ss_cold, ff_hot | 2.7 to 3.2 min | 8 |
-| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.3 to 0.5 min | 15 |
+| ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.3 to 0.6 min | 15 |
 | ota_settle, ota_swing | nine runs each | 0.3 to 0.8 min | 1 (ota_swing) |
-| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad and ota | 3.5 min for the spec check | |
-| seq_flow | once, two threads, with the routed block's LVS | 2.0 min | 4 |
+| core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad and ota | 2.4 to 2.8 min | |
+| input_ratios, filter_ratios, hold_ratios | tt, ss_cold, ff_hot, two ngspice each, in the networks' configurations, and filter_ratios again for the fault | 4 to 6 s | 1 |
+| seq_flow | once, two threads, with the routed block's LVS | 2.1 min | 4 |
 | seq_tb, seq_reset, seq_walk | once each | a few seconds | 1 |
 
-The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. The CI run of 72410c9 took 55.8 minutes of wall time (3,346 s) and 358.3 minutes of processor time (user and system, of everything it ran) on 8 cores. On the same machine, the run of b428890, the same circuit with tables printed to 9 digits, took 65.5 and 422.1, and that of 7c8a65a, with the first draw of the OTA, 66.0 and 408.6, so one machine alone varies by about a sixth from run to run. The run of dbd7fdb took 46.5 and 312 on another 8-core machine, and bea60ce, the same circuit as dbd7fdb, 63.8 and 442 on a third, so the machines differ more than the commits. In simulator work, the chain benches now simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per simulated microsecond with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree, drawing the OTA in fewer fingers than its first 54, and starting the loop bench's Newton solves at the servos' targets, which took ota_ac from 0.6 to 1.3 minutes a run down to 0.3 to 0.6, were the steps taken against it. The processor time alone, spread over 8 cores, is 45 to 53 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
+The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. The CI run of 5cf2d25, with the three networks drawn, took 59.3 minutes of wall time (3,558 s) and 375.5 minutes of processor time (user and system, of everything it ran) on 8 cores, against 55.8 and 358.3 for 72410c9 before them, 4.8 % more processor time. `make rate` on the circuit of 5cf2d25 and on that of 72410c9, run side by side with nothing else on the machine, took 1,882 against 1,984 Newton iterations and 356 against 369 accepted timepoints per simulated microsecond, and 4.1 against 4.3 s per microsecond, so the extracted networks' 755 parasitic capacitors and 106 more MIM devices (64 of them dummies) cost nothing that the slice shows. On the same machine, the run of b428890, the same circuit with tables printed to 9 digits, took 65.5 and 422.1, and that of 7c8a65a, with the first draw of the OTA, 66.0 and 408.6, so one machine alone varies by about a sixth from run to run. The run of dbd7fdb took 46.5 and 312 on another 8-core machine, and bea60ce, the same circuit as dbd7fdb, 63.8 and 442 on a third, so the machines differ more than the commits. In simulator work, the chain benches now simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per simulated microsecond with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree, drawing the OTA in fewer fingers than its first 54, and starting the loop bench's Newton solves at the servos' targets, which took ota_ac from 0.6 to 1.3 minutes a run down to 0.3 to 0.6, were the steps taken against it. The processor time alone, spread over 8 cores, is 45 to 53 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
 
 1. `xtrtol` 7 against the trtol of 1 that the sequencer's bridges force: it halved the chain's timepoints and agrees with the reference options (Simulator options above). Kept.
 2. Fewer instances: the sequencer as RTL through d_cosim, one device a side in the line drivers, and the precharge in one quarter, 671 instances against 2,171 in the first chain. Kept.
 3. A larger charge tolerance: chgtol 1e-13, 3e-13 and 1e-12 C took the timed slice to 1,252 and 212, 962 and 165, and 744 and 128 iterations and accepted timepoints per microsecond (3.4, 2.7 and 1.9 s per microsecond, five slices at once), but read the clock gap up to 1.4 ns short of the reference and stopped the clock divider at ff_hot at 3e-13 C (doc/failures.rst, "Charge tolerance and the clock divider"). Not kept.
 4. Both configurations at once in `make signoff` (CI run of cb41657): the core's three chain runs then shared the cores with the codes runs, which set CI's time, so the configurations run one after the other again.
 
-`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of 72410c9 the slowest codes, stair and agree runs took 53 %, 53 % and 43 % of their `minutes`.
+`minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of 5cf2d25 the slowest codes, stair and agree runs took 59 %, 61 % and 41 % of their `minutes`.
 
 ## Use
 
@@ -147,7 +170,8 @@ The wall times come from the times of each run's files and the runs' own logs. s
 | `make sim` | runs the codes bench at tt and its mismatch samples, printing its figures |
 | `make options-check` | the options check above, 24 runs of one thread; its reference runs took up to 108 minutes sharing 8 cores, so it is run by hand and recorded, never in CI |
 | `make rate` | the timed 20 us slice at code 512, ss_cold, one thread; prints iterations and timepoints per simulated microsecond |
-| `make layout` | draws the core and the OTA in Magic (build/layout/qdac_core.gds, build/layout/ota.gds) |
+| `make layout` | draws the core, the OTA and the three networks in Magic (build/layout/CELL.gds) |
+| `make extract` | the layout, then signoff's extraction of the core and the three networks into build/extracted, which pytest reads |
 | `make stair-plot STAIR_RUN=FOLDER` | doc/stair.png from the records of a stair run |
 | `make stimulus` | regenerates the data-bit sources of the codes, stair and core benches |
 | `make model-plots MODEL_RUN=FOLDER` | doc/transfer.png, doc/spectrum.png and doc/filter.png from the records of a model bench run |
@@ -162,4 +186,4 @@ The project needs `signoff`, its sign-off tool, on the PATH. Its last line is th
 
 ## Layout of the repository
 
-blocks/ holds the subcircuits, layout/ the Magic scripts of the drawn core and OTA with the plot script, rtl/ the sequencer, tb/ its testbench and reset test, flow/ its stock OpenROAD flow, model/ the real-number model, benches/ the ngspice decks and the configuration of the recorded runs (benches/recorded.toml, never run in CI), hemqad/ the Python measurements, bench post-scripts and the commands of the command benches, tests/ the pytest tests with tests/cases/ and tests/faults/ (the planted faults), signoff/ the configurations, the locked limits and the pending list, and doc/ the datasheet, the port note, the design review table, the failure notes and the plots.
+blocks/ holds the subcircuits, layout/ the Magic scripts of the drawn core, OTA and networks with the plot script, rtl/ the sequencer, tb/ its testbench and reset test, flow/ its stock OpenROAD flow, model/ the real-number model, benches/ the ngspice decks and the configuration of the recorded runs (benches/recorded.toml, never run in CI), hemqad/ the Python measurements, bench post-scripts and the commands of the command benches, tests/ the pytest tests with tests/cases/ and tests/faults/ (the planted faults), signoff/ the configurations, the locked limits and the pending list, and doc/ the datasheet, the port note, the design review table, the failure notes and the plots.
