@@ -25,7 +25,7 @@ is one unit of the array's 22 um (0.98 pF). The filter's earlier sizes were sing
 whose ratios no one unit draws, so the ratios were rounded to whole units:
 
 ================  ============  ================  =================
-Capacitor         Units         Earlier (pF)      Drawn (pF, tt)
+Capacitor         Units         Earlier (pF)      In units (pF)
 ================  ============  ================  =================
 Input half A, B   2 each        0.49              0.48
 Outer loop        1             0.24              0.24
@@ -62,12 +62,12 @@ degrees, so every P unit's mirror through the centre is the same capacitor on th
 forward and damping pairs are symmetric about their row's centre, and the two loop units are
 diagonal neighbours at the centre:
 
-=============  =================================================
+=============  ======================================================
 P side         columns 0 to 11
-=============  =================================================
+=============  ======================================================
 row 1          Ci1 x 6, loop, Ci1 x 5
 row 0          Ci2 x 4, damping, forward, forward, damping, Ci2 x 4
-=============  =================================================
+=============  ======================================================
 
 shbuf_network has the four hold capacitors in a 2 x 2 common centroid, each pair's P and N units
 on a diagonal (h1p h2p over h2n h1n), inside a ring of 12 full dummies.

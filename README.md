@@ -96,7 +96,7 @@ The biquad's and the hold's switched capacitors, with their switches and without
 
 Each network has a configuration of kind analog (signoff/biquad_input.toml, signoff/biquad_network.toml and signoff/shbuf_network.toml) with DRC, LVS and one row on the network alone. Its charge bench holds the summing nodes at vcmi, steps the driven nodes by +-0.1 V in alternate cycles of the real clock phases, and fits the charge that each capacitor moves into its summing node, on the extraction and on the schematic at once (`python3 -m hemqad.ratios input|filter|hold`). The row holds every ratio that sets the filter or the hold, and every P capacitor against its N twin, to 1 % of the schematic's. tests/test_networks.py prints the same ratios from the three extractions' capacitors (`make extract`, then `python3 -m pytest -s tests/test_networks.py`), all within 0.035 % of the schematic's, and the model bench takes the filter's and the hold's capacitors from the netlist it simulates. Magic puts about 94 aF/um2 between the plates of every MIM unit beside the kit's own device, so every extracted capacitor reads about 4.3 % high while the ratios keep. tests/faults/network_loop_unit.patch draws the loop unit at 10.76 um, which LVS passes inside its 1 % on w and l, and the filter's ratio row catches it at every corner. doc/networks.rst gives the floorplans and the extracted figures.
 
-Split alone, before the units changed, the chain read err_lsb 0.0461 at tt (`signoff sim signoff/hemqad.toml codes --corner tt --samples 0` on 056e5d3) against 0.0428 in the CI run of 72410c9. With the networks drawn it read 0.0291 (the same command on 6fbca7e), and 0.0291 in the CI run below.
+Split alone, before the units changed, the chain read err_lsb 0.0461 at tt (`signoff sim signoff/hemqad.toml codes --corner tt --samples 0` on 056e5d3) against 0.0428 in the CI run of 72410c9. With the networks drawn it read 0.0291 (the same command on 6fbca7e), as in the CI run of 5cf2d25.
 
 ![Drawn filter input](doc/biquad_input.png)
 
