@@ -94,12 +94,11 @@ def corner_mim(header):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def filter_capacitors(netlist_text, ca, dw):
+def filter_capacitors(found):
     """Capacitance that c9 meets in the core's bench, and the filter's capacitors on the P side at the
-    corner (F), from the networks in the netlist (extracted or schematic) and the level above's wire
-    loads. Switch junctions are left out."""
+    corner (F), from the networks as networks.read finds them in a netlist (extracted or schematic)
+    and the level above's wire loads. Switch junctions are left out."""
     try:
-        found = networks.read(netlist_text, ca, dw)
         wires = networks.wire_loads(networks.ABOVE["biquad"])
         value = {name: networks.capacitor(found, name)[0] for name in networks.CAPACITORS}
         # the input halves' input plates and the input line share with c9 and never dump
@@ -118,11 +117,11 @@ def filter_capacitors(netlist_text, ca, dw):
     return value["input_a"] + value["input_b"] + plates + line, capacitors
 
 
-def hold_capacitors(netlist_text, ca, dw):
+def hold_capacitors(found):
     """Hold capacitor, the load on its summing-side plate and on the summing node, P side at the
-    corner (F). Both pairs must agree within HOLD_PAIRS, since the model has one."""
+    corner (F), from the networks as networks.read finds them. Both pairs must agree within
+    HOLD_PAIRS, since the model has one."""
     try:
-        found = networks.read(netlist_text, ca, dw)
         wires = networks.wire_loads(networks.ABOVE["shbuf"])
         pairs = [(networks.capacitor(found, f"hold{pair}")[0],
                   networks.net_load(found, "shbuf_network", f"h{pair}_sum_p")) for pair in (1, 2)]
@@ -389,23 +388,24 @@ def collect(folder, header, netlist, jobs=JOBS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ca, dw = corner_mim(header)
+    netlist_text = Path(netlist).read_text()
     try:
-        totals = node_totals(subckt_text(Path(netlist).read_text(), "qdac_core"), ca, dw)
+        totals = node_totals(subckt_text(netlist_text, "qdac_core"), ca, dw)
+        found = networks.read(netlist_text, ca, dw)
     except NetlistError as error:
         raise BenchError(f"{netlist}: {error}") from None
-    netlist_text = Path(netlist).read_text()
-    bench_input, capacitors = filter_capacitors(netlist_text, ca, dw)
-    hold = hold_capacitors(netlist_text, ca, dw)
+    bench_input, capacitors = filter_capacitors(found)
+    hold = hold_capacitors(found)
     drawn = {cell: networks.is_extracted(netlist_text, cell) for cell in networks.CELLS}
     try:
         c9 = {"netlist": totals["p"][10],
               "schematic": node_totals(subckt_text((ROOT / "blocks" / "qdac_core.spice").read_text(), "qdac_core"),
                                        ca, dw)["p"][10]}
-        ratio = {"netlist": networks.ratios(networks.read(netlist_text, ca, dw), c9["netlist"]),
+        ratio = {"netlist": networks.ratios(found, c9["netlist"]),
                  "schematic": networks.ratios(networks.read(networks.schematic_text(), ca, dw), c9["schematic"])}
     except NetlistError as error:
         raise BenchError(f"ratios: {error}") from None
-    devices = input_devices(Path(netlist).read_text())
+    devices = input_devices(netlist_text)
 
     # simulations
     decks = {"core": core_deck, "ota_dc": ota_dc_deck, "settle": settle_deck}

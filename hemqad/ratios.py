@@ -2,20 +2,18 @@
 configuration's netlist and on the schematic, and the ratios that set the filter and the hold."""
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from . import model
 from .linearity import MeasurementError
 from .networks import CAPACITORS
 from .waveform import read_named
 
 ROOT = Path(__file__).resolve().parents[1]
-FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix")
 
 STEP_V = 0.1
 PERIOD = 1e-6
@@ -33,7 +31,8 @@ def charge_at(table, column, times):
 
 
 def fit(charge, drives):
-    """Capacitances (pF) that move the windows' charge for the given drive steps, plus an offset per window.
+    """Capacitances (pF) that move the windows' charge for the given drive steps, beside one offset
+    common to every window.
 
     Every drive must step both ways, or its capacitance is no figure.
     """
@@ -42,7 +41,7 @@ def fit(charge, drives):
         if row.max() <= 0 or row.min() >= 0:
             raise MeasurementError("a drive steps one way only")
     matrix = np.column_stack([*drives, np.ones(drives.shape[1])])
-    solution, residual, rank, _ = np.linalg.lstsq(matrix, np.asarray(charge, dtype=float), rcond=None)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, np.asarray(charge, dtype=float), rcond=None)
     if rank < matrix.shape[1]:
         raise MeasurementError("the windows do not tell the capacitors apart")
     return solution[:-1]
@@ -50,16 +49,22 @@ def fit(charge, drives):
 
 # benches
 
-def input_capacitors(table):
-    """Half A and half B on each side (pF). Word k shares vcm + level in q1; A dumps in q2, B in q0 of k + 1."""
+def word_capacitors(table, windows):
+    """Capacitors on each side (pF) that move charge once a word, words 2 to 9, the level of word k
+    alternating about vcm; windows gives each capacitor's (start, stop) in words after k."""
     words = np.arange(2, 10)
     level = STEP_V * np.where(words % 2 == 0, 1.0, -1.0)
     found = {}
     for column, side, sign in ((1, "p", 1.0), (2, "n", -1.0)):
-        for name, start, stop in (("input_a", words + 0.5, words + 0.75), ("input_b", words + 1.0, words + 1.25)):
-            charge = charge_at(table, column, stop * PERIOD) - charge_at(table, column, start * PERIOD)
+        for name, (start, stop) in windows.items():
+            charge = charge_at(table, column, (words + stop) * PERIOD) - charge_at(table, column, (words + start) * PERIOD)
             found[name, side] = fit(charge, -sign * level)[0]
     return found
+
+
+def input_capacitors(table):
+    """Half A and half B. Word k shares in q1; A dumps in q2, B in q0 of word k + 1."""
+    return word_capacitors(table, {"input_a": (0.5, 0.75), "input_b": (1.0, 1.25)})
 
 
 def filter_capacitors(table):
@@ -91,26 +96,19 @@ def filter_capacitors(table):
 
 
 def hold_capacitors(table):
-    """Both hold capacitors on each side (pF). Word k's level is sampled by pair 1 in q0 and pair 2 in q2."""
-    words = np.arange(2, 10)
-    level = STEP_V * np.where(words % 2 == 0, 1.0, -1.0)
-    found = {}
-    for column, side, sign in ((1, "p", 1.0), (2, "n", -1.0)):
-        for name, start, stop in (("hold1", words + 0.25, words + 0.75), ("hold2", words + 0.75, words + 1.25)):
-            charge = charge_at(table, column, stop * PERIOD) - charge_at(table, column, start * PERIOD)
-            found[name, side] = fit(charge, -sign * level)[0]
-    return found
+    """Both hold pairs. Pair 1 samples word k in q0 and holds in q1 and q2, pair 2 samples it in q2."""
+    return word_capacitors(table, {"hold1": (0.25, 0.75), "hold2": (0.75, 1.25)})
 
 
+# each bench: its network, the charge columns of its record, its fit, and the ratios it judges
 BENCHES = {
-    "input": ("biquad_input", 2, input_capacitors,
+    "input": ("biquad_input", ("qsum1p", "qsum1n"), input_capacitors,
               (("input_a/input_b", "input_a", "input_b"),)),
-    "filter": ("biquad_network", 4, filter_capacitors,
+    "filter": ("biquad_network", ("qsum1p", "qsum1n", "qsum2p", "qsum2n"), filter_capacitors,
                (("damping/forward", "damping", "forward"), ("forward/integrator2", "forward", "integrator2"),
                 ("damping/integrator2", "damping", "integrator2"), ("loop/integrator1", "loop", "integrator1"))),
-    "hold": ("shbuf_network", 2, hold_capacitors, (("hold1/hold2", "hold1", "hold2"),)),
+    "hold": ("shbuf_network", ("qsump", "qsumn"), hold_capacitors, (("hold1/hold2", "hold1", "hold2"),)),
 }
-COLUMNS = {"input": ("qsum1p", "qsum1n"), "filter": ("qsum1p", "qsum1n", "qsum2p", "qsum2n"), "hold": ("qsump", "qsumn")}
 
 
 def ratios(found, pairs):
@@ -125,27 +123,17 @@ def ratios(found, pairs):
     return rows
 
 
-def write_deck(folder, name, header, netlist):
-    """The bench's deck on one netlist, in its own folder."""
+def measure(folder, name, header, netlist):
+    """Capacitances (pF) of the bench's deck on one netlist, run in its own folder."""
     title, *body = (ROOT / "benches" / f"{name}_ratios.sp").read_text().split("\n")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "run.sp").write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n")
-    (folder / f"{name}_ratios.dat").unlink(missing_ok=True)
-
-
-def simulate(folder, name):
-    """Capacitances (pF) of one run, or the first thing that went wrong."""
-    with open(folder / "run.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=out, stderr=subprocess.STDOUT)
-    problems = [] if done.returncode == 0 else [f"ngspice exited with {done.returncode}"]
-    problems += [line.strip() for line in (folder / "run.log").read_text(errors="replace").split("\n")
-                 if FAILURE.search(line)]
+    lines = model.start_deck(folder, name, title, header, netlist) + body
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    record = f"{name}_ratios.dat"
+    _, problems, _ = model.simulate(folder, "run.sp", record)
     if problems:
         raise MeasurementError(f"{folder.name}: {problems[0]}; see {folder / 'run.log'}")
-    table = read_named(folder / f"{name}_ratios.dat", ["time", *(f"v({column})" for column in COLUMNS[name])])
-    found = BENCHES[name][2](table)
+    _, columns, fit_record, _ = BENCHES[name]
+    found = fit_record(read_named(folder / record, ["time", *(f"v({column})" for column in columns)]))
     if any(not value > 0 for value in found.values()):
         raise MeasurementError(f"{folder.name}: a capacitor moves no charge, or moves it the wrong way")
     return found
@@ -166,10 +154,8 @@ def main(argv=None):
         return 1
     runs = {"netlist": netlist, "schematic": ROOT / "blocks" / f"{cell}.spice"}
     try:
-        for run, path in runs.items():
-            write_deck(folder / run, name, header, path)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            found = dict(zip(runs, pool.map(lambda run: simulate(folder / run, name), runs)))
+            found = dict(zip(runs, pool.map(lambda run: measure(folder / run, name, header, runs[run]), runs)))
         rows = {run: ratios(values, pairs) for run, values in found.items()}
     except MeasurementError as error:
         print(f"{name}_ratios: {error}", file=sys.stderr)

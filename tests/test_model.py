@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from hemqad import model, networks, schedule
+from hemqad.core_nodes import NetlistError
 from hemqad.linearity import MeasurementError, transfer_lsb
 
 LSB = 1.2 / 1024
@@ -271,7 +272,7 @@ def test_corner_mim_reads_the_kit_expression(tmp_path):
 
 def test_filter_capacitors_from_the_netlist():
     unit = 2e-15 * 10.96 ** 2
-    bench_input, capacitors = model.filter_capacitors(networks.schematic_text(), 2e-15, 0.15)
+    bench_input, capacitors = model.filter_capacitors(networks.read(networks.schematic_text(), 2e-15, 0.15))
     expected = {"input_a": 2, "input_b": 2, "loop": 1, "integrator1": 11, "forward": 2, "damping": 2, "integrator2": 8}
     for name, units in expected.items():
         assert capacitors[name] == pytest.approx(units * unit, rel=1e-9, abs=0)
@@ -282,8 +283,8 @@ def test_filter_capacitors_from_the_netlist():
 
 def test_filter_capacitors_take_the_extracted_parasitics():
     text = networks.schematic_text().replace(".ends biquad_input", "c1 a_sum_p a_in_p 3f\nc2 a_in_p vss 2f\n.ends biquad_input")
-    plain, _ = model.filter_capacitors(networks.schematic_text(), 2e-15, 0.15)
-    bench_input, capacitors = model.filter_capacitors(text, 2e-15, 0.15)
+    plain, _ = model.filter_capacitors(networks.read(networks.schematic_text(), 2e-15, 0.15))
+    bench_input, capacitors = model.filter_capacitors(networks.read(text, 2e-15, 0.15))
     assert capacitors["input_a"] == pytest.approx(2 * 2e-15 * 10.96 ** 2 + 3e-15, rel=1e-9, abs=0)
     assert capacitors["input_extra"] == pytest.approx(22e-15, rel=1e-9, abs=0)
     assert bench_input == pytest.approx(plain + 5e-15, rel=1e-9, abs=0)
@@ -337,7 +338,7 @@ def test_settle_figures_are_read_once():
 
 def test_hold_capacitors_from_the_netlist():
     text = networks.schematic_text()
-    hold = model.hold_capacitors(text, 2e-15, 0.15)
+    hold = model.hold_capacitors(networks.read(text, 2e-15, 0.15))
     assert hold["hold_cap"] == pytest.approx(2e-15 * 22.15 ** 2, rel=1e-9, abs=0)
     assert hold["hold_plate"] == 0
     assert hold["hold_node"] == pytest.approx(10e-15, rel=1e-9, abs=0)
@@ -345,9 +346,9 @@ def test_hold_capacitors_from_the_netlist():
                            "xch2_p h2_sum_p h2_in_p sky130_fd_pr__cap_mim_m3_1 w=22 l=23")
     assert unequal != text
     with pytest.raises(MeasurementError):
-        model.hold_capacitors(unequal, 2e-15, 0.15)
-    with pytest.raises(MeasurementError):
-        model.hold_capacitors(text.replace(".subckt shbuf_network", ".subckt other_network"), 2e-15, 0.15)
+        model.hold_capacitors(networks.read(unequal, 2e-15, 0.15))
+    with pytest.raises(NetlistError):
+        networks.read(text.replace(".subckt shbuf_network", ".subckt other_network"), 2e-15, 0.15)
 
 
 OTA_TEXT = """.subckt ota vdd vss inp inn outp outn vcm ib fa fb fab fbb
