@@ -173,7 +173,7 @@ cw_fwd_in_n fwd_in_n 0 5f
 cw_fwd_sum_p fwd_sum_p 0 5f
 cw_fwd_sum_n fwd_sum_n 0 5f
 
-.save v(v1p) v(v1n) v(sum1p) v(sum1n)
+.save v(v1p) v(v1n) v(sum1p) v(sum1n) v(vcm)
 .tran 0.1n 18.5u 0 0.5n
 
 * Settling is the last exit from 0.1 % of the step around the settled level within the phase's
@@ -219,5 +219,12 @@ let settle = (up_ns + dn_ns + abs(up_ns - dn_ns)) / 2
 let leftover = (up_ppm + dn_ppm + abs(up_ppm - dn_ppm)) / 2
 echo "settle_ns = $&settle"
 echo "leftover_ppm = $&leftover"
+
+* The outputs' common mode against vcm, as the OTA's own switched-capacitor loop sets it: the mean
+* over the last whole period before the first step, two refresh cycles.
+let cmerr = 0.5 * (v(v1p) + v(v1n)) - v(vcm)
+meas tran cmmean avg cmerr from=11u to=12u
+let cm_mv = 1e3 * cmmean
+echo "cm_mv = $&cm_mv"
 .endc
 .end

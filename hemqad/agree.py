@@ -10,7 +10,7 @@ import numpy as np
 
 from . import chain, schedule
 from .linearity import MeasurementError, endpoint_line, errors_lsb
-from .stair_bench import flatten, link_cosim, run_split, signoff_paths
+from .stair_bench import run_split, signoff_paths, write_coded_deck
 from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,17 +39,7 @@ def stop_time(run):
 
 
 def write_deck(folder, run, header, netlist):
-    codes = RUNS[run]
-    title, *body = flatten(DECK)
-    lines = [
-        f"{title.strip()} (run {run}: codes {' '.join(map(str, codes))}, {WORDS} words each)",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f".param stop_time={stop_time(run):.9g}",
-        *schedule.stimulus(codes, WORDS),
-        *link_cosim(body, folder),
-    ]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    write_coded_deck(folder, DECK, run, RUNS[run], WORDS, header, netlist)
 
 
 def model_words(run):

@@ -47,6 +47,9 @@ TABLE_POINTS = 181              # the model's table is evenly spaced in output, 
 PHASE_NS = 230.0
 # The settling run's steps fall in a phase of 246 ns.
 SETTLE_WINDOW_NS = 246.0
+# The sweep's servo moves vctrl at most 0.1 V from ib, which moves the outputs' common mode by
+# more than this.
+CM_LIMIT_MV = 200.0
 
 # capacitor mismatch: the kit's coefficient, the drawn unit and the fixed seeds of the draws
 MISMATCH = 4.7e-3
@@ -207,9 +210,11 @@ def core_deck(folder, header, netlist):
     return "core.sp", "core_codes.dat"
 
 
-def ota_dc_deck(folder, header, netlist):
+def ota_dc_deck(folder, header, netlist, common_mode):
+    """The OTA sweep, its outputs' common mode held common_mode (V) above vcm, where the settling
+    run's switched-capacitor loop holds it."""
     title, *body = OTA_DC.read_text().split("\n")
-    lines = start_deck(folder, "ota_dc", title, header, netlist) + body
+    lines = start_deck(folder, "ota_dc", title, header, netlist) + [f".param cm_offset = {common_mode:.6g}"] + body
     start, stop, step = SWEEP
     lines += [".control", f"dc vtarget {start} {stop} {step}", "set wr_singlescale", "set wr_vecnames",
               "wrdata ota_dc.dat v(outp) v(outn) v(inp) v(inn)", "op"]
@@ -330,19 +335,22 @@ def gains(output, error):
 
 
 def settle_figures(text):
-    """settle_ns and leftover_ppm of the settling run, each printed once."""
+    """settle_ns, leftover_ppm and cm_mv (the outputs' common mode against vcm) of the settling run,
+    each printed once."""
     values = []
-    for name in ("settle_ns", "leftover_ppm"):
+    for name in ("settle_ns", "leftover_ppm", "cm_mv"):
         found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
         if len(found) != 1:
             raise BenchError(f"the settling run printed {len(found)} values of {name}")
         values.append(float(found[0]))
-    settle_ns, leftover_ppm = values
+    settle_ns, leftover_ppm, cm_mv = values
     if not 0 < settle_ns <= SETTLE_WINDOW_NS:
         raise BenchError(f"settling of {settle_ns} ns is no figure within a phase")
     if not 0 <= leftover_ppm < 1e6:
         raise BenchError(f"a leftover of {leftover_ppm} ppm of the step is no figure")
-    return settle_ns, leftover_ppm
+    if not abs(cm_mv) < CM_LIMIT_MV:
+        raise BenchError(f"an output common mode {cm_mv} mV from vcm is beyond the sweep's servo")
+    return settle_ns, leftover_ppm, cm_mv
 
 
 def mismatch_draws(ca, dw):
@@ -407,11 +415,18 @@ def collect(folder, header, netlist, jobs=JOBS):
         raise BenchError(f"ratios: {error}") from None
     devices = input_devices(netlist_text)
 
-    # simulations
-    decks = {"core": core_deck, "ota_dc": ota_dc_deck, "settle": settle_deck}
+    # simulations: the core beside the settling run, then the sweep at the common mode that the
+    # settling run's switched-capacitor loop sets, which is where the chain's OTAs sit
+    decks = {"core": core_deck, "settle": settle_deck}
     runs = {name: (folder / name, *write(folder / name, header, netlist)) for name, write in decks.items()}
-    with ThreadPoolExecutor(max_workers=min(jobs, 3)) as pool:
-        outcomes = dict(zip(runs, pool.map(lambda run: simulate(*run), runs.values())))
+    with ThreadPoolExecutor(max_workers=1 if jobs < 2 else 2) as pool:
+        waiting = {name: pool.submit(simulate, *run) for name, run in runs.items()}
+        outcomes = {"settle": waiting["settle"].result()}
+        if not outcomes["settle"][1]:
+            settle_ns, leftover_ppm, cm_mv = settle_figures(outcomes["settle"][0])
+            runs["ota_dc"] = (folder / "ota_dc", *ota_dc_deck(folder / "ota_dc", header, netlist, cm_mv * 1e-3))
+            outcomes["ota_dc"] = simulate(*runs["ota_dc"])
+        outcomes["core"] = waiting["core"].result()
     problems = [f"{name}: {problem}; see {runs[name][0]}" for name, (_, found, _) in outcomes.items() for problem in found]
     if problems:
         raise BenchError("; ".join(problems[:4]))
@@ -430,7 +445,6 @@ def collect(folder, header, netlist, jobs=JOBS):
     capacitors["summing2"] += ota_input
     hold_wire = hold["hold_node"]
     hold["hold_node"] += ota_input
-    settle_ns, leftover_ppm = settle_figures(outcomes["settle"][0])
     residual = leftover_ppm * 1e-6
     draws, sigma = mismatch_draws(ca, dw)
 
@@ -464,6 +478,7 @@ def collect(folder, header, netlist, jobs=JOBS):
         + " / ".join(" ".join(f"{1e3 * (value - VCM):+.3f}" for value in row) for row in shared),
         *(f"share charge {side.upper()}: {charges[side][0] * 1e15:+.4f} fC at vcm, "
           f"{charges[side][1] * 1e15:+.4f} fC/V of c9's level" for side in "pn"),
+        f"OTA outputs' common mode in the settling run: {cm_mv:+.2f} mV from vcm, where the sweep holds it",
         "OTA gain (V/V, incremental) at " + ", ".join(f"{at:+.1f} V: {value:.0f} ({20 * math.log10(value):.1f} dB)"
                                                       for at, value in gain.items()),
         f"OTA settling {settle_ns:.2f} ns to 0.1 %, leftover {leftover_ppm:.1f} ppm of the step "

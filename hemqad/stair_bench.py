@@ -53,6 +53,22 @@ def link_cosim(lines, folder):
     return linked
 
 
+def write_coded_deck(folder, deck, run, codes, words, header, netlist):
+    """run.sp of one run of a chain bench whose data sources hold codes for words each, from
+    power-up; its stop time follows from them."""
+    title, *body = flatten(deck)
+    lines = [
+        f"{title.strip()} (run {run}: codes {' '.join(map(str, codes))}, "
+        f"{' '.join(map(str, schedule.lengths(codes, words)))} words)",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f".param stop_time={schedule.stop_time(codes, words):.9g}",
+        *schedule.stimulus(codes, words),
+        *link_cosim(body, folder),
+    ]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
 def write_deck(folder, run, header, netlist):
     codes = schedule.STAIR_RUNS[run]
     title, *body = flatten(DECK)

@@ -105,6 +105,28 @@ set capacitors {
     {cs2 7 sr2 sl2}
 }
 
+# The refresh switches and the leak device hang from the top of their row, next to the channel,
+# so that their stubs are short. Standing at the row's foot, each one's gate stub ran beside its
+# plate's stub for up to 120 um, and the clocks coupled 4 to 10 fF into every refresh plate and
+# into vctrl, which held the outputs' common mode 0.07 V above vcm in the settling bench at tt.
+set lifted {s1n s2n s3n s4n s5n s6n s7n s8n mk s1p s3p s5p s7p}
+
+# height of a device from its ring's foot to above its last gate bar, as the device procedure draws it
+proc device_height {entry} {
+    lassign $entry name model width length gates strips
+    set tap_gap [expr {[string match pfet* $model] ? 0.92 : 0.87}]
+    return [expr {0.59 + $width + $tap_gap + 0.45 + [llength [lsort -unique $gates]] * 0.6}]
+}
+
+# the foot of each device of a row: the row's base, or under the row's top for a lifted device
+proc device_base {entries entry base} {
+    global lifted
+    if {[lindex $entry 0] ni $lifted} { return $base }
+    set tallest 0.0
+    foreach other $entries { set tallest [expr {max($tallest, [device_height $other])}] }
+    return [expr {$base + $tallest - [device_height $entry]}]
+}
+
 set pitch_track 0.8
 set pitch_stub 0.8
 set gap 0.8
@@ -180,6 +202,12 @@ proc device {entry left base channel bulk} {
             set column [bar $net $xs $y $column $channel]
             incr level
         }
+        # a lifted switch's strips and its clock stub have a stub of the bulk between them
+        global lifted
+        if {$name in $lifted} {
+            lappend stubs($channel) [list $column $bottom $bulk]
+            set column [expr {$column + $pitch_stub}]
+        }
     }
 
     # gate bars above the ring, one height for each gate net
@@ -226,7 +254,7 @@ set right $x
 # Tracks run up each channel in this order, so that the clocks stay next to the devices, the input
 # tracks run at the top beside vdd, away from the clocks and the outputs, and the two halves of the
 # signal path lie mirrored about a vss track.
-set track_order {fa fb fab fbb sr1 sr2 vcm ib pcas pbias ncas vctrl sl1 outp top2 fold2 vss fold1 top1 outn sl2 tail vdd inp inn}
+set track_order {fa fb fab fbb vcm ib sr1 sr2 pcas pbias ncas vctrl sl1 outp top2 fold2 vss fold1 top1 outn sl2 tail vdd inp inn}
 
 proc channel_nets {channel} {
     global stubs track_order
@@ -247,7 +275,7 @@ set row_base(nmos) [expr {$track_base(a) + [llength [channel_nets a]] * $pitch_t
 set x 0.0
 set row_top(nmos) 0.0
 foreach entry $devices(nmos) {
-    lassign [device $entry $x $row_base(nmos) b vss] x top
+    lassign [device $entry $x [device_base $devices(nmos) $entry $row_base(nmos)] b vss] x top
     set x [expr {$x + $gap}]
     set row_top(nmos) [expr {max($row_top(nmos), $top)}]
 }
@@ -265,7 +293,7 @@ foreach entry $devices(pair) {
 set well_left [expr {$x - 0.2}]
 set well_top 0.0
 foreach entry $devices(pmos) {
-    lassign [device $entry $x $row_base(pmos) c vdd] x top well
+    lassign [device $entry $x [device_base [concat $devices(pair) $devices(pmos)] $entry $row_base(pmos)] c vdd] x top well
     set x [expr {$x + $gap}]
     set row_top(pmos) [expr {max($row_top(pmos), $top)}]
     set well_top [expr {max($well_top, $well)}]

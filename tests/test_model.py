@@ -324,12 +324,15 @@ def test_a_falling_sweep_has_no_gain():
 
 
 def test_settle_figures_are_read_once():
-    text = "rising ...\nsettle_ns = 47.67\nleftover_ppm = 2.486E-05\n"
-    assert model.settle_figures(text) == pytest.approx((47.67, 2.486e-5))
-    assert model.settle_figures("leftover_ppm = 310\nsettle_ns = 246\n") == pytest.approx((246, 310))
-    for text in ("nothing\n", "settle_ns = 47\n", "leftover_ppm = 3\n",
-                 "settle_ns = 47\nsettle_ns = 48\nleftover_ppm = 3\n", "settle_ns = -3\nleftover_ppm = 3\n",
-                 "settle_ns = 47\nleftover_ppm = -1\n", "settle_ns = 47\nleftover_ppm = x\n"):
+    text = "rising ...\nsettle_ns = 47.67\nleftover_ppm = 2.486E-05\ncm_mv = 2.449\n"
+    assert model.settle_figures(text) == pytest.approx((47.67, 2.486e-5, 2.449), abs=0)
+    assert model.settle_figures("cm_mv = -72.5\nleftover_ppm = 310\nsettle_ns = 246\n") == pytest.approx((246, 310, -72.5), abs=0)
+    for text in ("nothing\n", "settle_ns = 47\ncm_mv = 2\n", "leftover_ppm = 3\ncm_mv = 2\n",
+                 "settle_ns = 47\nleftover_ppm = 3\n",
+                 "settle_ns = 47\nsettle_ns = 48\nleftover_ppm = 3\ncm_mv = 2\n",
+                 "settle_ns = -3\nleftover_ppm = 3\ncm_mv = 2\n", "settle_ns = 47\nleftover_ppm = -1\ncm_mv = 2\n",
+                 "settle_ns = 47\nleftover_ppm = x\ncm_mv = 2\n", "settle_ns = 47\nleftover_ppm = 3\ncm_mv = 250\n",
+                 "settle_ns = 47\nleftover_ppm = 3\ncm_mv = nan\n"):
         with pytest.raises(MeasurementError):
             model.settle_figures(text)
 
@@ -387,8 +390,9 @@ def test_input_capacitance_adds_the_devices_of_each_input():
 def test_the_sweep_deck_asks_for_each_input_device(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(OTA_TEXT)
-    deck, record = model.ota_dc_deck(tmp_path, tmp_path / "header.spice", cells)
+    deck, record = model.ota_dc_deck(tmp_path, tmp_path / "header.spice", cells, 0.0724)
     text = (tmp_path / deck).read_text()
+    assert ".param cm_offset = 0.0724" in text.split("\n")[:4]
     for name in ("xmi1", "xmi1b", "xmi2"):
         assert f"@m.xamp.{name}.msky130_fd_pr__pfet_01v8_lvt[cgg]" in text
     assert record == "ota_dc.dat" and "xmt" not in text.split(".control")[1]
