@@ -474,12 +474,87 @@ temperature::
     signoff sim benches/crossings.toml model --corner CROSSING --samples 0 -j 1 --out build/signoff/cross/model.CROSSING
 
 At ss_cold_lowrc (-20 C) it gave SFDR 78.29 dB, INL 0.1243 LSB, DNL 0.2157 LSB and 0.0465 dB at
-20 kHz. At ff_hot_lowv (85 C) it first stopped, because the core run's table repeated its time at
-18 points near 20.126 us, where ngspice took steps shorter than the table's printed precision
-(Design failures, "Repeated time in a printed table"). With the chain decks printing 12 digits it
-gave SFDR 74.94 dB, INL 0.1757 LSB, DNL 0.2155 LSB and 0.0467 dB at 20 kHz. The OTA's 62.83 dB at
-full swing there costs 2.8 dB of SFDR against ff_hot's 77.74 dB, which keeps the row's 70 dB and
-misses the stretch row's 76 dB.
+20 kHz (circuit of b428890). Its figures at ff_hot_lowv are in the next section.
+
+The OTA's common mode at 1.62 V and 85 C
+-----------------------------------------
+
+On the chain, the drawn OTA held its outputs' common mode about 0.11 V above vcm (1.0115 V) at
+ff_hot_lowv, because its clocks coupled into its refresh capacitors' plates and into vctrl (Design failures,
+"Drawn OTA's common mode above vcm"). The upper output then ran out of headroom at full scale, and
+the chain's bow took SFDR below the specification's 70 dB there, which the model, sweeping its OTA
+at vcm, did not show. ``signoff/hemqad_lowv.toml`` now holds the chain's SFDR at 1.62 V and 85 C
+with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on slow ones
+(ss_hot_lowv, a fourth crossing), in CI. Its ``static`` bench runs the chain from power-up on codes
+0, 256, 511 and 1023, 767, 512 in two runs, reads each code as the codes bench does, fits a cubic
+through the six levels and passes the -1 dBFS tone's codes through it, with the harmonics
+unfiltered (row ``sfdr_static_hot_lowv``, 70 dB). On a3371c6 it ran as ``signoff run
+signoff/hemqad_lowv.toml`` on a fresh clone of a5cd917, the same circuit, which ended SIGNOFF PASS.
+On the earlier draw it ran in a copy of 10ad606 with the bench, its configuration and the model's
+change added and the layout left as it was::
+
+    signoff sim signoff/hemqad_lowv.toml static --corner ff_hot_lowv --samples 0 -j 1 --out build/runs/static_ff_hot_lowv
+
+Each run took 36 to 38 minutes on the machine of a3371c6, with up to six other chain runs beside
+it.
+
+The model bench now sweeps its OTA at the common mode that the OTA's own loop holds in the settling
+run, and was run at both crossings (``benches/crossings.toml`` now holds ss_hot_lowv too; the runs
+were made with the model bench in a first draft of ``signoff/hemqad_lowv.toml``, whose corners are
+the same)::
+
+    signoff sim benches/crossings.toml model --corner CROSSING --samples 0 -j 1 --out build/runs/model_CROSSING
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ff_hot_lowv, earlier draw (10ad606)
+     - ff_hot_lowv (a3371c6)
+     - ss_hot_lowv (a3371c6)
+     - Limit
+   * - Outputs' common mode in the settling run, 85 C (mV from vcm)
+     - +76.28
+     - +2.05
+     - -3.54
+     -
+   * - Chain's outputs' common mode while converting (V)
+     - 1.0115
+     - 0.9058
+     - 0.8990
+     -
+   * - Chain's error from the endpoint line at 256 and 767 (LSB)
+     - -0.2219, +0.4274
+     - -0.0839, +0.1070
+     - -0.1146, +0.1281
+     -
+   * - SFDR through the chain's static transfer (dB)
+     - 68.63
+     - 77.51
+     - 75.92
+     - 70 min
+   * - OTA gain at +-0.6 V in the model's sweep (dB)
+     - 55.6
+     - 62.7
+     - 63.5
+     -
+   * - SFDR, model (dB)
+     - 71.63
+     - 75.92
+     - 76.18
+     - 70 min
+   * - INL, model (LSB)
+     - 0.2728
+     - 0.1576
+     - 0.1534
+     - 1 max
+
+With the earlier model, which swept the OTA at vcm, the earlier draw gave SFDR 75.98 dB at
+ff_hot_lowv (``benches/crossings.toml``, circuit of 10ad606), and the circuit of b428890 gave
+74.94 dB. Even with the sweep at the settling run's common mode, the model read 71.63 dB on the
+earlier draw where the chain's static transfer read 68.63 dB, and its cause was not sought, so the
+row at the crossings judges the chain.
 
 What was not run
 ----------------

@@ -110,8 +110,12 @@ bias block as its schematic. The networks' rows compare each network's extractio
 schematic (Drawn networks, in doc/networks.rst). The OTA, settling and bias rows give the worst
 over -20, 27 and 85 C at each corner.
 
-Every figure was printed by the CI run of `.ci/run` on a fresh clone of commit 5cf2d25, and read
-from the logs of each bench and corner of that run (build/signoff/NAME/spec/BENCH/CORNER/). That run
+Every figure marked CI 5cf2d25 was printed by the CI run of `.ci/run` on a fresh clone of commit
+5cf2d25, and read from the logs of each bench and corner of that run
+(build/signoff/NAME/spec/BENCH/CORNER/). Commit a3371c6 redrew the OTA's refresh switches (Design
+failures, "Drawn OTA's common mode above vcm"), and no CI run of the whole project has been made
+on it yet; the figures marked sim a3371c6 come from `signoff sim` runs of that circuit at each
+corner, and every other figure is of the circuit before the redraw. That run
 ended SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network, and SIGNOFF
 OPEN for hemqad, whose one open item is the
 planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending).
@@ -203,6 +207,14 @@ the row is not held. A stretch row gates nothing.
      - extracted OTA
      - CI 5cf2d25
      - specification
+   * - ota_common_mode (ota_settle.cm_mv)
+     - -20 to 20 mV
+     - 2.7765
+     - -3.1432
+     - 8.4365
+     - extracted OTA
+     - sim a3371c6
+     - project
    * - bias_startup (bias_start.start_us)
      - max 20 us
      - 8.66334
@@ -451,6 +463,29 @@ the row is not held. A stretch row gates nothing.
      - schematic
      - CI 5cf2d25
      - project
+
+signoff/hemqad_lowv.toml holds the chain's SFDR at two crossings of the specification's ranges,
+1.62 V and 85 C with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on
+slow ones (ss_hot_lowv). Its static bench passes the -1 dBFS tone's codes through a cubic fitted
+to the chain's held levels at codes 0, 256, 511, 512, 767 and 1023, with the harmonics unfiltered
+(Corner crossings in doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Row (figure)
+     - Limit
+     - ff_hot_lowv
+     - ss_hot_lowv
+     - Source
+     - Run
+   * - sfdr_static_hot_lowv (static.sfdr_db)
+     - min 70 dB
+     - 77.51
+     - 75.92
+     - extracted core, OTA and networks
+     - signoff run a5cd917
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
 filter, which is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pseudo Passive

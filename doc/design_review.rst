@@ -298,3 +298,9 @@ run once by hand (see Corner crossings).
        and port note give both with the run that made every figure.
      - ``ota_swing`` at every corner and temperature (rows ``ota_swing_gain`` on the chain's
        configuration and ``ota_swing_gain_drawn`` on the drawn OTA's).
+   * - R26
+     - Clock coupling in the drawn OTA held its outputs 73 mV above vcm; at 1.62 V and 85 C the
+       chain's SFDR fell below 70 dB, which the model, sweeping at vcm, missed.
+     - major
+     - Refresh switches lifted and shielded.
+     - Rows ``ota_common_mode``, ``sfdr_static_hot_lowv``.

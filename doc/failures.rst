@@ -278,9 +278,9 @@ OTA gain at full swing at two crossings (open)
    202.7 uA at ss_cold, and ff_hot_lowv is ff_hot's current at 1.62 V. The load and cascodes then
    need more saturation voltage than the 1.62 V supply leaves them at 1.2 V out. Not mended yet.
    A lower current density in the PMOS load and cascode, or a bias current that does not follow the
-   resistors, are the candidates, and neither was tried. The model bench at ff_hot_lowv gives SFDR
-   74.94 dB and INL 0.1757 LSB, which keep their rows (Corner crossings, "The redesigned and drawn
-   OTA").
+   resistors, are the candidates, and neither was tried. The bench sweeps the OTA with its outputs'
+   common mode held at vcm. What the chain's SFDR at 1.62 V and 85 C does is under "Drawn OTA's
+   common mode above vcm".
 
 Repeated time in a printed table
    At the crossing ff_hot_lowv the model bench stopped on the core run's table: its time repeated
@@ -324,3 +324,32 @@ Core bench without its load after the split
    of its own, ngspice stopped on an unknown subcircuit at every corner in the first CI run after
    the split (5cc0ab9), the only row that failed. The bench now includes blocks/biquad_input.spice,
    and the model's core run, which shares the bench's body, takes the network from its netlist.
+
+Drawn OTA's common mode above vcm
+   With the drawn OTA, the chain's outputs sat about 0.11 V above vcm (1.0115 V) at ff_hot_lowv
+   (static at ff_hot_lowv, circuit of 10ad606 with the static bench), while the schematic OTA holds
+   them at vcm. The OTA's switched-capacitor loop refreshes its capacitors from vcm and ib in fa and
+   puts them across the outputs and vctrl in fb, so any charge that the clocks couple into their
+   plates or into vctrl shifts the level it holds. Drawn, each refresh switch stood at the foot of
+   its row, under devices up to 112 um tall, and its gate stub ran up to the channel beside its
+   plate's stub for up to 120 um: 9.5 fF from fbb into each sl plate, 8.6 fF from fb into vctrl,
+   4.3 to 4.9 fF from fa into each sr plate and from fb into each sl plate, about 45 fF in all.
+   The settling bench, which now prints the outputs' common mode, read +72.6 mV at tt (ota_settle
+   at tt on the extracted OTA of 10ad606), against -0.3 mV on the schematic. At 1.62 V and 85 C
+   the upper output then reaches about 1.29 V at full scale, where the PMOS load and cascode have
+   no headroom left, and the chain's bow grew. The static bench reads it: on the earlier draw at
+   ff_hot_lowv, the -1 dBFS tone through the chain's own static transfer gave 68.63 dB against
+   the specification's 70 dB (static at ff_hot_lowv, circuit of 10ad606 with the static bench).
+   The model did not see it, because its OTA sweep held the common mode at vcm; it gave 75.98 dB
+   there. Taking the sweep at the settling run's common mode brought the model to 71.63 dB, still
+   above the chain, so the row on the crossings is the static bench's.
+   The refresh switches, their PMOS halves and the leak device now hang from the top of their rows
+   beside the channel, with a stub of the bulk between each one's strips and its clock, and the
+   channels carry vcm and ib between the clock tracks and the refresh plates' tracks. The clocks
+   couple 2.7 fF into those nets in all, and the common mode reads +2.3 to +2.8 mV at tt, -3.1 to -2.6 mV
+   at ss_cold and +7.9 to +8.4 mV at ff_hot over -20 to 85 C (ota_settle on a3371c6). The static
+   bench now gives 77.51 dB at ff_hot_lowv and 75.92 dB at ss_hot_lowv. The row
+   ota_common_mode holds the common mode within 20 mV, and the planted fault
+   tests/faults/ota_switches_at_foot.patch, the switches back at the foot, reads 71.7 to 72.8 mV at
+   tt.
+

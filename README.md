@@ -29,7 +29,7 @@ The chain has 704 MOSFET instances in all with the drawn OTA's 48 fingers in eac
 
 ## Results
 
-Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 5cf2d25 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). The commits after it change documents, plots and signoff/pending only. The chain rows (codes, stair, agree) simulate the extracted core, the extracted OTA and the three extracted networks with every other block as its schematic, the networks' rows each network's extraction against its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
+Every figure below was printed by the CI run of `.ci/run` on a fresh clone of commit 5cf2d25 with an empty HOME (`signoff run` on each configuration, called by `make test`), which ended SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network and SIGNOFF OPEN for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending). Commit a3371c6 then redrew the OTA's refresh switches (The OTA, below), and no CI run of the whole project has been made on it yet: the figures of the rows below that it added, ota_common_mode and sfdr_static_hot_lowv, come from `signoff sim` runs of that circuit, named where they are given, and every other figure is of the circuit of 5cf2d25. The chain rows (codes, stair, agree) simulate the extracted core, the extracted OTA and the three extracted networks with every other block as its schematic, the networks' rows each network's extraction against its schematic, the OTA and settling rows the extracted OTA with the bias block as its schematic, the bias, clock and switch rows the schematic, and the model rows the real-number model with its parameters from block runs at the same corner. One bench at one corner is `signoff sim signoff/hemqad.toml BENCH --corner CORNER`. doc/datasheet.rst gives every row with its limit, source and run.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -58,6 +58,7 @@ Every figure below was printed by the CI run of `.ci/run` on a fresh clone of co
 | Differential loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 69.6459 | 69.8979 | 69.1320 | 50 min |
 | Common-mode loop phase margin, worst over temperature (deg), extracted OTA | ota_ac | 71.4149 | 69.5971 | 73.4341 | 50 min |
 | Integrator settling to 0.1 % of 0.4 V, worst over temperature (ns), extracted OTA | ota_settle | 54.99 | 66.48 | 39.71 | 100 max |
+| Outputs' common mode from vcm, OTA in the integrator with its own switched-capacitor loop, worst over temperature (mV), extracted OTA, a3371c6 (`signoff sim signoff/hemqad.toml ota_settle --corner CORNER`) | ota_settle | 2.7765 | -3.1432 | 8.4365 | -20 to 20 |
 | Integrator's distance from its settled level 230 ns into the dump (ppm of the step), extracted OTA | ota_settle | 0.447094 | 0.489065 | 0.357936 |  |
 | Bias start-up after a 10 us ramp, worst over temperature (us) | bias_start | 8.66334 | 8.70272 | 8.63391 | 20 max |
 | Smallest gap between phases (ns) | clkgen_gap | 4.409 | 5.915 | 3.553 | 2 min |
@@ -84,11 +85,13 @@ The staircase bow at ff_hot came from the OTA, whose NMOS cascode bias left the 
 
 ## The OTA
 
-The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. The model at ff_hot_lowv still gives SFDR 74.94 dB and INL 0.1757 LSB. This is not mended yet, and stands in signoff/pending (doc/crossings.rst).
+The OTA is a PMOS-input folded cascode with switched-capacitor common-mode feedback, one design in the filter's two integrators and in the hold. It was redesigned for gain at full swing. The output cascodes are wide and short (NMOS 48/1, lvt PMOS 126/1), so they keep a low saturation voltage at 0.6 and 1.2 V out, and the input pair is 1 um long, which halves its drain conductance on the folding nodes. The cascode branches carry 25 uA, which still slews the integrator within 66 to 74 ns at ss_cold, the tail carries 140 uA and each folding node sinks 95 uA. The refresh switches on the ib and vctrl side are single NMOS devices, since those nodes sit near 0.7 V. Its gain at +-0.6 V differential output is the row ota_swing_gain (66 dB at every corner and temperature, benches/ota_swing.sp, which also prints the gain at zero output and the OTA's own supply current). The design's target of 70 dB at full swing is missed at four of the nine corner and temperature points (ss_cold at 27 and 85 C, ff_hot at 85 C, and tt at 85 C by 0.03 dB), mostly because at 1.62 V and 1.2 V out only 0.42 V is left for the PMOS load and cascode (signoff/pending, and "OTA gain at full swing" in doc/failures.rst). Run at the corner crossings outside CI, the gain at full swing also misses the 66 dB row at 85 C at both crossings with a 1.62 V supply, 62.83 dB at ff_hot_lowv and 63.36 dB at ss_cold_lowrc, where the low-value resistors or the fast corner raise the OTA's current. This is not mended yet, and stands in signoff/pending (doc/crossings.rst). The OTA's switched-capacitor loop holds its outputs' common mode at vcm: the settling bench prints it (row ota_common_mode, within 20 mV), and the model sweeps its OTA at the level that the settling run reads, not at vcm.
 
-layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 25,913 um2 (ota.area_um2 of the CI run of 5cf2d25). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw read 60.09 ns there, and with the drawn networks the CI run of 5cf2d25 reads 60.35 ns there and at worst 66.48 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point").
+layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS row and a PMOS row above a row of its six MIM capacitors, every device in a guard ring of its own, and a channel of metal2 tracks above each row, which the devices reach by metal3 stubs, with metal3 risers at the nearer side joining the channels. Each track runs from its net's first stub to its last. The input pair is one diffusion in common centroid (A, A, B, B, B, B, A, A, fingers of 25 um) in an n-well of its own tied to the tail, between two dummies wholly on the tail, so they load neither drain. The loads are interdigitated A, B, B, A, the four folding sinks are mirrored about their centre in one diffusion, and the cascode pairs and the capacitor pairs are drawn alike side by side. The input tracks run at the top of their channel beside vdd, away from the clocks and the outputs, and the two halves of the signal path lie mirrored about a vss track. The drawn OTA has 48 MOSFET fingers, against 33 devices in the schematic, and every chain bench and OTA bench simulates its extraction (its layout key in signoff/hemqad.toml). signoff/ota.toml holds its DRC, LVS and the full-swing gain of its extraction (row ota_swing_gain_drawn), and plants tests/faults/ota_refresh_wire.patch, which draws one refresh switch's drain to outp instead of vctrl. LVS catches it, and no simulated row was aimed at it. The picture comes from `$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/ota.png 700` after `make layout`. Its area is 27,304 um2 (ota.area_um2 of `signoff run signoff/ota.toml` on a3371c6, which ended SIGNOFF PASS with DRC, LVS, the full-swing gain and the planted fault), against 25,913 um2 before the refresh switches were lifted (CI run of 5cf2d25). A first draw ran every track across the block and put the input pair's dummies on one drain, which slowed the integrator's settling at ss_cold and -20 C from 73.44 ns on the schematic to 94.03 ns. The redraw read 60.09 ns there, and with the drawn networks the CI run of 5cf2d25 reads 60.35 ns there and at worst 66.48 ns, at ss_cold and 85 C ("Drawn OTA's wiring and dummies" in doc/failures.rst). The loop bench holds its probes' operating point with nodesets at the servos' targets, without which the redrawn OTA's operating point failed in one quarter ("Loop bench without an operating point"). The refresh switches, the PMOS halves of their transmission gates and the leak device on vctrl hang from the top of their rows beside the channel, with a stub of the bulk between each one's strips and its clock, and the channels carry vcm and ib between the clock tracks and the refresh plates' tracks. Drawn first at the foot of their rows, their clock stubs ran beside the refresh plates' stubs for up to 120 um, and the clocks held the outputs' common mode 72.6 mV above vcm in the settling bench at tt, against -0.3 mV for the schematic, which at 1.62 V and 85 C cost the chain its SFDR ("Drawn OTA's common mode above vcm" in doc/failures.rst). The planted fault tests/faults/ota_switches_at_foot.patch draws them at the foot again, and the row ota_common_mode catches it.
 
 ![Drawn OTA](doc/ota.png)
+
+signoff/hemqad_lowv.toml holds the chain's SFDR at 1.62 V and 85 C with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on slow ones (ss_hot_lowv), where the OTA has the least headroom (row sfdr_static_hot_lowv, 70 dB, the specification's SFDR limit at two of its crossings). Its static bench (`python3 -m hemqad.static`) runs the chain on transistors from power-up on codes 0, 256, 511 and 1023, 767, 512 in two runs, the first code held 50 words and the others 36, reads each code as the codes bench does, fits a cubic through the six levels and passes the specification's -1 dBFS tone's codes through it with the harmonics unfiltered, since the bow arises after the filter's poles. On the earlier draw it read 68.63 dB at ff_hot_lowv, and on a3371c6 it reads 77.51 dB at ff_hot_lowv and 75.92 dB at ss_hot_lowv (`signoff run signoff/hemqad_lowv.toml` on a fresh clone of a5cd917, SIGNOFF PASS; Corner crossings in doc/).
 
 ## The filter's and the hold's networks
 
@@ -108,7 +111,7 @@ The pictures come from `$PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/CEL
 
 ## Real-number model
 
-model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, and each integrator and the hold buffer is a charge balance on its summing node with the OTA's input error over the output swing. The hold's feedback factor comes from its capacitors and the OTA's input capacitance, which the model bench reads at the OTA sweep's operating point, and each integrator keeps the leftover of its settling that ota_settle measures 230 ns into the dump phase. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the filter's and the hold's capacitors from the extracted networks there, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling from the integrator bench. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
+model/hemqad_model.sv follows the signal path as equations (model/README.rst gives its ports and parameter file). Each chain bisects charge over its eleven node totals in the quarters of the pipeline table, c9 shares with the filter's split input with the share's own charge, and each integrator and the hold buffer is a charge balance on its summing node with the OTA's input error over the output swing. The hold's feedback factor comes from its capacitors and the OTA's input capacitance, which the model bench reads at the OTA sweep's operating point, and each integrator keeps the leftover of its settling that ota_settle measures 230 ns into the dump phase. The model bench (`python3 -m hemqad.model`, a command bench) takes every parameter from runs at the same corner in the same signoff run: the node totals from the extracted core in signoff's netlist, the filter's and the hold's capacitors from the extracted networks there, the share charge from a short run of the core with clkgen and qdac_drv, the OTA's input error from a DC sweep of the OTA over its output swing, and its settling and its outputs' common mode from the integrator bench, which runs first. The sweep holds the outputs' common mode where the OTA's own switched-capacitor loop holds it in the integrator bench, not at vcm. Capacitor mismatch is drawn for 20 draws from fixed seeds with the kit's sigma at the drawn unit size, 4.7e-3 / sqrt(wc lc) with wc = lc = 22.15 um, which is 0.021 %. The model then runs in Icarus, and hemqad/spectrum.py and hemqad/linearity.py measure SFDR (a -1 dBFS tone in bin 21 of 2048 samples at 1 MS/s, 10.2539 kHz, because the specification's 10.254 kHz is 21.0002 cycles and so not coherent), INL and DNL over all 1024 codes against the endpoint line, and the response at 20 kHz against 1 kHz. SFDR and INL are the worst of the 20 draws.
 
 The agree bench (`python3 -m hemqad.agree`) runs the chain on the extracted core and OTA and the model on the same codes at the same corner: codes 0, 128 and 256, and 1023, 896 and 767, in two chain runs from power-up, one code in each quarter of the range and none at mid-scale, where the model's share charge is fitted. Each code is held 50 words and read as the codes bench reads its codes, the mean of the last 10 reads in each hold, against the endpoint line through 0 and 1023 of the same runs, for the chain and the model alike. diff_lsb is the largest difference between their errors, and chain_err_lsb the chain's own largest error. The model holds no coupling between nodes. A version that held every node-to-node capacitor of the extraction matched the core bench's share levels, but not the chain (doc/failures.rst).
 
@@ -143,8 +146,9 @@ The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA
 | codes | tt, ss_cold, ff_hot and three mismatch samples at tt, six runs at once | 32.2 to 35.4 min | 60 |
 | stair | four runs of 151 us at once, at tt | 25.1 min | 41 |
 | agree | two runs of about 165 us at once with the model's block runs beside them, at each corner | 16.4 to 18.8 min a run | 46 |
-| model | core, OTA sweep and settling runs, then Icarus, at each corner, and again for the fault | 4.4 to 5.7 min | 15 |
+| model | core run beside the settling run, then the OTA sweep at the settling run's common mode, then Icarus, at each corner, and again for the fault | 4.4 to 5.7 min | 15 |
 | clkgen_gap | tt, ss_cold, ff_hot | 2.7 to 3.2 min | 8 |
+| static | ff_hot_lowv and ss_hot_lowv in hemqad_lowv's configuration, two runs of 137 us at each, all four at once | not run in CI yet; 37.0 to 37.6 min a run on the machine of a3371c6 with three other chain runs beside them (`signoff run signoff/hemqad_lowv.toml` on a fresh clone of a5cd917) | 60 |
 | ota_ac | nine runs, three temperatures at each corner, and again for the fault | 0.3 to 0.6 min | 15 |
 | ota_settle, ota_swing | nine runs each | 0.3 to 0.8 min | 1 (ota_swing) |
 | core_codes | tt, ss_cold, ff_hot, extracted, in the core's configuration, after hemqad and ota | 2.4 to 2.8 min | |
@@ -158,6 +162,8 @@ The wall times come from the times of each run's files and the runs' own logs. s
 2. Fewer instances: the sequencer as RTL through d_cosim, one device a side in the line drivers, and the precharge in one quarter, 671 instances against 2,171 in the first chain. Kept.
 3. A larger charge tolerance: chgtol 1e-13, 3e-13 and 1e-12 C took the timed slice to 1,252 and 212, 962 and 165, and 744 and 128 iterations and accepted timepoints per microsecond (3.4, 2.7 and 1.9 s per microsecond, five slices at once), but read the clock gap up to 1.4 ns short of the reference and stopped the clock divider at ff_hot at 3e-13 C (doc/failures.rst, "Charge tolerance and the clock divider"). Not kept.
 4. Both configurations at once in `make signoff` (CI run of cb41657): the core's three chain runs then shared the cores with the codes runs, which set CI's time, so the configurations run one after the other again.
+
+The machine of a3371c6 simulates about three times slower than that of 5cf2d25: `make rate` alone on it took 12.6 s per simulated microsecond, for 1,933 Newton iterations and 362 accepted timepoints per microsecond (build/rate2, `signoff sim benches/recorded.toml rate --corner ss_cold`), against 4.1 s, 1,882 and 356 there. The counts moved by 3 %, the seconds by three times. On that machine the codes run at tt alone did not finish within its `minutes` of 60 with about ten other chain runs beside it (`signoff sim signoff/hemqad.toml codes --corner tt --samples 0` on a3371c6). A whole CI run on a fresh clone of 59da9c3 (the circuit of a3371c6) passed pytest and the configurations of biquad_input and biquad_network there, and was stopped by hand 33 minutes into hemqad's, so no whole CI run of a3371c6 has been made. The static bench adds about 550 us of chain time to CI's 2,884 (four runs of 137 us), about a fifth more chain work, in a configuration that runs after hemqad's.
 
 `minutes` was set from the longest run seen in CI plus 25 %: codes and stair from the run of cb41657 (codes at least 45 minutes, its time-out, so 60), agree from the run of bea60ce scaled to its longer runs, ota_swing from its runs beside fourteen others, and the others about twice their time in the run of 16457d2. In the CI run of 5cf2d25 the slowest codes, stair and agree runs took 59 %, 61 % and 41 % of their `minutes`.
 
