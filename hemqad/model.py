@@ -47,8 +47,8 @@ TABLE_POINTS = 181              # the model's table is evenly spaced in output, 
 PHASE_NS = 230.0
 # The settling run's steps fall in a phase of 246 ns.
 SETTLE_WINDOW_NS = 246.0
-# The sweep's servo moves vctrl at most 0.1 V from ib, which moves the outputs' common mode by
-# more than this.
+# A settling run whose outputs' common mode lies this far from vcm has no working loop, and the
+# sweep is not taken there.
 CM_LIMIT_MV = 200.0
 
 # capacitor mismatch: the kit's coefficient, the drawn unit and the fixed seeds of the draws
