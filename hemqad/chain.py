@@ -99,5 +99,15 @@ def virtual_ground_cm(data, codes, samples):
     return float(np.mean((data["vg1p"][window] + data["vg1n"][window]) / 2))
 
 
+def output_common_mode(data, codes, samples):
+    """Mean of the outputs' common mode, (outp + outn) / 2, over the reads of every code, both holds (V)."""
+    output = 0.5 * (data["outp"] + data["outn"])
+    values = []
+    for hold in range(2):
+        for _, first, words in schedule.blocks(codes, samples):
+            values.append(sample(data["time"], output, schedule.read_instants(first, words, hold)))
+    return float(np.concatenate(values).mean())
+
+
 def load(name):
     return read_wrdata(run_folder() / f"{name}.dat", SIGNALS)

@@ -17,6 +17,7 @@ def main():
     print(f"ripple_lsb = {chain.ripple_lsb(means, line):.4f}")
     print(f"power_mw = {chain.power_mw(data, codes, samples):.4f}")
     print(f"vg1_cm_v = {chain.virtual_ground_cm(data, codes, samples):.4f}")
+    print(f"out_cm_v = {chain.output_common_mode(data, codes, samples):.4f}")
     print(f"start_us = {start:.3f}")
     print(f"filter_peak_v = {peak:.4f}")
     print(f"reset_s_high = {startup.reset_s_high(instants, levels, release)}")

@@ -13,12 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, schedule
+from . import chain
 from .linearity import MeasurementError, endpoint_line, errors_lsb
 from .model import RATE, SFDR_DBFS, SFDR_SAMPLES, SFDR_TONE, tone_words
 from .spectrum import coherent_cycles, sfdr
 from .stair_bench import run_split, write_coded_deck
-from .waveform import read_wrdata, sample
+from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "static.sp"
@@ -53,16 +53,6 @@ def cubic_sfdr(codes, levels):
     return value, spur, coefficients
 
 
-def common_mode(data, codes):
-    """Mean of the outputs' common mode over the reads of every code, both holds (V)."""
-    output = 0.5 * (data["outp"] + data["outn"])
-    values = []
-    for hold in range(2):
-        for _, first, words in schedule.blocks(codes, WORDS):
-            values.append(sample(data["time"], output, schedule.read_instants(first, words, hold)))
-    return float(np.concatenate(values).mean())
-
-
 def figures(folder):
     """Codes, levels (V), errors from the endpoint line (LSB), the line, the common mode (V) and the
     SFDR (dB) with its spur's bin, from both runs' records in folder."""
@@ -70,7 +60,7 @@ def figures(folder):
     for run, codes in enumerate(RUNS):
         data = read_wrdata(chain.split_run_folder(folder, run) / RECORD, chain.SIGNALS)
         records.append((codes, chain.held_means(data, codes, WORDS)))
-        modes.append(common_mode(data, codes))
+        modes.append(chain.output_common_mode(data, codes, WORDS))
     codes, means = chain.joined(records)
     levels = means.mean(axis=0)
     line = endpoint_line(codes, levels)

@@ -42,6 +42,17 @@ def test_ripple_is_the_hold_difference_in_lsb_in_both_orders():
         assert chain.ripple_lsb(means, line) == pytest.approx(expected, rel=1e-3)
 
 
+def test_output_common_mode_is_read_where_the_codes_are_read():
+    data = synthetic(CODES, SAMPLES)
+    assert chain.output_common_mode(data, CODES, SAMPLES) == pytest.approx(0.9)
+    # a common mode that moves only between the reads leaves the figure alone
+    phase = (data["time"] - schedule.START) % schedule.PERIOD
+    between = (phase > 0.3e-6) & (phase < 0.6e-6)   # the reads fall late in each hold
+    data["outp"] = data["outp"] + np.where(between, 0.3, 0.0)
+    data["outn"] = data["outn"] + np.where(between, 0.3, 0.0)
+    assert chain.output_common_mode(data, CODES, SAMPLES) == pytest.approx(0.9)
+
+
 def test_each_read_falls_in_its_own_hold():
     for hold, (begin, end) in enumerate(schedule.HOLDS):
         times = schedule.read_instants(0, SAMPLES, hold) - schedule.START

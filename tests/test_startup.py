@@ -180,6 +180,7 @@ def test_codes_post_prints_the_start_up_figures(tmp_path, monkeypatch, capsys):
     assert "filter_peak_v = 1.5000" in lines
     assert "reset_s_high = 0" in lines
     assert "s_unknown = 0" in lines
+    assert any(line.startswith("out_cm_v = ") for line in lines)
 
 
 def test_codes_post_fails_without_filter_data(tmp_path, monkeypatch):
