@@ -24,13 +24,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration whole; signoff's last line is the verdict, and its output is kept beside
-# the report so that the failures can be printed again after the pending list. They run one after
-# the other: run at once, the core's three chain runs shared the cores with the codes runs, which
-# set CI's time.
+# the report so that the failures can be printed again after the pending list. The chain's
+# configuration (hemqad) sets CI's time, so it starts first on every core, and the drawn blocks'
+# configurations run one after the other beside it on one core each (-j 1), in the cores that its
+# chain runs leave idle near their end and in its faults. Run at once on every core, the core's
+# three chain runs shared the cores with the codes runs, which set CI's time.
+CHAIN_CONFIG := signoff/hemqad.toml
+BLOCK_CONFIGS := $(filter-out $(CHAIN_CONFIG),$(CONFIGS))
+CHAIN_LOG := build/$(basename $(notdir $(CHAIN_CONFIG))).signoff.log
+
 signoff: all
-	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; \
+	signoff run $(CHAIN_CONFIG) > $(CHAIN_LOG) 2>&1 & chain=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config > $$log 2>&1 || status=1; cat $$log; done; exit $$status
+		signoff run -j 1 $$config > $$log 2>&1 || status=1; cat $$log; done; \
+	wait $$chain || status=1; cat $(CHAIN_LOG); exit $$status
 
 # the pending list is printed whatever the verdict; a failure that is not on it is printed last
 test: all pytest
@@ -53,7 +62,7 @@ OPTIONS_JOBS ?= 6
 OPTIONS_CODES := 0,511,512,1023
 OPTIONS_RUNS := $(foreach corner,$(OPTIONS_CORNERS),$(OPTIONS_DIR)/chosen.$(corner) $(OPTIONS_DIR)/reference.$(corner))
 
-.PHONY: options-check options-runs stair-plot rate $(OPTIONS_RUNS)
+.PHONY: options-check options-runs stair-plot rate static-crossings $(OPTIONS_RUNS)
 
 options-check: all
 	$(MAKE) --no-print-directory -j $(OPTIONS_JOBS) options-runs
@@ -123,3 +132,9 @@ MODEL_RUN ?= build/signoff/hemqad/spec/model/tt
 .PHONY: model-plots
 model-plots:
 	$(PYTHON) -m hemqad.model_plot $(MODEL_RUN) doc
+
+# the chain's static transfer at the two low-supply hot crossings (row sfdr_static_hot_lowv); four
+# chain runs of 137 us, all at once, too long for CI, so run by hand and recorded in the crossings
+# document
+static-crossings: all
+	signoff run benches/static_crossings.toml

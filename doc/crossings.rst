@@ -483,15 +483,19 @@ On the chain, the drawn OTA held its outputs' common mode about 0.11 V above vcm
 ff_hot_lowv, because its clocks coupled into its refresh capacitors' plates and into vctrl (Design failures,
 "Drawn OTA's common mode above vcm"). The upper output then ran out of headroom at full scale, and
 the chain's bow took SFDR below the specification's 70 dB there, which the model, sweeping its OTA
-at vcm, did not show. ``signoff/hemqad_lowv.toml`` now holds the chain's SFDR at 1.62 V and 85 C
+at vcm, did not show. ``benches/static_crossings.toml`` holds the chain's SFDR at 1.62 V and 85 C
 with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on slow ones
-(ss_hot_lowv, a fourth crossing), in CI. Its ``static`` bench runs the chain from power-up on codes
+(ss_hot_lowv, a fourth crossing). Its ``static`` bench runs the chain from power-up on codes
 0, 256, 511 and 1023, 767, 512 in two runs, reads each code as the codes bench does, fits a cubic
 through the six levels and passes the -1 dBFS tone's codes through it, with the harmonics
-unfiltered (row ``sfdr_static_hot_lowv``, 70 dB). On a3371c6 it ran as ``signoff run
-signoff/hemqad_lowv.toml`` on a fresh clone of a5cd917, the same circuit, which ended SIGNOFF PASS.
-On the earlier draw it ran in a copy of 10ad606 with the bench, its configuration and the model's
-change added and the layout left as it was::
+unfiltered (row ``sfdr_static_hot_lowv``, 70 dB). It is run by hand with ``make static-crossings``
+and recorded here, never in CI: the CI run of 0bd21df, which ran it as a configuration of its own
+after the chain's, was stopped at its limit of 7,200 s before it got there. In CI the cause is held
+by the chain's row ``ota_common_mode``. The configuration was then signoff/hemqad_lowv.toml, with
+the same rows and benches. On a3371c6 it ran as ``signoff run signoff/hemqad_lowv.toml`` on a
+fresh clone of a5cd917, the same circuit, which ended SIGNOFF PASS. On the earlier draw it ran in a
+copy of 10ad606 with the bench, its configuration and the model's change added and the layout left
+as it was::
 
     signoff sim signoff/hemqad_lowv.toml static --corner ff_hot_lowv --samples 0 -j 1 --out build/runs/static_ff_hot_lowv
 
@@ -500,8 +504,8 @@ it.
 
 The model bench now sweeps its OTA at the common mode that the OTA's own loop holds in the settling
 run, and was run at both crossings (``benches/crossings.toml`` now holds ss_hot_lowv too; the runs
-were made with the model bench in a first draft of ``signoff/hemqad_lowv.toml``, whose corners are
-the same)::
+were made with the model bench in a first draft of the static bench's configuration, whose corners
+are the same)::
 
     signoff sim benches/crossings.toml model --corner CROSSING --samples 0 -j 1 --out build/runs/model_CROSSING
 
