@@ -50,6 +50,18 @@ xb_slave_keep_p bb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xb_slave_hold_n bb clk2_n b_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb_slave_hold_p bb clk2_p b_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* Storage capacitors on the flip-flops' four storage nodes. A node alone holds about 5 fF of gate
+* and junction, so over a time step of 0.1 to 0.2 ns its capacitance ties it to its last value less
+* than its inverter and keeper do, and at ff_hot the chain's transient once found the other state of
+* B's master with both of its input gates off. About 38 fF (4 x 4 um MIM) keeps each node to its last
+* value within a step. The slave's capacitor dips the master's output by 0.3 V when the pass gate
+* opens, against about 0.1 V without it, well short of the keeper's threshold; each flip-flop is
+* slower by well under 1 ns of its 250 ns quarter.
+xcs_a_master a_master vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcs_a_slave a_slave vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcs_b_master b_master vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcs_b_slave b_slave vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
 * Quarter enables
 * A quarter starts once its state bits agree and the quarter before is done.
 * done rises two long inverters after that quarter's complement line, the last

@@ -308,15 +308,17 @@ Layout faults that the ratio rows cannot see
    passes inside its 1 % on w and l and which the filter's ratio row reads as 1.25 to 1.39 % at
    the three corners (tests/faults/network_loop_unit.patch).
 
-Two quarters missed by the clock generator (open)
+Two quarters missed by the clock generator
    In one codes run at tt, with the filter in whole units and the networks still as schematics,
    clkgen started no q0 at 46.0 us and no q1 at 46.25 us, and went on with q2 at 46.5 us. The
    filter held its state for those 500 ns, and the 10 mV step that followed left code 1023 2.4 LSB
    off its settled mean at its last read, so the start-up figure could not be read. The same
    deck on the drawn networks ran without it (err_lsb 0.0291, start_us 34.074), and the split
    circuit before the change of units did too. The clock generator's load is the same in all
-   three, so the cause lies in how the quarter enables wait for the previous quarter's done line,
-   and it was not found. No CI run has shown it.
+   three. The cause was then thought to lie in how the quarter enables wait for the previous
+   quarter's done line; the same signature at ff_hot later showed a flip-flop's storage node
+   flipped by the solver ("Flip-flop state flipped by the solver", below). That tt run was not
+   repeated with the storage capacitors.
 
 Core bench without its load after the split
    The core's own bench (core_codes in signoff/qdac_core.toml) loads c9 with the filter's input
@@ -353,3 +355,22 @@ Drawn OTA's common mode above vcm
    tests/faults/ota_switches_at_foot.patch, the switches back at the foot, reads 71.7 to 72.8 mV at
    tt.
 
+Flip-flop state flipped by the solver
+   In the CI run of 0bd21df, codes at ff_hot read 22.85 LSB against the 1.5 LSB of settled_error:
+   code 511 read +24.7 mV, where 512 read +0.58 mV. The same run alone on a fresh clone gave the
+   same figure (``signoff sim signoff/hemqad.toml codes --corner ff_hot --samples 0``), and its
+   deck, rerun to 153 us with the clock generator's nodes written out, showed why. At 151.75 us,
+   40 words into code 511, flip-flop B's master fell from vdd to 0.53 V within one time step of
+   133 ps while clk2 was still at 1.12 V, with both of its input gates off, and its slave, still
+   open, passed it on. The quarters came out of order for one period (no q0 at 152.0 us), one
+   conversion came out about half a scale high, and the filter carried it into the reads of 511.
+   With the largest step at 19 ns instead of 20 ns, the same deck read 0.0347 LSB, so the flip
+   falls where the steps fall, as in "Charge tolerance and the clock divider". A storage node held
+   about 5 fF, so over a step of 0.1 to 0.2 ns its capacitance tied it to its last value less than
+   its inverter and keeper did, and the solver reached the latch's other state. Each of the four
+   storage nodes now carries a 4 x 4 um MIM capacitor of about 38 fF. The master's output dips by
+   0.3 V when the slave's pass gate opens, against about 0.1 V before and the keeper's threshold
+   near 0.9 V (clkgen_gap at ff_hot with the flip-flops' nodes written out), and the clkgen_gap
+   rows read 4.014, 5.935 and 3.501 ns between phases at tt, ss_cold and ff_hot
+   (``signoff sim signoff/hemqad.toml clkgen_gap --corner CORNER --samples 0``). The codes run at
+   ff_hot with them reads 0.0366 LSB, and code 511 -0.587 mV (the same command on this circuit).
