@@ -500,7 +500,12 @@ as it was::
     signoff sim signoff/hemqad_lowv.toml static --corner ff_hot_lowv --samples 0 -j 1 --out build/runs/static_ff_hot_lowv
 
 Each run took 36 to 38 minutes on the machine of a3371c6, with up to six other chain runs beside
-it.
+it. On the circuit of fbedc74, with the clock generator's storage capacitors (Design failures,
+"Flip-flop state flipped by the solver"), the same configuration gave 77.33 dB at ff_hot_lowv and
+76.03 dB at ss_hot_lowv, with errors of -0.0814 and +0.1150 LSB, and -0.1153 and +0.1238 LSB, at
+256 and 767, and the common mode at 0.9058 and 0.8990 V (``signoff run signoff/hemqad_lowv.toml``
+in a copy of 0bd21df with that clock generator, SIGNOFF PASS). Its runs took 15.3 to 17.3 minutes,
+four at once beside one codes run. The table gives the runs of a3371c6.
 
 The model bench now sweeps its OTA at the common mode that the OTA's own loop holds in the settling
 run, and was run at both crossings (``benches/crossings.toml`` now holds ss_hot_lowv too; the runs

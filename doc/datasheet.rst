@@ -3,7 +3,7 @@ Datasheet
 
 HEMQAD is a 10-bit, 1 MS/s fully differential DAC for audio on SKY130. It takes an offset-binary
 word on d0 to d9 once per microsecond and gives a filtered, held differential voltage on outp and
-outn, +-0.6 V full scale around 0.9 V. Inside, a bit sequencer skews each word into four 250 ns
+outn, about +-0.57 V full scale around 0.9 V. Inside, a bit sequencer skews each word into four 250 ns
 quarters, two chains of eleven 0.98 pF MIM capacitors convert it by serial charge bisection, a
 switched-capacitor Bessel biquad at 2 MHz smooths it, and a ping-pong sample-and-hold buffer holds
 each filtered sample for 500 ns. The design follows "A MOSCAP Pipeline Pseudo Passive DAC" (Behera,
@@ -13,10 +13,13 @@ Ideally the held output for code n is
 
     outp - outn = 0.6 V x (2 n - 1023) / 1024
 
-so one LSB is 1.17 mV differential, code 0 gives -0.5994 V and code 1023 gives +0.5994 V. The
-chain's gain at tt is 1.5 % above one, so the held outputs measured -608.27 and +608.23 mV at
-codes 0 and 1023 in the glitch bench (below). The specification's rows judge the error from the
-endpoint line, which leaves gain and offset out.
+so one LSB would be 1.17 mV differential, code 0 -0.5994 V and code 1023 +0.5994 V. The chain's
+gain is below one, because the last capacitor of each chain (c9, 0.98 pF) shares its charge with
+the filter's two input halves of two units each. At tt the codes bench held code 0 at -567.17 mV
+and code 1023 at +567.18 mV, an LSB of 1.1088 mV and a gain of 0.946; at ss_cold -569.21 and
++569.20 mV (``signoff sim signoff/hemqad.toml codes --corner CORNER --samples 0`` on a clone
+of 0bd21df, the mean of both holds). The specification's rows judge the error from the endpoint
+line, which leaves gain and offset out.
 
 Ports
 -----
@@ -57,7 +60,9 @@ The top level is the subcircuit ``hemqad`` in blocks/hemqad.spice.
        (the testbenches change it on the falling edge).
    * - outp, outn
      - output
-     - Differential output, held for 500 ns at a time, common mode about 0.9 V
+     - Differential output, held for 500 ns at a time. Its common mode is set by the OTAs'
+       common-mode feedback: 0.9074 V at tt and 0.9003 V at ss_cold while converting (codes
+       bench, the same runs)
 
 Operating conditions
 --------------------
@@ -464,11 +469,14 @@ the row is not held. A stretch row gates nothing.
      - CI 5cf2d25
      - project
 
-signoff/hemqad_lowv.toml holds the chain's SFDR at two crossings of the specification's ranges,
-1.62 V and 85 C with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on
-slow ones (ss_hot_lowv). Its static bench passes the -1 dBFS tone's codes through a cubic fitted
-to the chain's held levels at codes 0, 256, 511, 512, 767 and 1023, with the harmonics unfiltered
-(Corner crossings in doc/crossings.rst).
+benches/static_crossings.toml holds the chain's SFDR at two crossings of the specification's
+ranges, 1.62 V and 85 C with low-value resistors and capacitors, on fast transistors (ff_hot_lowv)
+and on slow ones (ss_hot_lowv). Its static bench passes the -1 dBFS tone's codes through a cubic
+fitted to the chain's held levels at codes 0, 256, 511, 512, 767 and 1023, with the harmonics
+unfiltered (Corner crossings, "The OTA's common mode at 1.62 V and 85 C"). It runs by hand with
+``make static-crossings`` and not in CI, which did not finish within its limit with it. The run
+below was made as ``signoff run signoff/hemqad_lowv.toml``, the same configuration at its earlier
+path, in a copy of 0bd21df with the clock generator of fbedc74, which is the circuit of fbedc74.
 
 .. list-table::
    :header-rows: 1
@@ -482,10 +490,10 @@ to the chain's held levels at codes 0, 256, 511, 512, 767 and 1023, with the har
      - Run
    * - sfdr_static_hot_lowv (static.sfdr_db)
      - min 70 dB
-     - 77.51
-     - 75.92
+     - 77.33
+     - 76.03
      - extracted core, OTA and networks
-     - signoff run a5cd917
+     - signoff run, circuit of fbedc74
 
 The response row (bessel_20k_stretch) compares the model's response at 20 kHz with the ideal
 filter, which is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pseudo Passive
@@ -580,13 +588,13 @@ Settling, common mode and power
    :header-rows: 1
    :widths: 60 20
 
-   * - Figure at tt (glitch bench)
+   * - Figure at tt (glitch bench, circuit with the first OTA)
      - Value
    * - Settling after the full-scale step from 0 to 1023, to 1 LSB
      - 26.5 us
    * - Settling after the same step, to 0.5 LSB
      - 28.5 us
-   * - Output common mode while converting, mean of (outp + outn) / 2
+   * - Output common mode while converting, mean of (outp + outn) / 2, circuit with the first OTA
      - 0.9027 V
    * - Power from vdd
      - 1.3364 mW
@@ -596,7 +604,7 @@ Settling, common mode and power
      - -0.0005 mW
    * - Total power
      - 1.3424 mW
-   * - LSB, from the held outputs at codes 0 and 1023
+   * - LSB, from the held outputs at codes 0 and 1023, circuit with the first OTA
      - 1.1896 mV
 
 Settling is counted from the first held read after the step (late in the hold that starts at q1
@@ -604,8 +612,10 @@ of the fourth period after the word is loaded) to the first read after which eve
 settled mean, the mean of its last ten periods. The reads are 500 ns apart, so that is the
 resolution. The filter's small overshoot decays slowly, which sets most of the time. refn takes in
 a little power, because on average its current flows into the source. The total matches the
-codes bench's 1.3424 mW in the CI run of bea60ce, on that circuit. The measured LSB is 1.5 % larger than the ideal
-1.1719 mV, which is the chain's gain from the references to the output.
+codes bench's 1.3424 mW in the CI run of bea60ce, on that circuit. Every figure of this table is
+of the circuit with the first OTA, before its redesign and before the filter's input in whole
+units; on the current circuit the codes bench gives the LSB and the output common mode (Ports, and
+the paragraph after the ideal transfer above).
 
 Noise
 -----

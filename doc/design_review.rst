@@ -304,3 +304,9 @@ run once by hand (see Corner crossings).
      - major
      - Refresh switches lifted and shielded.
      - Rows ``ota_common_mode``, ``sfdr_static_hot_lowv``.
+   * - R27
+     - Documents gave a gain of 1.015, a 1.1896 mV LSB and a 0.9 V common mode from an earlier
+       circuit; the current chain's gain is 0.946.
+     - minor
+     - Figures taken from the codes bench, with its runs named.
+     - ``codes`` (hold means, ``out_cm_v``).

@@ -56,8 +56,10 @@ What changed
      - See the reference swing below.
    * - Full scale and LSB
      - Test tone 0.8 V peak to peak, about -2 dBr against the 1 V reference (Section 6.3)
-     - +-0.6 V differential around 0.9 V, 1.17 mV differential per LSB
-     - Set by the references and the chain's gain of one.
+     - About +-0.57 V differential around 0.9 V, 1.109 mV differential per LSB at tt (codes
+       bench on a clone of 0bd21df)
+     - Set by the references and the chain's gain, which is below one because c9 shares its charge
+       with the filter's two input halves.
    * - Unit capacitor
      - 0.5 pF, MOS capacitors (PMOS 11.5/10 um at 1 V) or ideal and nonlinear models, 5.5 pF
        for the array (Sections 5.2 and 6.3.2)

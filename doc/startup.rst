@@ -17,12 +17,13 @@ What happens
 ------------
 
 While the supply ramps, the filter's outputs and the first integrator's outputs follow it up
-together, with no differential signal, and the common-mode feedback brings them back to 0.9 V
+together, with no differential signal, and the common-mode feedback brings them back to the level
+that it holds while converting (0.9074 V at tt in the codes bench on a clone of 0bd21df)
 within a few microseconds. No node sticks at a rail at any corner that was run.
 
 Through reset the array converts code 0, and the differential output moves from 0 V towards the
-code 0 level (about -0.6 V). At the release it turns and rises to the code 1023 level (about
-+0.6 V) as the biquad's step response, which overshoots and then decays with the poles' 3.5 us
+code 0 level (about -0.57 V). At the release it turns and rises to the code 1023 level (about
++0.57 V) as the biquad's step response, which overshoots and then decays with the poles' 3.5 us
 time constant.
 
 Figures

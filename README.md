@@ -1,6 +1,6 @@
 # HEMQAD
 
-HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from 1.62 to 1.98 V over -20 to 85 C. A bit sequencer skews each word into the four 250 ns quarters of the pipeline. Two chains of eleven 0.98 pF MIM capacitors then convert it by serial charge bisection (the Wang-Temes quasi-passive technique), and the last capacitor of each chain shares its charge with the split input of a switched-capacitor Bessel biquad. A ping-pong sample-and-hold buffer holds each filtered sample, so the differential output (+-0.6 V full scale around 0.9 V) changes once every 500 ns.
+HEMQAD is a 10-bit, 1 MS/s fully differential audio DAC for SKY130, running from 1.62 to 1.98 V over -20 to 85 C. A bit sequencer skews each word into the four 250 ns quarters of the pipeline. Two chains of eleven 0.98 pF MIM capacitors then convert it by serial charge bisection (the Wang-Temes quasi-passive technique), and the last capacitor of each chain shares its charge with the split input of a switched-capacitor Bessel biquad. A ping-pong sample-and-hold buffer holds each filtered sample, so the differential output (about +-0.57 V full scale around 0.9 V, below the references' +-0.6 V because c9 shares its charge with the filter's input halves) changes once every 500 ns.
 
 The biquad is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pseudo Passive DAC" (Behera, M.S. thesis, Oregon State University, 2005), Section 4.3.1, H(s) = 1.065917e11 / (s^2 + 5.65487e5 s + 1.065917e11). Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point, which lies at 40.85 kHz. At 20 kHz it is 0.68 dB down, where a Bessel with its -3 dB point at 30 kHz would be 1.30 dB down.
 
@@ -14,7 +14,7 @@ The biquad is the delay-normalised second-order Bessel of "A MOSCAP Pipeline Pse
 |---|---|---|---|
 | hemqad | blocks/hemqad.spice | top level | |
 | qdac_seq | rtl/qdac_seq.sv | 31 flip-flops, run in the chain as RTL in Icarus through ngspice's d_cosim | 0 |
-| clkgen | blocks/clkgen.spice | Johnson state, decode, non-overlap, top-plate lag and line drivers, hand-written transistors | 160 |
+| clkgen | blocks/clkgen.spice | Johnson state (four MIM storage capacitors), decode, non-overlap, top-plate lag and line drivers, hand-written transistors | 160 |
 | qdac_drv | blocks/qdac_drv.spice | precharge gating and drivers, kit cells | 146 |
 | qdac_core | blocks/qdac_core.spice, layout/qdac_core.tcl | 22 unit MIM capacitors and their switches, drawn in Magic and simulated from its extraction | 136 |
 | biquad | blocks/biquad.spice | two integrators (two OTAs) beside biquad_input and biquad_network | the two OTAs |
@@ -91,7 +91,7 @@ layout/ota.tcl draws the OTA in Magic from the kit's device generators: an NMOS 
 
 ![Drawn OTA](doc/ota.png)
 
-signoff/hemqad_lowv.toml holds the chain's SFDR at 1.62 V and 85 C with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on slow ones (ss_hot_lowv), where the OTA has the least headroom (row sfdr_static_hot_lowv, 70 dB, the specification's SFDR limit at two of its crossings). Its static bench (`python3 -m hemqad.static`) runs the chain on transistors from power-up on codes 0, 256, 511 and 1023, 767, 512 in two runs, the first code held 50 words and the others 36, reads each code as the codes bench does, fits a cubic through the six levels and passes the specification's -1 dBFS tone's codes through it with the harmonics unfiltered, since the bow arises after the filter's poles. On the earlier draw it read 68.63 dB at ff_hot_lowv, and on a3371c6 it reads 77.51 dB at ff_hot_lowv and 75.92 dB at ss_hot_lowv (`signoff run signoff/hemqad_lowv.toml` on a fresh clone of a5cd917, SIGNOFF PASS; Corner crossings in doc/).
+benches/static_crossings.toml holds the chain's SFDR at 1.62 V and 85 C with low-value resistors and capacitors, on fast transistors (ff_hot_lowv) and on slow ones (ss_hot_lowv), where the OTA has the least headroom (row sfdr_static_hot_lowv, 70 dB, the specification's SFDR limit at two of its crossings). Its static bench (`python3 -m hemqad.static`) runs the chain on transistors from power-up on codes 0, 256, 511 and 1023, 767, 512 in two runs, the first code held 50 words and the others 36, reads each code as the codes bench does, fits a cubic through the six levels and passes the specification's -1 dBFS tone's codes through it with the harmonics unfiltered, since the bow arises after the filter's poles. On the earlier draw it read 68.63 dB at ff_hot_lowv, and on a3371c6 it read 77.51 dB at ff_hot_lowv and 75.92 dB at ss_hot_lowv (`signoff run signoff/hemqad_lowv.toml` on a fresh clone of a5cd917, SIGNOFF PASS, the same configuration at its earlier path; Corner crossings in doc/). On the circuit of fbedc74, with the clock generator's storage capacitors, it reads 77.33 and 76.03 dB (the same command in a copy of 0bd21df with that clock generator, SIGNOFF PASS). It runs by hand with `make static-crossings` and never in CI, because CI did not finish within its limit of 7,200 s with it (see Run time); in CI the cause that it caught is held by the row ota_common_mode.
 
 ## The filter's and the hold's networks
 
