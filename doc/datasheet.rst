@@ -15,11 +15,10 @@ Ideally the held output for code n is
 
 so one LSB would be 1.17 mV differential, code 0 -0.5994 V and code 1023 +0.5994 V. The chain's
 gain is below one, because the last capacitor of each chain (c9, 0.98 pF) shares its charge with
-the filter's two input halves of two units each. At tt the codes bench held code 0 at -567.17 mV
-and code 1023 at +567.18 mV, an LSB of 1.1088 mV and a gain of 0.946; at ss_cold -569.21 and
-+569.20 mV (``signoff sim signoff/hemqad.toml codes --corner CORNER --samples 0`` on a clone
-of 0bd21df, the mean of both holds). The specification's rows judge the error from the endpoint
-line, which leaves gain and offset out.
+the filter's two input halves of two units each. At tt the codes bench held code 0 at -567.16 mV
+and code 1023 at +567.18 mV, an LSB of 1.1088 mV and a gain of 0.946; at ss_cold -569.22 and
++569.19 mV, and at ff_hot -565.31 and +565.32 mV (CI 7cbc061, the mean of both holds). The
+specification's rows judge the error from the endpoint line, which leaves gain and offset out.
 
 Ports
 -----
@@ -61,8 +60,8 @@ The top level is the subcircuit ``hemqad`` in blocks/hemqad.spice.
    * - outp, outn
      - output
      - Differential output, held for 500 ns at a time. Its common mode is set by the OTAs'
-       common-mode feedback: 0.9074 V at tt and 0.9003 V at ss_cold while converting (codes
-       bench, the same runs)
+       common-mode feedback: 0.9074 V at tt, 0.9003 V at ss_cold and 0.9148 V at ff_hot while
+       converting (codes bench, CI 7cbc061)
 
 Operating conditions
 --------------------
@@ -115,15 +114,14 @@ bias block as its schematic. The networks' rows compare each network's extractio
 schematic (Drawn networks, in doc/networks.rst). The OTA, settling and bias rows give the worst
 over -20, 27 and 85 C at each corner.
 
-Every figure marked CI 5cf2d25 was printed by the CI run of `.ci/run` on a fresh clone of commit
-5cf2d25, and read from the logs of each bench and corner of that run
-(build/signoff/NAME/spec/BENCH/CORNER/). Commit a3371c6 redrew the OTA's refresh switches (Design
-failures, "Drawn OTA's common mode above vcm"), and no CI run of the whole project has been made
-on it yet; the figures marked sim a3371c6 come from `signoff sim` runs of that circuit at each
-corner, and every other figure is of the circuit before the redraw. That run
-ended SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network, and SIGNOFF
-OPEN for hemqad, whose one open item is the
-planted fault ota_small_compensation, no longer caught since the OTA's redesign (signoff/pending).
+Every figure marked CI 7cbc061 was printed by the CI run of `.ci/run` on a fresh clone of commit
+7cbc061 with an empty HOME, and read from the logs of each bench and corner of that run
+(build/signoff/NAME/spec/BENCH/CORNER/); the circuit is that of fbedc74, with the OTA's refresh
+switches redrawn (Design failures, "Drawn OTA's common mode above vcm") and the clock generator's
+storage capacitors (Design failures, "Flip-flop state flipped by the solver"). That run ended
+SIGNOFF PASS for ota, qdac_core, biquad_input, biquad_network and shbuf_network, and SIGNOFF OPEN
+for hemqad, whose one open item is the planted fault ota_small_compensation, no longer caught since
+the OTA's redesign (signoff/pending).
 The model rows are the worst of 20 fixed-seed mismatch draws at each corner, and the agree row
 compares the model with the chain on codes 128, 256, 767 and 896. A blank cell is a corner at which
 the row is not held. A stretch row gates nothing.
@@ -142,75 +140,75 @@ the row is not held. A stretch row gates nothing.
      - Part of
    * - settled_error_typical (codes.err_lsb)
      - max 1.0 LSB, tt
-     - 0.0291
+     - 0.0281
      -
      -
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - settled_error (codes.err_lsb)
      - max 1.5 LSB
-     - 0.0291
-     - 0.0371
+     - 0.0281
+     - 0.0341
      - 0.0366
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - settled_error_mismatch (codes.err_lsb, three fixed-seed samples)
      - max 1.0 LSB
-     - 0.1132, 0.0939, 0.1452
+     - 0.1070, 0.0583, 0.0501
      -
      -
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - staircase (stair.err_lsb)
      - max 1.0 LSB, tt
-     - 0.1161
+     - 0.1098
      -
      -
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - power (codes.power_mw)
      - max 3.5 mW, tt
-     - 1.3083
+     - 1.3063
      -
      -
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - ota_dc_gain (ota_ac.gain_db)
      - min 60 dB
      - 72.0781
-     - 71.5277
+     - 71.5278
      - 71.8568
      - extracted OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - diff_loop_pm (ota_ac.pm_deg)
      - min 50 deg
-     - 69.6459
-     - 69.8979
-     - 69.1320
+     - 68.6958
+     - 69.3851
+     - 68.3181
      - extracted OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - cm_loop_pm (ota_ac.cm_pm_deg)
      - min 50 deg
-     - 71.4149
-     - 69.5971
-     - 73.4341
+     - 70.5190
+     - 68.6152
+     - 72.5332
      - extracted OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - ota_settling (ota_settle.settle_ns)
      - max 100 ns
-     - 54.99
-     - 66.48
-     - 39.71
+     - 52.54
+     - 64.01
+     - 37.89
      - extracted OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - ota_common_mode (ota_settle.cm_mv)
      - -20 to 20 mV
@@ -218,7 +216,7 @@ the row is not held. A stretch row gates nothing.
      - -3.1432
      - 8.4365
      - extracted OTA
-     - sim a3371c6
+     - CI 7cbc061
      - project
    * - bias_startup (bias_start.start_us)
      - max 20 us
@@ -226,39 +224,39 @@ the row is not held. A stretch row gates nothing.
      - 8.70272
      - 8.63391
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sfdr (model.sfdr_db)
      - min 70 dB
-     - 78.75
+     - 78.76
      - 78.62
-     - 78.14
+     - 78.22
      - model
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - inl_mismatch (model.inl_lsb)
      - max 1.0 LSB
-     - 0.1239
-     - 0.1255
-     - 0.1288
+     - 0.1238
+     - 0.1254
+     - 0.1280
      - model
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - model_agreement (agree.diff_lsb)
      - max 0.5 LSB
-     - 0.0983
-     - 0.1076
-     - 0.1148
+     - 0.0988
+     - 0.1435
+     - 0.1130
      - model, extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sfdr_stretch (model.sfdr_db)
      - min 76 dB, stretch
-     - 78.75
+     - 78.76
      - 78.62
-     - 78.14
+     - 78.22
      - model
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - bessel_20k_stretch (model.resp_20k_db)
      - max 0.2 dB, stretch
@@ -266,7 +264,7 @@ the row is not held. A stretch row gates nothing.
      - 0.1108
      - 0.1108
      - model
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sequencer_bench (seq_tb.failures)
      - max 0, tt
@@ -274,7 +272,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sequencer_reset (seq_reset.unknowns)
      - max 0, tt
@@ -282,7 +280,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sequencer_routing (seq_flow.violations)
      - max 0, tt
@@ -290,7 +288,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sequencer_setup (seq_flow.setup_slack_ns)
      - min 0 ns, tt
@@ -298,7 +296,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - sequencer_hold (seq_flow.hold_slack_ns)
      - min 0 ns, tt
@@ -306,23 +304,23 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - stock OpenROAD flow
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification
    * - core_settled_error (core_codes.err_lsb)
      - max 1.5 LSB
-     - 0.0537
-     - 0.0459
-     - 0.0628
+     - 0.0533
+     - 0.0455
+     - 0.0632
      - extracted layout
-     - CI 5cf2d25
+     - CI 7cbc061
      - specification (qdac_core)
    * - staircase_bow (agree.chain_err_lsb)
      - max 1.0 LSB
-     - 0.1002
-     - 0.1177
-     - 0.1037
+     - 0.1026
+     - 0.1496
+     - 0.1031
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - ota_swing_gain (ota_swing.gain_db)
      - min 66 dB
@@ -330,7 +328,7 @@ the row is not held. A stretch row gates nothing.
      - 67.6804
      - 68.9406
      - extracted OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - ota_swing_gain_drawn (ota_swing.gain_db)
      - min 66 dB
@@ -338,7 +336,7 @@ the row is not held. A stretch row gates nothing.
      - 67.6804
      - 68.9406
      - extracted layout
-     - CI 5cf2d25
+     - CI 7cbc061
      - project (ota)
    * - input_ratio_error (input_ratios.ratio_error_pct)
      - max 1 %
@@ -346,7 +344,7 @@ the row is not held. A stretch row gates nothing.
      - 0.1428
      - 0.2421
      - extracted layout against schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project (biquad_input)
    * - filter_ratio_error (filter_ratios.ratio_error_pct)
      - max 1 %
@@ -354,7 +352,7 @@ the row is not held. A stretch row gates nothing.
      - 0.3617
      - 0.4698
      - extracted layout against schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project (biquad_network)
    * - hold_ratio_error (hold_ratios.ratio_error_pct)
      - max 1 %
@@ -362,7 +360,7 @@ the row is not held. A stretch row gates nothing.
      - 0.0136
      - 0.0268
      - extracted layout against schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project (shbuf_network)
    * - sequencer_lvs (seq_flow.lvs_mismatches)
      - max 0, tt
@@ -370,7 +368,7 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - Magic and netgen on the flow's GDS
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - chain_start (codes.start_us)
      - max 36 us
@@ -378,7 +376,7 @@ the row is not held. A stretch row gates nothing.
      - 34.074
      - 34.074
      - extracted core and OTA
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - chain_reset_hold (codes.reset_s_high)
      - max 0
@@ -386,7 +384,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - chain_s_known (codes.s_unknown)
      - max 0
@@ -394,7 +392,7 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - extracted core and OTA, RTL
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - sequencer_walk (seq_walk.wrong_quarters)
      - max 0, tt
@@ -402,15 +400,15 @@ the row is not held. A stretch row gates nothing.
      -
      -
      - RTL through d_cosim
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - clkgen_gap_min (clkgen_gap.gap_ns)
      - min 2 ns
-     - 4.409
-     - 5.915
-     - 3.553
+     - 4.014
+     - 5.935
+     - 3.501
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - clkgen_phase_faults (clkgen_gap.phase_faults)
      - max 0
@@ -418,15 +416,15 @@ the row is not held. A stretch row gates nothing.
      - 0
      - 0
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - clkgen_drv_gap (clkgen_gap.drv_gap_ns)
      - min 2 ns
-     - 6.541
-     - 8.410
-     - 5.504
+     - 6.477
+     - 8.322
+     - 5.608
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - switch_r_reference (switch_r.r_reference_kohm)
      - max 20 kOhm
@@ -434,7 +432,7 @@ the row is not held. A stretch row gates nothing.
      - 9.1852
      - 4.9430
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - switch_r_array (switch_r.r_array_kohm)
      - max 20 kOhm
@@ -442,7 +440,7 @@ the row is not held. A stretch row gates nothing.
      - 13.3951
      - 2.2628
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - switch_r_filter (switch_r.r_filter_kohm)
      - max 5 kOhm
@@ -450,7 +448,7 @@ the row is not held. A stretch row gates nothing.
      - 4.8603
      - 0.7806
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - switch_r_loop (switch_r.r_loop_kohm)
      - max 2 kOhm
@@ -458,7 +456,7 @@ the row is not held. A stretch row gates nothing.
      - 1.4896
      - 0.2598
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
    * - switch_r_vground (switch_r.r_vground_kohm)
      - max 2 kOhm
@@ -466,7 +464,7 @@ the row is not held. A stretch row gates nothing.
      - 1.3020
      - 0.6916
      - schematic
-     - CI 5cf2d25
+     - CI 7cbc061
      - project
 
 benches/static_crossings.toml holds the chain's SFDR at two crossings of the specification's
@@ -506,11 +504,11 @@ Its 30 kHz is the pass-band edge that scales the frequency, not the -3 dB point,
 1.30 dB down.
 
 A few more figures are printed by the same runs without being rows. The codes bench's power was
-0.8325 mW at ss_cold and 2.1190 mW at ff_hot, and the two holds differed by 0.0472, 0.0380 and
-0.0536 LSB at a steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was
+0.8310 mW at ss_cold and 2.1164 mW at ff_hot, and the two holds differed by 0.0459, 0.0352 and
+0.0543 LSB at a steady code at tt, ss_cold and ff_hot. The model's DNL, worst of 20 draws, was
 0.2138, 0.2129 and 0.2147 LSB. The OTA's gain at zero output in the ota_swing bench was 72.08,
 71.53 and 71.85 dB, worst over temperature, and its own supply current at tt and 27 C 218.6 uA
-(CI 5cf2d25). The stair bench has not been run at ss_cold and
+(CI 7cbc061). The stair bench has not been run at ss_cold and
 ff_hot on the current circuit, and the agree bench now holds the bow at every corner.
 
 Dynamic figures
@@ -683,7 +681,7 @@ Plots
 
 The staircase at tt on the extracted core, 16 codes with the endpoint line and the error of each
 hold, made with ``make stair-plot STAIR_RUN=build/signoff/hemqad/spec/stair/tt`` from the stair
-bench's records of the CI run of 5cf2d25.
+bench's records of the CI run of 7cbc061.
 
 .. image:: core.png
 
@@ -704,7 +702,7 @@ The drawn OTA, made with ``$PYTHON_EXE layout/plot.py build/layout/ota.gds doc/o
 The drawn networks of the filter's input, the filter and the hold, made with
 ``$PYTHON_EXE layout/plot.py build/layout/CELL.gds doc/CELL.png 700`` for each cell after
 ``make layout``. Their areas are 9,388.8, 25,655 and 20,695 um2 (area_um2 in the CI run of
-5cf2d25), and doc/networks.rst gives their floorplans.
+7cbc061), and doc/networks.rst gives their floorplans.
 
 .. image:: transfer.png
 
@@ -717,4 +715,4 @@ worst of the 20 draws, its output spectrum for the -1 dBFS tone of the SFDR rows
 samples, 10.2539 kHz, because 10.254 kHz is 21.0002 cycles and not coherent), and its filter's
 response against the ideal Bessel above, all at tt. They were made with
 ``make model-plots MODEL_RUN=build/signoff/hemqad/spec/model/tt`` from the model bench's records of
-the CI run of 5cf2d25.
+the CI run of 7cbc061.

@@ -8,7 +8,7 @@ followed by a second-order switched-capacitor Bessel filter clocked at 2 MHz and
 do to its linearity. HEMQAD builds the same signal path on SKY130 at 1.8 V, fully differential,
 with MIM capacitors. This note lists what moved in the port and why. The thesis's figures are
 quoted from the sections named beside them, and HEMQAD's from the project's documents, netlists and
-the CI run of `.ci/run` on commit 5cf2d25.
+the CI run of `.ci/run` on commit 7cbc061.
 
 What stayed
 -----------
@@ -57,7 +57,7 @@ What changed
    * - Full scale and LSB
      - Test tone 0.8 V peak to peak, about -2 dBr against the 1 V reference (Section 6.3)
      - About +-0.57 V differential around 0.9 V, 1.109 mV differential per LSB at tt (codes
-       bench on a clone of 0bd21df)
+       bench, CI 7cbc061)
      - Set by the references and the chain's gain, which is below one because c9 shares its charge
        with the filter's two input halves.
    * - Unit capacitor
@@ -105,7 +105,7 @@ What changed
      - PMOS-input folded cascode with switched-capacitor common-mode feedback, drawn and simulated
        from its extraction; worst over temperature at tt 72.08 dB at zero output and
        69.97 dB at +-0.6 V differential output (67.68 dB worst over every corner),
-       69.6 deg differential and 71.4 deg common-mode margin, 55.0 ns to 0.1 % of
+       68.7 deg differential and 70.5 deg common-mode margin, 52.5 ns to 0.1 % of
        a 0.4 V step
      - The thesis's gain and bandwidth requirement (60 dB, more than 12 MHz, Section 5.5.2) is
        kept as the specification's 60 dB at zero output, with 100 ns settling in the integrator,
@@ -132,8 +132,8 @@ What changed
    * - Linearity
      - Fully differential system with ideal capacitors: SFDR 87.33 dB and largest INL
        0.0616 LSB, from transistor simulations of a 10 kHz tone (Table 6.2)
-     - Settled-code error 0.029 LSB at tt on the extracted core, OTA and networks (codes bench);
-       model SFDR 78.75 dB at tt and 78.14 dB at ff_hot, INL 0.12 to 0.13 LSB, worst of 20 mismatch
+     - Settled-code error 0.028 LSB at tt on the extracted core, OTA and networks (codes bench);
+       model SFDR 78.76 dB at tt and 78.22 dB at ff_hot, INL 0.12 to 0.13 LSB, worst of 20 mismatch
        draws
      - The extracted core adds coupling between consecutive nodes that the thesis's schematic did
        not have, so each node precharges in one quarter when its neighbours cannot carry the kick

@@ -18,7 +18,7 @@ What happens
 
 While the supply ramps, the filter's outputs and the first integrator's outputs follow it up
 together, with no differential signal, and the common-mode feedback brings them back to the level
-that it holds while converting (0.9074 V at tt in the codes bench on a clone of 0bd21df)
+that it holds while converting (0.9074 V at tt in the codes bench, CI 7cbc061)
 within a few microseconds. No node sticks at a rail at any corner that was run.
 
 Through reset the array converts code 0, and the differential output moves from 0 V towards the
