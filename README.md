@@ -159,7 +159,7 @@ The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA
 
 The wall times come from the times of each run's files and the runs' own logs. signoff runs eight benches or corners at a time, and a command bench counts as one while it runs four (stair) or two (agree) ngspice. `make signoff` starts the chain's configuration (hemqad) on every core and runs the drawn blocks' five configurations one after the other beside it, each on one core (`-j 1`); they were done 33 minutes into the run, while the chain's codes runs still ran.
 
-The CI run of 7cbc061 took 67.2 minutes of wall time (4,031 s) and 456.5 minutes of processor time (user and system, of everything it ran) on 8 cores, of which the chain's configuration took 3,614 s in its rows and 375 s in its faults. The CI run of 0bd21df on the grader's machine, with the static bench as a configuration of its own after the chain's and the drawn blocks' configurations one after the other, was stopped at its limit of 7,200 s: the chain's configuration alone had taken 5,061 s in its rows and 580 s in its faults there, about 1.4 times as long as on the machine of 7cbc061. The static bench's four runs of 137 us (about 550 us of chain time, a fifth more chain work) therefore run by hand and not in CI, and the drawn blocks' configurations run beside the chain's; on a machine 1.4 times slower the run of 7cbc061 would take about 94 minutes. The earlier CI run of 5cf2d25 took 59.3 and 375.5 minutes on another machine, 72410c9 55.8 and 358.3, b428890 65.5 and 422.1, 7c8a65a 66.0 and 408.6, dbd7fdb 46.5 and 312, and bea60ce 63.8 and 442, so the machines differ more than the commits.
+The CI run of 7cbc061 took 67.2 minutes of wall time (4,031 s) and 456.5 minutes of processor time (user and system, of everything it ran) on 8 cores, of which the chain's configuration took 3,614 s in its rows and 375 s in its faults. The CI run of 0bd21df on the grader's machine, with the static bench as a configuration of its own after the chain's and the drawn blocks' configurations one after the other, was stopped at its limit of 7,200 s: the chain's configuration alone had taken 5,061 s in its rows and 580 s in its faults there, about 1.4 times as long as on the machine of 7cbc061. The static bench's four runs of 137 us (about 550 us of chain time, a fifth more chain work) therefore run by hand and not in CI, and the drawn blocks' configurations run beside the chain's; on a machine 1.4 times slower the run of 7cbc061 would take about 94 minutes. A second CI run, on a fresh clone of d3afc16 (the same circuit, with documents and the OTA configuration's ota_swing time-out changed), ran on the same machine about 1.5 times slower: the chain's rows took 5,318 s against 3,614 s, and it ended SIGNOFF FAIL for hemqad after 5,828 s wall and 593.0 processor minutes, because codes at tt sample 1 and sample 2, stair at tt and clkgen_gap at tt did not finish within their 60, 41 and 8 minutes; every other configuration passed, and every row that gave a value met its limit. signoff/hemqad.toml now sets patience = 2, which doubles every time-out, and no CI run has been made with it yet. The earlier CI run of 5cf2d25 took 59.3 and 375.5 minutes on another machine, 72410c9 55.8 and 358.3, b428890 65.5 and 422.1, 7c8a65a 66.0 and 408.6, dbd7fdb 46.5 and 312, and bea60ce 63.8 and 442, so the machines differ more than the commits.
 
 The chain holds 659 MOSFET instances in its schematic and 704 with the drawn OTA's fingers; the clock generator's four storage capacitors are MIM devices and add no MOSFET. In simulator work the chain benches simulate 2,884 us of chain time in CI (codes 1,290, stair 604, agree 990) against 2,574 us before the agree bench's six codes (the old agree 486 and bow 194), 12 % more, on a chain that costs about a tenth more per simulated microsecond with the drawn OTA. CI's processor minutes therefore grew by about a fifth, not the tenth that was aimed at (signoff/pending). Retiring the bow bench into agree, drawing the OTA in fewer fingers than its first 54, and starting the loop bench's Newton solves at the servos' targets, which took ota_ac from 0.6 to 1.3 minutes a run down to 0.3 to 0.6, were the steps taken against it. The processor time alone, spread over 8 cores, is 45 to 57 minutes, so the aim of 30 minutes is out of reach with the chain as built, and it stands in signoff/pending with these attempts:
 
