@@ -19,12 +19,14 @@ def run_folder():
     return Path(folder)
 
 
-def held_means(data, codes, samples):
+def held_means(data, codes, samples, output=None):
     """Mean of the last reads of each code, one row per hold: shape (2, codes).
 
-    samples is the words of every block, or a sequence with the words of each.
+    samples is the words of every block, or a sequence with the words of each. output is the
+    waveform read, the differential output unless given.
     """
-    output = data["outp"] - data["outn"]
+    if output is None:
+        output = data["outp"] - data["outn"]
     means = np.empty((2, len(codes)))
     for hold in range(2):
         for index, (_, first, words) in enumerate(schedule.blocks(codes, samples)):
@@ -100,13 +102,11 @@ def virtual_ground_cm(data, codes, samples):
 
 
 def output_common_mode(data, codes, samples):
-    """Mean of the outputs' common mode, (outp + outn) / 2, over the reads of every code, both holds (V)."""
-    output = 0.5 * (data["outp"] + data["outn"])
-    values = []
-    for hold in range(2):
-        for _, first, words in schedule.blocks(codes, samples):
-            values.append(sample(data["time"], output, schedule.read_instants(first, words, hold)))
-    return float(np.concatenate(values).mean())
+    """Mean of the outputs' common mode, (outp + outn) / 2, over the reads of every code, both holds (V).
+
+    Every code has the same number of reads, so this is the mean of its held means.
+    """
+    return float(held_means(data, codes, samples, 0.5 * (data["outp"] + data["outn"])).mean())
 
 
 def load(name):
